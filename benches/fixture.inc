@@ -1,0 +1,22 @@
+* JOLCIF bench fixture
+
+* references and common mode
+vrefp vrefp_src 0 1.35
+rrefp vrefp_src vrefp 50
+vrefn vrefn_src 0 0.45
+rrefn vrefn_src vrefn 50
+vcm vcm_src 0 0.9
+rcm vcm_src vcm 50
+
+* bias current into the pin
+ibias vdd ibias dc 2u
+
+* clock with 1 ns edges through 50 ohm
+vclk clk_src 0 pulse(0 {vdd} {tclk} 1n 1n 249n 500n)
+rclk clk_src clk 50
+
+* differential input through 1 kohm per side
+vinp inp_src 0 sin({0.9 + level/2} {amplitude/2} {fin} {tclk} 0 {phase})
+rinp inp_src inp 1k
+vinn inn_src 0 sin({0.9 - level/2} {-amplitude/2} {fin} {tclk} 0 {phase})
+rinn inn_src inn 1k

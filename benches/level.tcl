@@ -1,0 +1,62 @@
+# Level bench: half-scale DC input
+lappend auto_path [file join [pwd] meas]
+package require jolcif::meas
+namespace import jolcif::meas::*
+
+set root [pwd]
+set folder $env(SIGNOFF_DIR)
+set period 500e-9
+set start 100e-9
+set settle 50
+set count 400
+
+# write the transistor deck
+set deck [open [file join $folder level.sp] w]
+puts $deck "JOLCIF level at half scale
+.include $env(SIGNOFF_HEADER)
+.include $env(SIGNOFF_NETLIST)
+.include $root/spice/int1.spice
+.include $root/spice/int2.spice
+.include $root/spice/jolcif.spice
+.include $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.param vdd=$env(SIGNOFF_VDD)
+.param amplitude=0 level=0.45 fin=4400 phase=0 tclk=100n
+.include $root/benches/fixture.inc
+vdd vdd 0 {vdd}
+xdut inp inn vrefp vrefn vcm ibias clk dout vdd 0 jolcif
+xload clk dout 0 0 vdd vdd dload sky130_fd_sc_hd__dfxtp_1
+.control
+set num_threads=1
+save v(dout)
+tran 10n [expr {$start + ($settle + $count + 1) * $period + 100e-9}]
+write level.raw v(dout)
+.endc
+.end"
+close $deck
+
+# run the transistors
+puts "running the modulator for [expr {$settle + $count}] cycles"
+cd $folder
+if {[catch {exec ngspice -b level.sp > level.log 2>@1} message]} {
+    puts stderr "ngspice failed: $message (see [file join $folder level.log])"
+    exit 1
+}
+set raw [file join $folder level.raw]
+if {![file exists $raw]} {
+    puts stderr "ngspice wrote no raw file (see [file join $folder level.log])"
+    exit 1
+}
+
+# mean of the bitstream in units of full scale
+set vectors [raw_vectors $raw]
+set instants {}
+for {set n 0} {$n < $count} {incr n} {
+    lappend instants [expr {$start + ($settle + $n + 1) * $period}]
+}
+set bits [sample_bitstream [dict get $vectors time] [dict get $vectors v(dout)] \
+    $instants [expr {$env(SIGNOFF_VDD) / 2.0}]]
+set sum 0.0
+foreach bit $bits {
+    set sum [expr {$sum + $bit}]
+}
+puts "mean = [format %.4f [expr {$sum / $count}]]"

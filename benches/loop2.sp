@@ -1,0 +1,56 @@
+JOLCIF integrator 2 loop gain in the integrating phase
+
+.include $ROOT/benches/loopfixture.inc
+
+.control
+set num_threads=1
+
+* settle 20 cycles, stop late in phase 2
+save v(s1p) v(s1n) v(cmc1) v(s2p) v(s2n) v(cmc2)
+tran 10n 10.095u
+let last = length(time) - 1
+let s1p_end = v(s1p)[last]
+let s1n_end = v(s1n)[last]
+let cmc1_end = v(cmc1)[last]
+let s2p_end = v(s2p)[last]
+let s2n_end = v(s2n)[last]
+let cmc2_end = v(cmc2)[last]
+alterparam hold_s1p = $&s1p_end
+alterparam hold_s1n = $&s1n_end
+alterparam hold_cmc1 = $&cmc1_end
+alterparam hold_s2p = $&s2p_end
+alterparam hold_s2n = $&s2n_end
+alterparam hold_cmc2 = $&cmc2_end
+
+* voltage injection with CLK held low
+alterparam vinj2 = 0.5
+reset
+save all
+ac dec 20 1 1g
+let va = v(s2p) - v(s2n)
+let vb = v(g2p) - v(g2n)
+let vout = v(i2p) - v(i2n)
+let tv = -va/vb
+let ota = vout/vb
+
+* current injection
+alterparam vinj2 = 0
+alterparam iinj2 = 0.5
+reset
+ac dec 20 1 1g
+let iret = -(vpr2p#branch - vpr2n#branch)
+let ti = iret/(1 - iret)
+
+* loop gain from both runs
+let tl = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+meas ac ugf_hz when tdb=0
+meas ac phase_ugf find tph when tdb=0
+let gain_db = db(ac1.ota[0])
+let pm_deg = 180 + phase_ugf
+echo "gain_db = $&gain_db"
+echo "pm_deg = $&pm_deg"
+echo "cmc_v = $&cmc2_end"
+.endc
+.end

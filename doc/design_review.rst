@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed. The reviewers worked
+by reading, hand calculation and an ideal difference-equation model of the
+loop, and each finding below is a case that failed on paper. A second reading
+of the plan added the last two rows. Every fix is part of the design as built,
+and no limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 32 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At -3 dBFS and 4.4 kHz, a cycle near the input peak with V opposite to
+       U steps the Cs1 bottom plate by up to 1.71 FS at p2d. The capacitors
+       push the first OTA output the wrong way before it slews, so the
+       waveform reaches 0.8 to 1.0 FS while the settled output stays near
+       0.4 FS.
+     - serious
+     - The swing row judges the settled output at the end of p1 and p2d,
+       which is the state that Cs2 and the summer sample. The step is in the
+       headroom and slew budgets. The waveform peak is judged as well, by the
+       project's own row swing_waveform.
+     - swing bench at three corners (swing, swing_waveform)
+   * - The supply row with the first integrator clocked open-loop and its
+       input at VCM. Each cycle adds a1 times the offset to I1, so a few
+       millivolts of mismatch offset ramp the output and fill the 16 kHz bin.
+     - serious
+     - The supply bench closes a first-order loop around int1 with the
+       comparator and clock generator, and measures the 16 kHz content of the
+       reconstructed input u[n] = (I1[n+1] - I1[n])/a1 + V[n] against a known
+       differential tone.
+     - supply bench at three corners and eight mismatch samples
+   * - A plain AC run of either integrator with frozen switches. The CMFB
+       control node and the summing nodes have no DC path, so the operating
+       point is set by leakage.
+     - serious
+     - int1 and int2 bring out cmc, sp/sn and gp/gn. The loop benches settle
+       the circuit in a clocked transient, hold the settled voltages through
+       1 TH inductors, and run AC with CLK held low. Zero-volt probes between
+       sp and gp give the loop gain by Tian's method.
+     - loop1 and loop2 benches at three corners
+   * - At fast_hot the summer was reset on p2, 3 ns after p1 falls, while the
+       comparator was allowed up to p2d.
+     - minor
+     - The summer holds until p2d, and the comparator, latch and DAC gating
+       must finish within the p1-to-p2d gap.
+     - comparator timing at slow_cold and fast_hot (block benches)
+   * - The plan claimed 65 to 67 dB of ideal SQNR. At bin 19, -3.00 dBFS and
+       zero start phase the ideal loop gives 63.6 dB.
+     - minor
+     - The margin to the 56 dB row is 7.5 dB. The 64 dB stretch row lies at
+       or above the ideal loop, so it is out of reach for this NTF and record
+       and gates nothing.
+     - model bench (not built yet)
+   * - A sine fit with free phase and DC over 0.66 of an input period spans
+       0.956 to 1.038 on the ideal loop, and a free phase hides a swapped
+       polarity.
+     - minor
+     - The signed amplitude is fitted at the known frequency and phase of the
+       sampling instants.
+     - function row, and the swapped-polarity test of the measurements
+   * - The second OTA swings 0.54 FS with a feedback factor near 0.45, against
+       0.41 FS and 0.7 for the first.
+     - minor
+     - The shared OTA cell takes its headroom from the second integrator and
+       its speed from the first. gain_db is the OTA's own gain and pm_deg that
+       of the loop gain.
+     - ota2 rows, and the second OTA peak printed by the swing bench
+   * - Two ideal loops that start apart differ by up to 0.010 in a 400-sample
+       mean, and an unmodelled offset above 4.5 mV uses the rest of the 0.015
+       agreement.
+     - minor
+     - The model starts from zero states like the transistors and takes the
+       first integrator's input-referred offset from the same corner.
+     - level_agreement row (model not built yet)
+   * - The first CLK rising edge after reset comes before the first decision,
+       so an unknown latch value enters the sinc3 integrators.
+     - minor
+     - Reset is held past the first falling edge of CLK, and the model's latch
+       starts at a defined value.
+     - decimator_reset row (decimator not built yet)
+   * - The sine run takes about 18 minutes at 1 s per cycle and the level
+       bench 12, and planted faults rerun their rows at every corner.
+     - minor
+     - The sine bench has 40 minutes, and faults are aimed at loop1, loop2,
+       the model and the decimator.
+     - CI time of each run
+   * - The swing row passes on settled samples while the waveform exceeds the
+       0.5 FS limit of the specification.
+     - serious
+     - The swing bench prints the waveform peak, and the project's own row
+       swing_waveform judges it against 0.5 FS.
+     - swing_waveform row
+   * - The transistor SNDR bench on bin 3 of 1024 puts the third harmonic at
+       bin 9, just outside the 16 kHz band, so third-order distortion escapes
+       the function_typ row.
+     - serious
+     - The sine bench runs on bin 2 (3.9 kHz), so the third harmonic falls
+       on bin 6. The SNDR removes the mean before the Hann window and counts
+       every in-band bin outside the signal's three.
+     - function_typ row, and the SNDR tests of the measurements

@@ -1,0 +1,248 @@
+# Waveform and bitstream measurements
+
+package require math::fourier
+
+namespace eval jolcif::meas {
+    namespace export sample_waveform sample_bitstream inband_sndr \
+        fit_known_sine settled_peak raw_peak pick_worst reconstructed_tone
+    variable pi [expr {acos(-1.0)}]
+}
+
+# Interpolate a waveform linearly at each instant
+proc jolcif::meas::sample_waveform {time values instants} {
+    set count [llength $time]
+    if {$count < 2 || [llength $values] != $count} {
+        error "waveform needs at least two points and one value per time point"
+    }
+    set first [lindex $time 0]
+    set last [lindex $time end]
+
+    lmap instant $instants {
+        if {$instant < $first || $instant > $last} {
+            error "instant $instant lies outside the record ($first to $last)"
+        }
+        set index [lsearch -sorted -real -bisect $time $instant]
+        if {$index == $count - 1} {
+            incr index -1
+        }
+        lassign [lrange $time $index $index+1] t0 t1
+        lassign [lrange $values $index $index+1] v0 v1
+        if {$t1 == $t0} {
+            set v0
+        } else {
+            expr {$v0 + ($v1 - $v0) * ($instant - $t0) / ($t1 - $t0)}
+        }
+    }
+}
+
+# Read a logic waveform as +1/-1 at each instant. A level between 20% and
+# 80% of the supply (twice the threshold) is an error, never a guess.
+proc jolcif::meas::sample_bitstream {time values instants threshold} {
+    set low [expr {0.4 * $threshold}]
+    set high [expr {1.6 * $threshold}]
+    lmap value [sample_waveform $time $values $instants] instant $instants {
+        if {$value >= $high} {
+            expr {1}
+        } elseif {$value <= $low} {
+            expr {-1}
+        } else {
+            error "level $value at $instant is not a logic level (threshold $threshold)"
+        }
+    }
+}
+
+# Return a dict with sndr_db, amplitude_fs (1.0 for a full-scale sine on a
+# +1/-1 scale), signal_bins and band_bin
+proc jolcif::meas::inband_sndr {bits sample_rate band_edge bin} {
+    variable pi
+    set count [llength $bits]
+    if {$count < 64 || ($count & ($count - 1))} {
+        error "SNDR needs a power-of-two record of at least 64 points, got $count"
+    }
+    set band [expr {int(floor(double($band_edge) / $sample_rate * $count))}]
+    if {$band >= $count / 2} {
+        error "band edge $band_edge is not below half the sample rate"
+    }
+    if {![string is entier -strict $bin] || $bin < 2 || $bin + 1 > $band} {
+        error "signal bin $bin is outside the band (bins 2 to [expr {$band - 1}])"
+    }
+
+    # Remove the mean and apply a periodic Hann window
+    set mean [expr {[tcl::mathop::+ {*}$bits] / double($count)}]
+    set windowed {}
+    set window_power 0.0
+    set n 0
+    foreach value $bits {
+        set weight [expr {0.5 - 0.5 * cos(2.0 * $pi * $n / $count)}]
+        lappend windowed [expr {$weight * ($value - $mean)}]
+        set window_power [expr {$window_power + $weight * $weight}]
+        incr n
+    }
+    set spectrum [math::fourier::dft $windowed]
+
+    # Split the in-band bins into signal and noise
+    set signal 0.0
+    set noise 0.0
+    for {set k 0} {$k <= $band} {incr k} {
+        lassign [lindex $spectrum $k] re im
+        if {abs($k - $bin) <= 1} {
+            set signal [expr {$signal + $re * $re + $im * $im}]
+        } else {
+            set noise [expr {$noise + $re * $re + $im * $im}]
+        }
+    }
+    if {$noise <= 0.0} {
+        error "no noise in band, SNDR is undefined"
+    }
+
+    return [dict create \
+        sndr_db [expr {10.0 * log10($signal / $noise)}] \
+        amplitude_fs [expr {2.0 * sqrt($signal / ($count * $window_power))}] \
+        signal_bins [list [expr {$bin - 1}] $bin [expr {$bin + 1}]] \
+        band_bin $band]
+}
+
+# Fit a*sin(2 pi f t + phase) + c to the values and return a / reference
+proc jolcif::meas::fit_known_sine {values instants frequency phase reference} {
+    variable pi
+    if {[llength $values] != [llength $instants] || [llength $values] < 3} {
+        error "sine fit needs at least three values, one per instant"
+    }
+    set sine [lmap instant $instants {
+        expr {sin(2.0 * $pi * $frequency * $instant + $phase)}
+    }]
+    set ones [lrepeat [llength $values] 1.0]
+    lassign [LeastSquares [list $sine $ones] $values] amplitude
+    return [expr {$amplitude / double($reference)}]
+}
+
+# Return {peak instant} of the largest absolute value at the given instants
+proc jolcif::meas::settled_peak {time values instants} {
+    if {![llength $instants]} {
+        error "settled peak needs at least one instant"
+    }
+    set peak -1.0
+    foreach value [sample_waveform $time $values $instants] instant $instants {
+        if {abs($value) > $peak} {
+            set peak [expr {abs($value)}]
+            set at $instant
+        }
+    }
+    return [list $peak $at]
+}
+
+# Return {peak instant} of the largest absolute value between start and stop
+proc jolcif::meas::raw_peak {time values start stop} {
+    if {[llength $values] != [llength $time]} {
+        error "waveform needs one value per time point"
+    }
+    set peak -1.0
+    foreach instant $time value $values {
+        if {$instant >= $start && $instant <= $stop && abs($value) > $peak} {
+            set peak [expr {abs($value)}]
+            set at $instant
+        }
+    }
+    if {$peak < 0.0} {
+        error "no waveform point between $start and $stop"
+    }
+    return [list $peak $at]
+}
+
+# Return {name value} of the largest or smallest of a dict of named values
+proc jolcif::meas::pick_worst {mode named} {
+    if {$mode ni {largest smallest}} {
+        error "bad mode \"$mode\": must be largest or smallest"
+    }
+    if {![dict size $named]} {
+        error "no values to pick from"
+    }
+    dict for {name value} $named {
+        if {![info exists worst]
+                || ($mode eq "largest" && $value > $worst)
+                || ($mode eq "smallest" && $value < $worst)} {
+            set worst $value
+            set worst_name $name
+        }
+    }
+    return [list $worst_name $worst]
+}
+
+# Rebuild the loop input u[n] = (I1[n+1] - I1[n]) / (a1 FS) + V[n] from the
+# settled first-integrator samples and return its amplitude at one frequency,
+# in units of full scale
+proc jolcif::meas::reconstructed_tone {integrator bits a1 fullscale frequency sample_rate} {
+    variable pi
+    set count [llength $integrator]
+    if {[llength $bits] != $count || $count < 5} {
+        error "tone needs at least five integrator samples, one per bit"
+    }
+
+    # Rebuild the input
+    set scale [expr {double($a1) * $fullscale}]
+    set input {}
+    for {set n 0} {$n < $count - 1} {incr n} {
+        lappend input [expr {([lindex $integrator $n+1] - [lindex $integrator $n])
+            / $scale + [lindex $bits $n]}]
+    }
+
+    # Fit sine, cosine and offset
+    set sine {}
+    set cosine {}
+    for {set n 0} {$n < $count - 1} {incr n} {
+        set angle [expr {2.0 * $pi * $frequency * $n / $sample_rate}]
+        lappend sine [expr {sin($angle)}]
+        lappend cosine [expr {cos($angle)}]
+    }
+    set ones [lrepeat [expr {$count - 1}] 1.0]
+    lassign [LeastSquares [list $sine $cosine $ones] $input] in_phase quadrature
+    return [expr {hypot($in_phase, $quadrature)}]
+}
+
+# Solve the least-squares fit of values to a sum of basis columns
+proc jolcif::meas::LeastSquares {columns values} {
+    set size [llength $columns]
+
+    # Build the normal equations
+    set matrix {}
+    foreach a $columns {
+        set row [lmap b $columns {Dot $a $b}]
+        lappend row [Dot $a $values]
+        lappend matrix $row
+    }
+    set scale 0.0
+    for {set i 0} {$i < $size} {incr i} {
+        set scale [expr {max($scale, [lindex $matrix $i $i])}]
+    }
+
+    # Eliminate with partial pivoting
+    for {set i 0} {$i < $size} {incr i} {
+        set pivot $i
+        for {set r [expr {$i + 1}]} {$r < $size} {incr r} {
+            if {abs([lindex $matrix $r $i]) > abs([lindex $matrix $pivot $i])} {
+                set pivot $r
+            }
+        }
+        if {abs([lindex $matrix $pivot $i]) <= 1e-12 * $scale} {
+            error "least-squares fit is singular"
+        }
+        set row [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $i]
+        lset matrix $i $row
+
+        for {set r 0} {$r < $size} {incr r} {
+            if {$r == $i} continue
+            set factor [expr {[lindex $matrix $r $i] / [lindex $row $i]}]
+            lset matrix $r [lmap x [lindex $matrix $r] y $row {expr {$x - $factor * $y}}]
+        }
+    }
+    set solution {}
+    for {set i 0} {$i < $size} {incr i} {
+        lappend solution [expr {[lindex $matrix $i end] / [lindex $matrix $i $i]}]
+    }
+    return $solution
+}
+
+proc jolcif::meas::Dot {a b} {
+    tcl::mathop::+ {*}[lmap x $a y $b {expr {$x * $y}}]
+}

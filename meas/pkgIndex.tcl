@@ -1,0 +1,5 @@
+package ifneeded jolcif::meas 1.0 [list apply {{dir} {
+    source [file join $dir raw.tcl]
+    source [file join $dir meas.tcl]
+    package provide jolcif::meas 1.0
+}} $dir]

@@ -1,0 +1,39 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -20 80 -20 {}
+L 4 -80 100 80 100 {}
+L 4 -80 -20 -80 100 {}
+L 4 80 -20 80 100 {}
+T {@symname} -40 105 0 0 0.3 0.3 {}
+T {@name} 80 -40 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=INP dir=in}
+L 4 -100 0 -80 0 {}
+T {INP} -75 -4 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=INN dir=in}
+L 4 -100 20 -80 20 {}
+T {INN} -75 16 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=CK dir=in}
+L 4 -100 40 -80 40 {}
+T {CK} -75 36 0 0 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=V dir=out}
+L 4 80 0 100 0 {}
+T {V} 75 -4 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=VB dir=out}
+L 4 80 20 100 20 {}
+T {VB} 75 16 0 1 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=DOUT dir=out}
+L 4 80 40 100 40 {}
+T {DOUT} 75 36 0 1 0.2 0.2 {}
+B 5 97.5 57.5 102.5 62.5 {name=VDD dir=inout}
+L 4 80 60 100 60 {}
+T {VDD} 75 56 0 1 0.2 0.2 {}
+B 5 97.5 77.5 102.5 82.5 {name=VSS dir=inout}
+L 4 80 80 100 80 {}
+T {VSS} 75 76 0 1 0.2 0.2 {}
