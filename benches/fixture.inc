@@ -1,15 +1,16 @@
 * JOLCIF bench fixture
 
-* references and common mode
-vrefp vrefp_src 0 1.35
+* references and common mode, which come up with the supply in a start-up run
+.param start_level=1 ramp=1p
+vrefp vrefp_src 0 pwl(0 {1.35*start_level} {ramp} 1.35)
 rrefp vrefp_src vrefp 50
-vrefn vrefn_src 0 0.45
+vrefn vrefn_src 0 pwl(0 {0.45*start_level} {ramp} 0.45)
 rrefn vrefn_src vrefn 50
-vcm vcm_src 0 0.9
+vcm vcm_src 0 pwl(0 {0.9*start_level} {ramp} 0.9)
 rcm vcm_src vcm 50
 
 * bias current into the pin
-ibias vdd ibias dc 2u
+ibias vdd ibias pwl(0 {2u*start_level} {ramp} 2u)
 
 * clock with 1 ns edges through 50 ohm
 vclk clk_src 0 pulse(0 {vdd} {tclk} 1n 1n 249n 500n)

@@ -10,17 +10,23 @@ save v(s1p) v(s1n) v(cmc1) v(s2p) v(s2n) v(cmc2)
 tran 10n 10.095u
 let last = length(time) - 1
 let s1p_end = v(s1p)[last]
+set s1p_hold = "$&s1p_end"
 let s1n_end = v(s1n)[last]
+set s1n_hold = "$&s1n_end"
 let cmc1_end = v(cmc1)[last]
+set cmc1_hold = "$&cmc1_end"
 let s2p_end = v(s2p)[last]
+set s2p_hold = "$&s2p_end"
 let s2n_end = v(s2n)[last]
+set s2n_hold = "$&s2n_end"
 let cmc2_end = v(cmc2)[last]
-alterparam hold_s1p = $&s1p_end
-alterparam hold_s1n = $&s1n_end
-alterparam hold_cmc1 = $&cmc1_end
-alterparam hold_s2p = $&s2p_end
-alterparam hold_s2n = $&s2n_end
-alterparam hold_cmc2 = $&cmc2_end
+set cmc2_hold = "$&cmc2_end"
+alterparam hold_s1p = $s1p_hold
+alterparam hold_s1n = $s1n_hold
+alterparam hold_cmc1 = $cmc1_hold
+alterparam hold_s2p = $s2p_hold
+alterparam hold_s2n = $s2n_hold
+alterparam hold_cmc2 = $cmc2_hold
 
 * voltage injection with CLK held low
 alterparam vinj2 = 0.5
@@ -51,6 +57,6 @@ let gain_db = db(ac1.ota[0])
 let pm_deg = 180 + phase_ugf
 echo "gain_db = $&gain_db"
 echo "pm_deg = $&pm_deg"
-echo "cmc_v = $&cmc2_end"
+echo "cmc_v = $cmc2_hold"
 .endc
 .end

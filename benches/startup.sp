@@ -5,9 +5,10 @@ JOLCIF start-up from a supply ramp
 .include $ROOT/spice/jolcif.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* supply ramps from zero over 10 us, the clock starts as it reaches its value
+* supply, references and bias ramp from zero over 10 us, the clock starts as they reach their values
 .param amplitude=0 level=0 fin=4400 phase=0 tclk=10u
 .include $ROOT/benches/fixture.inc
+.param start_level=0 ramp=10u
 vdd vdd 0 pwl(0 0 10u {vdd})
 
 * modulator, with the decimator flip-flop on DOUT

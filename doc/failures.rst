@@ -3,3 +3,21 @@ Design failures
 
 Each failure met while the design was built is kept here with its cause and
 its fix.
+
+First OTA waveform peak from DAC feedthrough
+--------------------------------------------
+
+The swing bench at typ (-3 dBFS, 4.4 kHz) gave a settled first-OTA peak of
+0.41 FS but a waveform peak of 1.16 FS. At p2d the Cs1 bottom plate stepped by
+up to 0.77 V per side within nanoseconds, and the capacitive divider of Cs1,
+Ci1 and the small output load threw the output the wrong way before the OTA,
+limited to about 2 uA of output current, could slew back.
+
+A load of five 5x5 um MIM units on each output (the divider then passes a
+quarter of the step) brought the waveform peak to 0.73 FS. A shared DAC
+resistor of 186 kohm (four res_high_po segments) between the reference
+switches and the Cs1 bottom plate then spreads the charge over about 30 ns, so
+the OTA tracks it, and the waveform peak fell to 0.45 FS with the settled peak
+at 0.41 FS. The resistor is shared by both references so that the slower edge
+stays linear, and the charge left on Cs1 at the end of p2d (under 1e-3) only
+scales a1.

@@ -361,7 +361,7 @@ C {devices/lab_pin.sym} 1780 110 0 0 {name=l70 sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} 1820 140 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 110 0 1 {name=l72 sig_type=std_logic lab=VSS}
 T {slow stage, long channel into the MIM load} 1920 98 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 220 0 0 {name=CD11 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 220 0 0 {name=CD11 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 190 0 1 {name=l73 sig_type=std_logic lab=D1_S1}
 C {devices/lab_pin.sym} 1800 250 0 1 {name=l74 sig_type=std_logic lab=VSS}
 T {delay load} 1920 208 0 0 0.2 0.2 {}
@@ -479,7 +479,7 @@ C {devices/lab_pin.sym} 1780 880 0 0 {name=l96 sig_type=std_logic lab=D1_F2}
 C {devices/lab_pin.sym} 1820 910 0 1 {name=l97 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 880 0 1 {name=l98 sig_type=std_logic lab=VSS}
 T {slow stage, long channel into the MIM load} 1920 868 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 990 0 0 {name=CD12 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 990 0 0 {name=CD12 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 960 0 1 {name=l99 sig_type=std_logic lab=D1_S2}
 C {devices/lab_pin.sym} 1800 1020 0 1 {name=l100 sig_type=std_logic lab=VSS}
 T {delay load} 1920 978 0 0 0.2 0.2 {}
@@ -941,7 +941,7 @@ C {devices/lab_pin.sym} 3580 110 0 0 {name=l194 sig_type=std_logic lab=B2}
 C {devices/lab_pin.sym} 3620 140 0 1 {name=l195 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3620 110 0 1 {name=l196 sig_type=std_logic lab=VSS}
 T {slow stage, long channel into the MIM load} 3720 98 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 220 0 0 {name=CD21 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 220 0 0 {name=CD21 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3600 190 0 1 {name=l197 sig_type=std_logic lab=D2_S1}
 C {devices/lab_pin.sym} 3600 250 0 1 {name=l198 sig_type=std_logic lab=VSS}
 T {delay load} 3720 208 0 0 0.2 0.2 {}
@@ -1059,7 +1059,7 @@ C {devices/lab_pin.sym} 3580 880 0 0 {name=l220 sig_type=std_logic lab=D2_F2}
 C {devices/lab_pin.sym} 3620 910 0 1 {name=l221 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3620 880 0 1 {name=l222 sig_type=std_logic lab=VSS}
 T {slow stage, long channel into the MIM load} 3720 868 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 990 0 0 {name=CD22 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 990 0 0 {name=CD22 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3600 960 0 1 {name=l223 sig_type=std_logic lab=D2_S2}
 C {devices/lab_pin.sym} 3600 1020 0 1 {name=l224 sig_type=std_logic lab=VSS}
 T {delay load} 3720 978 0 0 0.2 0.2 {}

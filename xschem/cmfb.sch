@@ -17,6 +17,7 @@ C {devices/ipin.sym} -400 -280 0 0 {name=p9 lab=P2B}
 C {devices/iopin.sym} -400 -240 0 0 {name=p10 lab=VDD}
 C {devices/iopin.sym} -400 -200 0 0 {name=p11 lab=VSS}
 T {Switched-capacitor CMFB} -420 -760 0 0 0.5 0.5 {}
+T {Sense capacitors} -40 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CSENSEP1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=CMC}
@@ -33,6 +34,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 450 0 0 {name=CSENSEN2 model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 0 420 0 1 {name=l7 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 0 480 0 1 {name=l8 sig_type=std_logic lab=CMC}
 T {sense, two 3x3 units per side, 40 fF beside the 200 fF summer load} 150 440 0 0 0.25 0.25 {}
+T {Refresh capacitors} -40 670 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 750 0 0 {name=CREFRESHP model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 720 0 1 {name=l9 sig_type=std_logic lab=refresh_p_top}
 C {devices/lab_pin.sym} 0 780 0 1 {name=l10 sig_type=std_logic lab=refresh_p_bottom}
@@ -41,6 +43,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=CREFRESHN model=cap_mim_m3_1 W
 C {devices/lab_pin.sym} 0 870 0 1 {name=l11 sig_type=std_logic lab=refresh_n_top}
 C {devices/lab_pin.sym} 0 930 0 1 {name=l12 sig_type=std_logic lab=refresh_n_bottom}
 T {refresh, one 3x3 unit, takes a third of the CM error per cycle} 150 890 0 0 0.25 0.25 {}
+T {Share on P1, refresh on P2} 1200 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 0 0 0 {name=MNSHAREPT
 W=0.42
 L=0.15

@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 280 -60 0 0 {name=lMPSUMP_1 lab=P2B}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=lMPSUMP_2 lab=TPP}
 C {devices/lab_pin.sym} 320 -60 0 1 {name=lMPSUMP_3 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 60 0 0 {name=MNRHP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 30 0 1 {name=lMNRHP_0 lab=BPP}
+C {devices/lab_pin.sym} 20 30 0 1 {name=lMNRHP_0 lab=DACP}
 C {devices/lab_pin.sym} -20 60 0 0 {name=lMNRHP_1 lab=DACH}
 C {devices/lab_pin.sym} 20 90 0 1 {name=lMNRHP_2 lab=VREFP}
 C {devices/lab_pin.sym} 20 60 0 1 {name=lMNRHP_3 lab=VSS}
@@ -67,10 +67,10 @@ T {DAC to VREFP: gate made of p2d and V} 80 55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 60 0 0 {name=MPRHP L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 30 0 1 {name=lMPRHP_0 lab=VREFP}
 C {devices/lab_pin.sym} 280 60 0 0 {name=lMPRHP_1 lab=DACHB}
-C {devices/lab_pin.sym} 320 90 0 1 {name=lMPRHP_2 lab=BPP}
+C {devices/lab_pin.sym} 320 90 0 1 {name=lMPRHP_2 lab=DACP}
 C {devices/lab_pin.sym} 320 60 0 1 {name=lMPRHP_3 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 180 0 0 {name=MNRLP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 150 0 1 {name=lMNRLP_0 lab=BPP}
+C {devices/lab_pin.sym} 20 150 0 1 {name=lMNRLP_0 lab=DACP}
 C {devices/lab_pin.sym} -20 180 0 0 {name=lMNRLP_1 lab=DACL}
 C {devices/lab_pin.sym} 20 210 0 1 {name=lMNRLP_2 lab=VREFN}
 C {devices/lab_pin.sym} 20 180 0 1 {name=lMNRLP_3 lab=VSS}
@@ -78,8 +78,25 @@ T {DAC to VREFN: gate made of p2d and VB} 80 175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 180 0 0 {name=MPRLP L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 150 0 1 {name=lMPRLP_0 lab=VREFN}
 C {devices/lab_pin.sym} 280 180 0 0 {name=lMPRLP_1 lab=DACLB}
-C {devices/lab_pin.sym} 320 210 0 1 {name=lMPRLP_2 lab=BPP}
+C {devices/lab_pin.sym} 320 210 0 1 {name=lMPRLP_2 lab=DACP}
 C {devices/lab_pin.sym} 320 180 0 1 {name=lMPRLP_3 lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 60 0 0 {name=RP0 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 30 0 1 {name=lrP0a lab=DACP}
+C {devices/lab_pin.sym} 1400 90 0 1 {name=lrP0b lab=DACP1}
+C {devices/lab_pin.sym} 1380 60 0 0 {name=lrP0c lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 60 0 0 {name=RP1 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1500 30 0 1 {name=lrP1a lab=DACP1}
+C {devices/lab_pin.sym} 1500 90 0 1 {name=lrP1b lab=DACP2}
+C {devices/lab_pin.sym} 1480 60 0 0 {name=lrP1c lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 60 0 0 {name=RP2 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 30 0 1 {name=lrP2a lab=DACP2}
+C {devices/lab_pin.sym} 1600 90 0 1 {name=lrP2b lab=DACP3}
+C {devices/lab_pin.sym} 1580 60 0 0 {name=lrP2c lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1700 60 0 0 {name=RP3 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1700 30 0 1 {name=lrP3a lab=DACP3}
+C {devices/lab_pin.sym} 1700 90 0 1 {name=lrP3b lab=BPP}
+C {devices/lab_pin.sym} 1680 60 0 0 {name=lrP3c lab=VSS}
+T {DAC resistor: 4 x 46 kohm, shared by both references so the slowed DAC edge stays linear} 1400 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -200 0 0 {name=CSP0 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -230 0 1 {name=lCSP0_t lab=TPP}
 C {devices/lab_pin.sym} 800 -170 0 1 {name=lCSP0_b lab=BPP}
@@ -121,6 +138,22 @@ C {devices/lab_pin.sym} 1600 130 0 1 {name=lCIP8_b lab=OUTP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 100 0 0 {name=CIP9 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 70 0 1 {name=lCIP9_t lab=SP}
 C {devices/lab_pin.sym} 1700 130 0 1 {name=lCIP9_b lab=OUTP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=CLP0 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 370 0 1 {name=lCLP0_t lab=OUTP}
+C {devices/lab_pin.sym} 800 430 0 1 {name=lCLP0_b lab=VSS}
+T {output load: 5 units hold the DAC feedthrough at the output to a divider Ci1/(Ci1+CL)} 840 395 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 400 0 0 {name=CLP1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 370 0 1 {name=lCLP1_t lab=OUTP}
+C {devices/lab_pin.sym} 900 430 0 1 {name=lCLP1_b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 400 0 0 {name=CLP2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 370 0 1 {name=lCLP2_t lab=OUTP}
+C {devices/lab_pin.sym} 1000 430 0 1 {name=lCLP2_b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 400 0 0 {name=CLP3 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 370 0 1 {name=lCLP3_t lab=OUTP}
+C {devices/lab_pin.sym} 1100 430 0 1 {name=lCLP3_b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 400 0 0 {name=CLP4 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 370 0 1 {name=lCLP4_t lab=OUTP}
+C {devices/lab_pin.sym} 1200 430 0 1 {name=lCLP4_b lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MNINN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=lMNINN_0 lab=INN}
 C {devices/lab_pin.sym} -20 600 0 0 {name=lMNINN_1 lab=P1D}
@@ -152,25 +185,41 @@ C {devices/lab_pin.sym} 280 840 0 0 {name=lMPSUMN_1 lab=P2B}
 C {devices/lab_pin.sym} 320 870 0 1 {name=lMPSUMN_2 lab=TPN}
 C {devices/lab_pin.sym} 320 840 0 1 {name=lMPSUMN_3 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 960 0 0 {name=MNRHN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 930 0 1 {name=lMNRHN_0 lab=BPN}
+C {devices/lab_pin.sym} 20 930 0 1 {name=lMNRHN_0 lab=DACN}
 C {devices/lab_pin.sym} -20 960 0 0 {name=lMNRHN_1 lab=DACL}
 C {devices/lab_pin.sym} 20 990 0 1 {name=lMNRHN_2 lab=VREFP}
 C {devices/lab_pin.sym} 20 960 0 1 {name=lMNRHN_3 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 960 0 0 {name=MPRHN L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 930 0 1 {name=lMPRHN_0 lab=VREFP}
 C {devices/lab_pin.sym} 280 960 0 0 {name=lMPRHN_1 lab=DACLB}
-C {devices/lab_pin.sym} 320 990 0 1 {name=lMPRHN_2 lab=BPN}
+C {devices/lab_pin.sym} 320 990 0 1 {name=lMPRHN_2 lab=DACN}
 C {devices/lab_pin.sym} 320 960 0 1 {name=lMPRHN_3 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1080 0 0 {name=MNRLN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 1050 0 1 {name=lMNRLN_0 lab=BPN}
+C {devices/lab_pin.sym} 20 1050 0 1 {name=lMNRLN_0 lab=DACN}
 C {devices/lab_pin.sym} -20 1080 0 0 {name=lMNRLN_1 lab=DACH}
 C {devices/lab_pin.sym} 20 1110 0 1 {name=lMNRLN_2 lab=VREFN}
 C {devices/lab_pin.sym} 20 1080 0 1 {name=lMNRLN_3 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1080 0 0 {name=MPRLN L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 1050 0 1 {name=lMPRLN_0 lab=VREFN}
 C {devices/lab_pin.sym} 280 1080 0 0 {name=lMPRLN_1 lab=DACHB}
-C {devices/lab_pin.sym} 320 1110 0 1 {name=lMPRLN_2 lab=BPN}
+C {devices/lab_pin.sym} 320 1110 0 1 {name=lMPRLN_2 lab=DACN}
 C {devices/lab_pin.sym} 320 1080 0 1 {name=lMPRLN_3 lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 960 0 0 {name=RN0 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 930 0 1 {name=lrN0a lab=DACN}
+C {devices/lab_pin.sym} 1400 990 0 1 {name=lrN0b lab=DACN1}
+C {devices/lab_pin.sym} 1380 960 0 0 {name=lrN0c lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 960 0 0 {name=RN1 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1500 930 0 1 {name=lrN1a lab=DACN1}
+C {devices/lab_pin.sym} 1500 990 0 1 {name=lrN1b lab=DACN2}
+C {devices/lab_pin.sym} 1480 960 0 0 {name=lrN1c lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 960 0 0 {name=RN2 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 930 0 1 {name=lrN2a lab=DACN2}
+C {devices/lab_pin.sym} 1600 990 0 1 {name=lrN2b lab=DACN3}
+C {devices/lab_pin.sym} 1580 960 0 0 {name=lrN2c lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1700 960 0 0 {name=RN3 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1700 930 0 1 {name=lrN3a lab=DACN3}
+C {devices/lab_pin.sym} 1700 990 0 1 {name=lrN3b lab=BPN}
+C {devices/lab_pin.sym} 1680 960 0 0 {name=lrN3c lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 700 0 0 {name=CSN0 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 670 0 1 {name=lCSN0_t lab=TPN}
 C {devices/lab_pin.sym} 800 730 0 1 {name=lCSN0_b lab=BPN}
@@ -210,6 +259,21 @@ C {devices/lab_pin.sym} 1600 1030 0 1 {name=lCIN8_b lab=OUTN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1000 0 0 {name=CIN9 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 970 0 1 {name=lCIN9_t lab=SN}
 C {devices/lab_pin.sym} 1700 1030 0 1 {name=lCIN9_b lab=OUTN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1300 0 0 {name=CLN0 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1270 0 1 {name=lCLN0_t lab=OUTN}
+C {devices/lab_pin.sym} 800 1330 0 1 {name=lCLN0_b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1300 0 0 {name=CLN1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 1270 0 1 {name=lCLN1_t lab=OUTN}
+C {devices/lab_pin.sym} 900 1330 0 1 {name=lCLN1_b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1300 0 0 {name=CLN2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 1270 0 1 {name=lCLN2_t lab=OUTN}
+C {devices/lab_pin.sym} 1000 1330 0 1 {name=lCLN2_b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1300 0 0 {name=CLN3 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 1270 0 1 {name=lCLN3_t lab=OUTN}
+C {devices/lab_pin.sym} 1100 1330 0 1 {name=lCLN3_b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1300 0 0 {name=CLN4 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 1270 0 1 {name=lCLN4_t lab=OUTN}
+C {devices/lab_pin.sym} 1200 1330 0 1 {name=lCLN4_b lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MNADACH L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=lMNADACH_0 lab=DACHB}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=lMNADACH_1 lab=P2D}
