@@ -21,3 +21,13 @@ the OTA tracks it, and the waveform peak fell to 0.45 FS with the settled peak
 at 0.41 FS. The resistor is shared by both references so that the slower edge
 stays linear, and the charge left on Cs1 at the end of p2d (under 1e-3) only
 scales a1.
+
+SNDR read low from the mean of a short record
+---------------------------------------------
+
+The first sine run at typ read 46.9 dB, all of its noise in bin 0. The 1024
+bits summed to 2, so their plain mean was 2/1024, and subtracting it before
+the Hann window left a windowed step whose energy fell in bin 0, 47 dB below
+the signal. The ideal loop shows the same 46.9 dB whenever its record does not
+sum to zero. The SNDR now removes the windowed mean, which leaves bin 0 empty,
+and the same run reads 71.0 dB. Test meas-2.3b keeps the case.

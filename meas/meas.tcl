@@ -67,16 +67,23 @@ proc jolcif::meas::inband_sndr {bits sample_rate band_edge bin} {
         error "signal bin $bin is outside the band (bins 2 to [expr {$band - 1}])"
     }
 
-    # Remove the mean and apply a periodic Hann window
-    set mean [expr {[tcl::mathop::+ {*}$bits] / double($count)}]
+    # Remove the windowed mean and apply a periodic Hann window. The plain
+    # mean of a short bitstream is a multiple of 2/N and would leave a
+    # windowed step in bin 0.
+    set weights {}
+    for {set n 0} {$n < $count} {incr n} {
+        lappend weights [expr {0.5 - 0.5 * cos(2.0 * $pi * $n / $count)}]
+    }
+    set weighted_sum 0.0
+    foreach weight $weights value $bits {
+        set weighted_sum [expr {$weighted_sum + $weight * $value}]
+    }
+    set mean [expr {$weighted_sum / [tcl::mathop::+ {*}$weights]}]
     set windowed {}
     set window_power 0.0
-    set n 0
-    foreach value $bits {
-        set weight [expr {0.5 - 0.5 * cos(2.0 * $pi * $n / $count)}]
+    foreach weight $weights value $bits {
         lappend windowed [expr {$weight * ($value - $mean)}]
         set window_power [expr {$window_power + $weight * $weight}]
-        incr n
     }
     set spectrum [math::fourier::dft $windowed]
 

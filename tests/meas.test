@@ -16,17 +16,19 @@ proc close_to {expected actual tolerance} {
 }
 
 # Run the ideal second-order CIFF loop (k1 0.75, k2 0.25) on a sine
-proc ciff_bitstream {amplitude bin count} {
+proc ciff_bitstream {amplitude bin count {settle 0}} {
     global pi
     set first 0.0
     set second 0.0
     set bits {}
-    for {set n 0} {$n < $count} {incr n} {
+    for {set n -$settle} {$n < $count} {incr n} {
         set input [expr {$amplitude * sin(2.0 * $pi * $bin * $n / $count)}]
         set bit [expr {$input + 0.75 * $first + 0.25 * $second >= 0.0 ? 1 : -1}]
         set second [expr {$second + $first}]
         set first [expr {$first + $input - $bit}]
-        lappend bits $bit
+        if {$n >= 0} {
+            lappend bits $bit
+        }
     }
     return $bits
 }
@@ -123,6 +125,15 @@ test meas-2.3 {ideal loop at -3 dBFS reads its input amplitude} -body {
     list [close_to $amplitude [dict get $result amplitude_fs] 0.007] \
         [expr {[dict get $result sndr_db] > 60.0}] [dict get $result band_bin]
 } -result {1 1 65}
+
+test meas-2.3b {a record whose bits do not sum to zero keeps its SNDR} -body {
+    # After 3 cycles of settling the 1024 bits sum to -2. Removing their plain
+    # mean leaves a windowed step in bin 0 that read 46.9 dB.
+    set amplitude [expr {10.0 ** (-3.0 / 20.0)}]
+    set bits [ciff_bitstream $amplitude 2 1024 3]
+    list [tcl::mathop::+ {*}$bits] \
+        [expr {[dict get [inband_sndr $bits 2e6 16e3 2] sndr_db] > 60.0}]
+} -result {-2 1}
 
 test meas-2.4 {offset does not count as noise} -body {
     set plain [inband_sndr [noisy_sine 0.5 101 4096 0.01 11] 1.0 0.25 101]

@@ -13,6 +13,7 @@ C {devices/opin.sym} -400 160 0 0 {name=p5 lab=VB}
 C {devices/opin.sym} -400 200 0 0 {name=p6 lab=DOUT}
 C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=VSS}
+T {StrongARM comparator} -400 -330 0 0 0.5 0.5 {}
 T {StrongARM latch} -40 -90 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M7
 W=0.42
@@ -32,7 +33,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=CK}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {reset: output high in a phase of 250 ns} 120 -12 0 0 0.2 0.2 {}
+T {precharge, minimum, 250 ns to reset} 120 -12 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 110 0 0 {name=M8
 W=0.42
 L=0.15
@@ -51,7 +52,7 @@ C {devices/lab_pin.sym} 20 80 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 110 0 0 {name=l6 sig_type=std_logic lab=CK}
 C {devices/lab_pin.sym} 20 140 0 1 {name=l7 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 20 110 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {reset: output high in a phase of 250 ns} 120 98 0 0 0.2 0.2 {}
+T {precharge, minimum, 250 ns to reset} 120 98 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=M9
 W=0.42
 L=0.15
@@ -70,7 +71,7 @@ C {devices/lab_pin.sym} 20 190 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l10 sig_type=std_logic lab=CK}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l11 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {reset: clears the input-pair drain memory} 120 208 0 0 0.2 0.2 {}
+T {drain precharge, minimum, clears memory} 120 208 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 330 0 0 {name=M10
 W=0.42
 L=0.15
@@ -89,7 +90,7 @@ C {devices/lab_pin.sym} 20 300 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 330 0 0 {name=l14 sig_type=std_logic lab=CK}
 C {devices/lab_pin.sym} 20 360 0 1 {name=l15 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {reset: clears the input-pair drain memory} 120 318 0 0 0.2 0.2 {}
+T {drain precharge, minimum, clears memory} 120 318 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=M5
 W=0.84
 L=0.15
@@ -108,7 +109,7 @@ C {devices/lab_pin.sym} 20 410 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l18 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l19 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 20 440 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {latch PMOS, fast regeneration} 120 428 0 0 0.2 0.2 {}
+T {cross-coupled pull-up, regenerates in well under 1 ns} 120 428 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 550 0 0 {name=M6
 W=0.84
 L=0.15
@@ -127,7 +128,7 @@ C {devices/lab_pin.sym} 20 520 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 550 0 0 {name=l22 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 20 580 0 1 {name=l23 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {latch PMOS, fast regeneration} 120 538 0 0 0.2 0.2 {}
+T {cross-coupled pull-up, regenerates in well under 1 ns} 120 538 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=M3
 W=1
 L=0.15
@@ -146,7 +147,7 @@ C {devices/lab_pin.sym} 20 630 0 1 {name=l25 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} -20 660 0 0 {name=l26 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l27 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} 20 660 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {latch NMOS, fast regeneration} 120 648 0 0 0.2 0.2 {}
+T {cross-coupled NMOS, regenerates in well under 1 ns} 120 648 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 770 0 0 {name=M4
 W=1
 L=0.15
@@ -165,7 +166,7 @@ C {devices/lab_pin.sym} 20 740 0 1 {name=l29 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} -20 770 0 0 {name=l30 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l31 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {latch NMOS, fast regeneration} 120 758 0 0 0.2 0.2 {}
+T {cross-coupled NMOS, regenerates in well under 1 ns} 120 758 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=M1
 W=8
 L=0.5
@@ -184,7 +185,7 @@ C {devices/lab_pin.sym} 20 850 0 1 {name=l33 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} -20 880 0 0 {name=l34 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 20 910 0 1 {name=l35 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 20 880 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {input pair, L 0.5 and 2 um2 for a few mV offset} 120 868 0 0 0.2 0.2 {}
+T {input pair, 4 um2 for about 4 mV offset sigma} 120 868 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 990 0 0 {name=M2
 W=8
 L=0.5
@@ -203,7 +204,7 @@ C {devices/lab_pin.sym} 20 960 0 1 {name=l37 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} -20 990 0 0 {name=l38 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 20 1020 0 1 {name=l39 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 20 990 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {input pair, L 0.5 and 2 um2 for a few mV offset} 120 978 0 0 0.2 0.2 {}
+T {input pair, 4 um2 for about 4 mV offset sigma} 120 978 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=M0
 W=2
 L=0.15
@@ -222,8 +223,10 @@ C {devices/lab_pin.sym} 20 1070 0 1 {name=l41 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} -20 1100 0 0 {name=l42 sig_type=std_logic lab=CK}
 C {devices/lab_pin.sym} 20 1130 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 1100 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {tail, sets the integration current} 120 1088 0 0 0.2 0.2 {}
-T {output buffers} 860 -90 0 0 0.4 0.4 {}
+T {tail, 1 mV decided in under 1 ns} 120 1088 0 0 0.2 0.2 {}
+T {latch buffers} 860 -90 0 0 0.4 0.4 {}
+T {Keep these buffers. With the NAND gates on the latch directly, the latch load} 860 -170 0 0 0.2 0.2 {}
+T {depends on the held state and gives about 1 mV of hysteresis.} 860 -145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M23
 W=0.42
 L=0.15
@@ -242,7 +245,7 @@ C {devices/lab_pin.sym} 920 -30 0 1 {name=l45 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l46 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l47 sig_type=std_logic lab=DECP}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l48 sig_type=std_logic lab=VDD}
-T {minimum, light load on the latch} 1020 -12 0 0 0.2 0.2 {}
+T {minimum, light and even load on the latch} 1020 -12 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 110 0 0 {name=M24
 W=0.42
 L=0.15
@@ -261,7 +264,7 @@ C {devices/lab_pin.sym} 920 80 0 1 {name=l49 sig_type=std_logic lab=DECP}
 C {devices/lab_pin.sym} 880 110 0 0 {name=l50 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 920 140 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 110 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {minimum, light load on the latch} 1020 98 0 0 0.2 0.2 {}
+T {minimum, light and even load on the latch} 1020 98 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 220 0 0 {name=M25
 W=0.42
 L=0.15
@@ -280,7 +283,7 @@ C {devices/lab_pin.sym} 920 190 0 1 {name=l53 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 880 220 0 0 {name=l54 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 920 250 0 1 {name=l55 sig_type=std_logic lab=DECN}
 C {devices/lab_pin.sym} 920 220 0 1 {name=l56 sig_type=std_logic lab=VDD}
-T {minimum, light load on the latch} 1020 208 0 0 0.2 0.2 {}
+T {minimum, light and even load on the latch} 1020 208 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 330 0 0 {name=M26
 W=0.42
 L=0.15
@@ -299,7 +302,7 @@ C {devices/lab_pin.sym} 920 300 0 1 {name=l57 sig_type=std_logic lab=DECN}
 C {devices/lab_pin.sym} 880 330 0 0 {name=l58 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 920 360 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 330 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {minimum, light load on the latch} 1020 318 0 0 0.2 0.2 {}
+T {minimum, light and even load on the latch} 1020 318 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 440 0 0 {name=M27
 W=0.84
 L=0.15
@@ -395,7 +398,7 @@ C {devices/lab_pin.sym} 1820 -30 0 1 {name=l77 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l78 sig_type=std_logic lab=SETN}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l79 sig_type=std_logic lab=V}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l80 sig_type=std_logic lab=VDD}
-T {NAND pull-up, 15 fF of DAC gating} 1920 -12 0 0 0.2 0.2 {}
+T {NAND pull-up, drives 15 fF of DAC gating} 1920 -12 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 110 0 0 {name=M12
 W=0.84
 L=0.15
@@ -414,7 +417,7 @@ C {devices/lab_pin.sym} 1820 80 0 1 {name=l81 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1780 110 0 0 {name=l82 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 1820 140 0 1 {name=l83 sig_type=std_logic lab=V}
 C {devices/lab_pin.sym} 1820 110 0 1 {name=l84 sig_type=std_logic lab=VDD}
-T {NAND pull-up, 15 fF of DAC gating} 1920 98 0 0 0.2 0.2 {}
+T {NAND pull-up, drives 15 fF of DAC gating} 1920 98 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 220 0 0 {name=M13
 W=1
 L=0.15
@@ -471,7 +474,7 @@ C {devices/lab_pin.sym} 1820 410 0 1 {name=l93 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1780 440 0 0 {name=l94 sig_type=std_logic lab=RESETN}
 C {devices/lab_pin.sym} 1820 470 0 1 {name=l95 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 1820 440 0 1 {name=l96 sig_type=std_logic lab=VDD}
-T {NAND pull-up, 15 fF of DAC gating} 1920 428 0 0 0.2 0.2 {}
+T {NAND pull-up, drives 15 fF of DAC gating} 1920 428 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 550 0 0 {name=M16
 W=0.84
 L=0.15
@@ -490,7 +493,7 @@ C {devices/lab_pin.sym} 1820 520 0 1 {name=l97 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1780 550 0 0 {name=l98 sig_type=std_logic lab=V}
 C {devices/lab_pin.sym} 1820 580 0 1 {name=l99 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 1820 550 0 1 {name=l100 sig_type=std_logic lab=VDD}
-T {NAND pull-up, 15 fF of DAC gating} 1920 538 0 0 0.2 0.2 {}
+T {NAND pull-up, drives 15 fF of DAC gating} 1920 538 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 660 0 0 {name=M17
 W=1
 L=0.15
@@ -586,7 +589,7 @@ C {devices/lab_pin.sym} 2720 190 0 1 {name=l117 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2680 220 0 0 {name=l118 sig_type=std_logic lab=DOUTB}
 C {devices/lab_pin.sym} 2720 250 0 1 {name=l119 sig_type=std_logic lab=DOUT}
 C {devices/lab_pin.sym} 2720 220 0 1 {name=l120 sig_type=std_logic lab=VDD}
-T {flip-flop D and 20 fF of wiring} 2820 208 0 0 0.2 0.2 {}
+T {drives flip-flop D and 20 fF of wiring} 2820 208 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 330 0 0 {name=M22
 W=0.42
 L=0.15
@@ -605,4 +608,4 @@ C {devices/lab_pin.sym} 2720 300 0 1 {name=l121 sig_type=std_logic lab=DOUT}
 C {devices/lab_pin.sym} 2680 330 0 0 {name=l122 sig_type=std_logic lab=DOUTB}
 C {devices/lab_pin.sym} 2720 360 0 1 {name=l123 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2720 330 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {flip-flop D and 20 fF of wiring} 2820 318 0 0 0.2 0.2 {}
+T {drives flip-flop D and 20 fF of wiring} 2820 318 0 0 0.2 0.2 {}

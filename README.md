@@ -1,0 +1,136 @@
+# JOLCIF
+
+JOLCIF is a second-order, single-bit, fully differential switched-capacitor
+delta-sigma modulator on SKY130. It converts the 16 kHz baseband of a
+sub-GHz receiver at a 2 MHz clock (OSR 64) from the shared 1.8 V supply
+(1.62 to 1.98 V) between -40 and 85 C. The loop is a chain of integrators with
+weighted feed-forward summation (CIFF). The input is fed forward to the
+quantizer, so both integrators carry only shaped quantization error, and the
+noise transfer function is (z-1)^2/(z^2-1.25z+0.5). Full scale (FS) is the
+differential reference VREFP - VREFN = 0.9 V, and the bitstream DOUT reads as
++1 (high) or -1 (low).
+
+```
+            +-----------------------------------------------+ c0 = 1
+            |                                               v
+ INP/INN ---+--> [int1: a1 = 0.3] --+--> [int2: a2 = 2/3] --+--> summer --> comparator --> DOUT
+              ^   sc1 + ota + cmfb  |     sc2 + ota + cmfb  |    C0:C1:C2     StrongARM,
+              |                     +-----------------------+    = 4:10:5     SR latch
+              |                       c1 = 2.5       c2 = 1.25                    |
+              +----------------- 1-bit DAC (VREFP/VREFN) on Cs1 <----------------+
+   clkgen: p1, p1d, p2, p2d and complements from CLK     bias: IBIAS -> 2 uA and 1 uA
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up
+
+You need the tools below on the PATH, and the SKY130 PDK under `$PDK_ROOT`
+(default `/opt/pdk`). Two commands do all the rest:
+
+    make run      # the modulator at typical: the sine spectrum and its SNDR
+    make check    # measurement tests, then signoff run on each configuration
+
+`make run` netlists the schematics into `build/` and runs the sine bench at
+the typical corner through `signoff sim`. `make check` runs the Tcl tests
+(`tclsh tests/all.tcl`) and then `signoff run` on every configuration in
+`signoff/`. CI (`.ci/run`) installs the Debian packages, calls `make check`
+and prints `signoff/pending`.
+
+| Tool | Used for |
+|---|---|
+| signoff | the project's sign-off: it runs the benches at every corner and holds each figure to its limit |
+| ngspice 45 | every simulation |
+| xschem | netlisting the leaf cells |
+| tclsh 8.6 with tcllib (math::fourier) | the measurement package and its tests |
+| GNU make | the build |
+
+## Sign-off
+
+`signoff run signoff/jolcif.toml` is the sign-off. Its last line is the
+verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed stands in `signoff/pending`, the list of figures not
+met yet and of parts not built yet. The locked limits of the specification are
+kept in `signoff/jolcif.limits.toml`, an exact copy that the configuration
+includes, and the project adds one row of its own (swing_waveform, the first
+OTA waveform peak). While you design, `signoff sim signoff/jolcif.toml BENCH
+--corner typ` runs one bench at one corner.
+
+## Ports
+
+| Port | Direction | Level |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V (1.62 to 1.98 V) |
+| INP, INN | input | VCM plus or minus up to FS/2 each, through the source impedance |
+| VREFP, VREFN | input | 1.35 V and 0.45 V |
+| VCM | input | 0.9 V |
+| IBIAS | input | 2 uA into the pin |
+| CLK | input | 2 MHz, 0 to VDD, phase 1 while high |
+| DOUT | output | bitstream, high reads as +1, valid at the rising edge of CLK |
+
+## Design
+
+| Cell | Kind | Contents |
+|---|---|---|
+| jolcif | SPICE (`spice/jolcif.spice`) | the modulator, with estimated wire loads between blocks |
+| int1, int2 | SPICE (`spice/int1.spice`, `spice/int2.spice`) | ota, cmfb and sc1 or sc2, with the OTA inputs (gp, gn), summing nodes (sp, sn) and CMFB control (cmc) brought out |
+| ota | xschem | folded-cascode OTA, NMOS input pair, own cascode bias from its IB current |
+| cmfb | xschem | dynamic switched-capacitor common-mode feedback |
+| sc1 | xschem | Cs1 (3 units of 5x5 um) and Ci1 (10 units), input, DAC and summing switches, DAC gating, output load and DAC resistor |
+| sc2 | xschem | Cs2 (2 units of 4x4 um) and Ci2 (3 units) with their switches |
+| summer | xschem | passive feed-forward summer C0:C1:C2 = 4:10:5 units of 3x3 um |
+| comparator | xschem | StrongARM latch, NAND SR latch and DOUT buffer |
+| clkgen | xschem | non-overlapping phases, delayed phases and complements |
+| bias | xschem | cascode mirror tree from IBIAS |
+
+Phase 1 (CLK high) samples the input on Cs1 and I1 on Cs2, and puts U, I1 and
+I2 on the summer's bottom plates while its top plate floats. The comparator
+decides at the falling edge of p1. In phase 2 the Cs1 bottom plate is switched
+to VREFP or VREFN by V at p2d, Cs2 moves a2 I1 onto Ci2, and the summer is
+reset to VCM. Every switch that passes a mid-rail voltage is a low-threshold
+transmission gate, and every capacitor is a cap_mim_m3_1 unit.
+
+The DAC step at p2d moves the Cs1 bottom plate by up to 0.77 V per side. Each
+first-integrator output carries five 5x5 um MIM units of load, and a shared
+186 kohm poly resistor between the reference switches and the bottom plate
+spreads the DAC charge over about 30 ns, so the first OTA tracks the step
+instead of being thrown the wrong way (see `doc/failures.rst`).
+
+## Benches
+
+Each bench is a plain ngspice deck in `benches/` with a Tcl post script that
+reads its raw file through the measurement package in `meas/`. The level
+bench is a command bench, because it will run the model as well. Signals and
+the clock come through a real source impedance (1 kohm per input side, 50 ohm
+for CLK and the references) with 1 ns clock edges, and DOUT drives a
+sky130_fd_sc_hd__dfxtp_1 flip-flop.
+
+| Bench | Circuit | Record | Figures |
+|---|---|---|---|
+| sine | jolcif | 64 + 1024 cycles, -3 dBFS on bin 2 (3.9 kHz) | sndr_db, amplitude_fs |
+| swing | jolcif | 50 + 300 cycles, -3 dBFS at 4.4 kHz, input peak at cycle 200 | peak_fs (settled, ends of p1 and p2d), raw_peak_fs (waveform), i2_peak_fs, fit_gain |
+| level | jolcif | 50 + 400 cycles, DC input at half scale | mean |
+| supply | int1, comparator and clkgen in a first-order loop | 20 + 250 cycles with a 50 mV 16 kHz supply tone, then with a 50 mV differential tone | rejection_db |
+| loop1, loop2 | all blocks, DAC held at V = 1 against a full-scale input | 20 cycles, then AC with CLK low | gain_db, pm_deg |
+| startup | jolcif | supply ramp over 10 us, then 30 cycles | cm_error_mv |
+| power | jolcif | 10 + 50 cycles at -3 dBFS | total_uw |
+| cpu | jolcif | 40 cycles | seconds_per_cycle |
+
+The SNDR removes the mean, applies a Hann window and counts every in-band bin
+(up to 16 kHz) outside the three signal bins as noise and distortion. Bin 2
+puts the third harmonic inside the band. The supply figure compares the 16 kHz
+content of the reconstructed input u[n] = (I1[n+1] - I1[n])/a1 + V[n] in the
+two runs. The loop benches settle the circuit, hold the summing nodes and the
+CMFB control nodes at their settled voltages through 1 TH inductors, and
+measure the loop gain with differential Tian probes between sp and gp.
+
+## CPU time
+
+CPU_LINE
+
+## Documents
+
+- `doc/design_review.rst`: each finding of the design review, its fix and the run that covers it.
+- `doc/failures.rst`: each design failure met, with its cause and fix.
