@@ -8,13 +8,12 @@ set start 100e-9
 set first 20
 set count 250
 set fullscale 0.9
-set a1 0.3
 set tone 0.05
 set frequency 16e3
 
-# 16 kHz content of u[n], volts at the input, for one run
+# 16 kHz content of the integrator input, volts, for one run
 proc input_tone {path} {
-    global period start first count fullscale a1 frequency env
+    global period start first count fullscale frequency env
     set vectors [raw_vectors $path]
     set time [dict get $vectors time]
     set instants {}
@@ -25,7 +24,9 @@ proc input_tone {path} {
                          n [sample_waveform $time [dict get $vectors v(i1n)] $instants] {expr {$p - $n}}]
     set bits [sample_bitstream $time [dict get $vectors v(dout)] \
         [lmap t $instants {expr {$t + $period}}] [expr {$env(SIGNOFF_VDD) / 2.0}]]
-    expr {$fullscale * [reconstructed_tone $integrator $bits $a1 $fullscale $frequency 2e6]}
+    set result [fitted_tone $integrator $bits $fullscale $frequency 2e6]
+    puts "note: [file rootname [file tail $path]] integrator gain [format %.4f [dict get $result a1]]"
+    expr {$fullscale * [dict get $result amplitude_fs]}
 }
 
 set supply [input_tone [file join $env(SIGNOFF_DIR) supply_tone.raw]]

@@ -31,3 +31,14 @@ the Hann window left a windowed step whose energy fell in bin 0, 47 dB below
 the signal. The ideal loop shows the same 46.9 dB whenever its record does not
 sum to zero. The SNDR now removes the windowed mean, which leaves bin 0 empty,
 and the same run reads 71.0 dB. Test meas-2.3b keeps the case.
+
+Supply rejection floor from the nominal integrator gain
+-------------------------------------------------------
+
+The supply bench rebuilt the integrator input with the nominal a1 of 0.3. The
+transistor integrator has an a1 about 2% lower, so u[n] kept 2% of the
+bitstream, and with mismatch the first-order loop's idle tones fell near
+16 kHz. A run with no supply tone at all read 45.7 dB in the worst of four
+mismatch samples. The bench now fits a1 together with the tone (steps
+regressed on V[n], a DC term and the 16 kHz sine and cosine), and the same
+quiet run reads 55.3 dB or better. Test meas-5.2 keeps the case.

@@ -4,7 +4,7 @@ package require math::fourier
 
 namespace eval jolcif::meas {
     namespace export sample_waveform sample_bitstream inband_sndr \
-        fit_known_sine settled_peak raw_peak pick_worst reconstructed_tone
+        fit_known_sine settled_peak raw_peak pick_worst fitted_tone
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -175,38 +175,41 @@ proc jolcif::meas::pick_worst {mode named} {
     return [list $worst_name $worst]
 }
 
-# Rebuild the loop input u[n] = (I1[n+1] - I1[n]) / (a1 FS) + V[n] from the
-# settled first-integrator samples and return its amplitude at one frequency,
-# in units of full scale
-proc jolcif::meas::reconstructed_tone {integrator bits a1 fullscale frequency sample_rate} {
+# Return a dict with amplitude_fs, the amplitude of the first integrator's
+# input at one frequency in units of full scale, and a1, its gain fitted from
+# the record. The steps (I1[n+1] - I1[n]) / FS are regressed on V[n], a DC term
+# and a sine and cosine at the frequency. Fitting a1 keeps the bits out of the
+# result, where u[n] = (I1[n+1] - I1[n]) / (a1 FS) + V[n] with the nominal a1
+# passes the loop's own tones on in proportion to the gain error.
+proc jolcif::meas::fitted_tone {integrator bits fullscale frequency sample_rate} {
     variable pi
     set count [llength $integrator]
-    if {[llength $bits] != $count || $count < 5} {
-        error "tone needs at least five integrator samples, one per bit"
+    if {[llength $bits] != $count || $count < 6} {
+        error "tone needs at least six integrator samples, one per bit"
     }
 
-    # Rebuild the input
-    set scale [expr {double($a1) * $fullscale}]
-    set input {}
-    for {set n 0} {$n < $count - 1} {incr n} {
-        lappend input [expr {([lindex $integrator $n+1] - [lindex $integrator $n])
-            / $scale + [lindex $bits $n]}]
-    }
-
-    # Fit sine, cosine and offset
+    # Collect the steps and the regressors
+    set steps {}
     set sine {}
     set cosine {}
     for {set n 0} {$n < $count - 1} {incr n} {
+        lappend steps [expr {([lindex $integrator $n+1] - [lindex $integrator $n]) / double($fullscale)}]
         set angle [expr {2.0 * $pi * $frequency * $n / $sample_rate}]
         lappend sine [expr {sin($angle)}]
         lappend cosine [expr {cos($angle)}]
     }
     set ones [lrepeat [expr {$count - 1}] 1.0]
-    lassign [LeastSquares [list $sine $cosine $ones] $input] in_phase quadrature
-    return [expr {hypot($in_phase, $quadrature)}]
+
+    # Fit steps = a1 (c + s sin + k cos - V)
+    lassign [LeastSquares [list [lrange $bits 0 end-1] $ones $sine $cosine] $steps] \
+        bit_term - in_phase quadrature
+    set gain [expr {-$bit_term}]
+    if {$gain <= 0.0} {
+        error "fitted integrator gain $gain is not positive"
+    }
+    return [dict create amplitude_fs [expr {hypot($in_phase, $quadrature) / $gain}] a1 $gain]
 }
 
-# Solve the least-squares fit of values to a sum of basis columns
 proc jolcif::meas::LeastSquares {columns values} {
     set size [llength $columns]
 

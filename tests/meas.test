@@ -264,29 +264,43 @@ proc integrate {inputs bits a1 fullscale} {
     return $integrator
 }
 
-test meas-5.1 {tone of a first-order loop comes back within 1%} -body {
+# Run a first-order loop in volts with a given true integrator gain
+proc first_order {inputs a1 fullscale} {
     set state 0.0
     set integrator {}
     set bits {}
-    foreach n [indices 200] {
-        set input [expr {0.3 + 0.05 * sin(2.0 * $pi * 16e3 * $n / 2e6 + 0.3)}]
+    foreach input $inputs {
         set bit [expr {$state >= 0.0 ? 1 : -1}]
         lappend integrator $state
         lappend bits $bit
-        set state [expr {$state + 0.3 * 0.9 * ($input - $bit)}]
+        set state [expr {$state + $a1 * $fullscale * ($input - $bit)}]
     }
-    close_to 0.05 [reconstructed_tone $integrator $bits 0.3 0.9 16e3 2e6] 0.0005
-} -result 1
+    list $integrator $bits
+}
 
-test meas-5.2 {integrator term carries the tone when the bits do not} -body {
-    # Alternating bits have no content at 16 kHz over the 250 rebuilt
-    # samples (two whole cycles), so a wrong integrator gain shows in full.
-    set bits [lmap n [indices 251] {expr {$n % 2 ? -1 : 1}}]
-    set inputs [lmap n [indices 251] {expr {0.05 * cos(2.0 * $pi * 16e3 * $n / 2e6)}}]
-    set integrator [integrate $inputs $bits 0.3 0.9]
-    list [close_to 0.05 [reconstructed_tone $integrator $bits 0.3 0.9 16e3 2e6] 0.0005] \
-        [close_to 0.025 [reconstructed_tone $integrator $bits 0.6 0.9 16e3 2e6] 0.00025]
+test meas-5.1 {tone of a first-order loop comes back within 1%} -body {
+    set inputs [lmap n [indices 251] {expr {0.3 + 0.05 * sin(2.0 * $pi * 16e3 * $n / 2e6 + 0.3)}}]
+    lassign [first_order $inputs 0.3 0.9] integrator bits
+    set result [fitted_tone $integrator $bits 0.9 16e3 2e6]
+    list [close_to 0.05 [dict get $result amplitude_fs] 0.0005] \
+        [close_to 0.3 [dict get $result a1] 0.0015]
 } -result {1 1}
+
+test meas-5.2 {a gain error of the integrator keeps the bits out} -body {
+    # A DC input of 0.0123 FS puts an idle tone of the loop near 12 kHz. With
+    # a1 11% low, the nominal rebuild u = dI1/(0.3 FS) + V reads that tone at
+    # 16 kHz; the fit reads nothing there.
+    set inputs [lrepeat 251 0.0123]
+    lassign [first_order $inputs 0.267 0.9] integrator bits
+    set result [fitted_tone $integrator $bits 0.9 16e3 2e6]
+    set nominal [lmap this [lrange $integrator 0 end-1] next [lrange $integrator 1 end] bit [lrange $bits 0 end-1] {
+        expr {($next - $this) / (0.3 * 0.9) + $bit}
+    }]
+    set leak [expr {hypot([fit_known_sine $nominal [instants 250 2e6] 16e3 0.0 1.0],
+        [fit_known_sine $nominal [instants 250 2e6] 16e3 [expr {$pi / 2}] 1.0])}]
+    list [expr {[dict get $result amplitude_fs] < 1e-6}] [expr {$leak > 5e-4}] \
+        [close_to 0.267 [dict get $result a1] 0.0005]
+} -result {1 1 1}
 
 test meas-5.3 {bits with their own tone leave the input tone alone} -body {
     # Square-wave bits at 16 kHz carry far more tone than the input, so a
@@ -294,11 +308,24 @@ test meas-5.3 {bits with their own tone leave the input tone alone} -body {
     set bits [lmap n [indices 251] {expr {$n % 125 < 62 ? 1 : -1}}]
     set inputs [lmap n [indices 251] {expr {0.05 * sin(2.0 * $pi * 16e3 * $n / 2e6 + 1.0)}}]
     set integrator [integrate $inputs $bits 0.3 0.9]
-    close_to 0.05 [reconstructed_tone $integrator $bits 0.3 0.9 16e3 2e6] 0.0005
+    close_to 0.05 [dict get [fitted_tone $integrator $bits 0.9 16e3 2e6] amplitude_fs] 0.0005
 } -result 1
 
-test meas-5.4 {unequal record lengths fail} -body {
-    reconstructed_tone {0 0.1 0.2 0.1 0} {1 -1 1 -1} 0.3 0.9 16e3 2e6
+test meas-5.4 {a doubled tone reads double} -body {
+    set bits [lmap n [indices 251] {expr {$n % 125 < 62 ? 1 : -1}}]
+    set inputs [lmap n [indices 251] {expr {0.1 * sin(2.0 * $pi * 16e3 * $n / 2e6 + 1.0)}}]
+    set integrator [integrate $inputs $bits 0.3 0.9]
+    close_to 0.1 [dict get [fitted_tone $integrator $bits 0.9 16e3 2e6] amplitude_fs] 0.001
+} -result 1
+
+test meas-5.5 {swapped integrator outputs fail} -body {
+    set bits [lmap n [indices 251] {expr {$n % 125 < 62 ? 1 : -1}}]
+    set integrator [integrate [lrepeat 251 0.0] $bits 0.3 0.9]
+    fitted_tone [lmap value $integrator {expr {-$value}}] $bits 0.9 16e3 2e6
+} -returnCodes error -match glob -result {fitted integrator gain * is not positive}
+
+test meas-5.6 {unequal record lengths fail} -body {
+    fitted_tone {0 0.1 0.2 0.1 0 0.1} {1 -1 1 -1 1} 0.9 16e3 2e6
 } -returnCodes error -match glob -result {tone needs*one per bit}
 
 cleanupTests
