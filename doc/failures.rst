@@ -15,12 +15,13 @@ limited to about 2 uA of output current, could slew back.
 
 A load of five 5x5 um MIM units on each output (the divider then passes a
 quarter of the step) brought the waveform peak to 0.73 FS. A shared DAC
-resistor of 186 kohm (four res_high_po segments) between the reference
-switches and the Cs1 bottom plate then spreads the charge over about 30 ns, so
-the OTA tracks it, and the waveform peak fell to 0.45 FS with the settled peak
-at 0.41 FS. The resistor is shared by both references so that the slower edge
-stays linear, and the charge left on Cs1 at the end of p2d (under 1e-3) only
-scales a1.
+resistor between the reference switches and the Cs1 bottom plate then spreads
+the charge so that the OTA can track it. With 186 kohm (four res_high_po
+segments, about 30 ns with Cs1) the waveform peak fell to 0.45 FS with the
+settled peak at 0.41 FS. The resistor is shared by both references so that the
+slower edge stays linear. It was later cut to 93 kohm (see the supply
+rejection with mismatch below), which leaves the waveform peak at 0.49 FS at
+typ.
 
 SNDR read low from the mean of a short record
 ---------------------------------------------
@@ -42,3 +43,29 @@ bitstream, and with mismatch the first-order loop's idle tones fell near
 mismatch samples. The bench now fits a1 together with the tone (steps
 regressed on V[n], a DC term and the 16 kHz sine and cosine), and the same
 quiet run reads 55.3 dB or better. Test meas-5.2 keeps the case.
+
+Supply rejection with mismatch
+------------------------------
+
+With the fitted measurement, four of eight mismatch samples at typ read
+between 45.0 and 50 dB against the 50 dB row. Runs with one block at a time on
+a quiet supply (four samples each) showed the path. The OTA, the CMFB, the
+bias tree and the sc1 switch bodies on a quiet supply left the worst sample
+between 48 and 50 dB. The clock generator on a quiet supply gave 54.0 dB or
+better, and of its phases the p1 drive of the top-plate switches in sc1
+mattered most (47.0 dB worst with only that drive on the noisy supply). The
+runs then showed that the figure follows how completely the DAC charge moves
+within p2:
+
+- Cs1, Ci1 and the output load in 7x7 um units with the OTA current kept
+  (slower first integrator): 38.3 dB worst of eight.
+- The first OTA at twice its current (IBIAS raised to 4 uA in a scratch
+  bench only): 49.1 dB worst of eight.
+- The DAC resistor raised to 279 kohm (45 ns with Cs1): 36.4 dB worst of
+  eight.
+- The DAC resistor cut to 93 kohm (15 ns with Cs1): 52.6 dB worst of eight,
+  which meets the row.
+
+The charge still on Cs1 when p2 opens is a gain error that the supply and the
+mismatch of the DAC switches modulate, so the DAC resistor is now 93 kohm (two
+segments) and the first OTA current is unchanged.

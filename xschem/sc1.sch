@@ -86,17 +86,9 @@ C {devices/lab_pin.sym} 1400 90 0 1 {name=lrP0b lab=DACP1}
 C {devices/lab_pin.sym} 1380 60 0 0 {name=lrP0c lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1500 60 0 0 {name=RP1 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 30 0 1 {name=lrP1a lab=DACP1}
-C {devices/lab_pin.sym} 1500 90 0 1 {name=lrP1b lab=DACP2}
+C {devices/lab_pin.sym} 1500 90 0 1 {name=lrP1b lab=BPP}
 C {devices/lab_pin.sym} 1480 60 0 0 {name=lrP1c lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 60 0 0 {name=RP2 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1600 30 0 1 {name=lrP2a lab=DACP2}
-C {devices/lab_pin.sym} 1600 90 0 1 {name=lrP2b lab=DACP3}
-C {devices/lab_pin.sym} 1580 60 0 0 {name=lrP2c lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1700 60 0 0 {name=RP3 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1700 30 0 1 {name=lrP3a lab=DACP3}
-C {devices/lab_pin.sym} 1700 90 0 1 {name=lrP3b lab=BPP}
-C {devices/lab_pin.sym} 1680 60 0 0 {name=lrP3c lab=VSS}
-T {DAC resistor: 4 x 46 kohm, shared by both references so the slowed DAC edge stays linear} 1400 120 0 0 0.2 0.2 {}
+T {DAC resistor: 2 x 46 kohm, shared by both references so the slowed DAC edge stays linear} 1400 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -200 0 0 {name=CSP0 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -230 0 1 {name=lCSP0_t lab=TPP}
 C {devices/lab_pin.sym} 800 -170 0 1 {name=lCSP0_b lab=BPP}
@@ -210,16 +202,8 @@ C {devices/lab_pin.sym} 1400 990 0 1 {name=lrN0b lab=DACN1}
 C {devices/lab_pin.sym} 1380 960 0 0 {name=lrN0c lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1500 960 0 0 {name=RN1 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 930 0 1 {name=lrN1a lab=DACN1}
-C {devices/lab_pin.sym} 1500 990 0 1 {name=lrN1b lab=DACN2}
+C {devices/lab_pin.sym} 1500 990 0 1 {name=lrN1b lab=BPN}
 C {devices/lab_pin.sym} 1480 960 0 0 {name=lrN1c lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 960 0 0 {name=RN2 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1600 930 0 1 {name=lrN2a lab=DACN2}
-C {devices/lab_pin.sym} 1600 990 0 1 {name=lrN2b lab=DACN3}
-C {devices/lab_pin.sym} 1580 960 0 0 {name=lrN2c lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1700 960 0 0 {name=RN3 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1700 930 0 1 {name=lrN3a lab=DACN3}
-C {devices/lab_pin.sym} 1700 990 0 1 {name=lrN3b lab=BPN}
-C {devices/lab_pin.sym} 1680 960 0 0 {name=lrN3c lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 700 0 0 {name=CSN0 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 670 0 1 {name=lCSN0_t lab=TPN}
 C {devices/lab_pin.sym} 800 730 0 1 {name=lCSN0_b lab=BPN}
