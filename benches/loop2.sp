@@ -5,27 +5,24 @@ JOLCIF integrator 2 loop gain in the integrating phase
 .control
 set num_threads=1
 
-* settle 20 cycles, stop late in phase 2
+* settle 20 cycles, stop late in phase 2. Both summing nodes are held at
+* their mean, because a microvolt between them rails the open-loop OTA at DC.
 save v(s1p) v(s1n) v(cmc1) v(s2p) v(s2n) v(cmc2)
 tran 10n 10.095u
 let last = length(time) - 1
-let s1p_end = v(s1p)[last]
-set s1p_hold = "$&s1p_end"
-let s1n_end = v(s1n)[last]
-set s1n_hold = "$&s1n_end"
+let s1_end = (v(s1p)[last] + v(s1n)[last])/2
+set s1_hold = "$&s1_end"
 let cmc1_end = v(cmc1)[last]
 set cmc1_hold = "$&cmc1_end"
-let s2p_end = v(s2p)[last]
-set s2p_hold = "$&s2p_end"
-let s2n_end = v(s2n)[last]
-set s2n_hold = "$&s2n_end"
+let s2_end = (v(s2p)[last] + v(s2n)[last])/2
+set s2_hold = "$&s2_end"
 let cmc2_end = v(cmc2)[last]
 set cmc2_hold = "$&cmc2_end"
-alterparam hold_s1p = $s1p_hold
-alterparam hold_s1n = $s1n_hold
+alterparam hold_s1p = $s1_hold
+alterparam hold_s1n = $s1_hold
 alterparam hold_cmc1 = $cmc1_hold
-alterparam hold_s2p = $s2p_hold
-alterparam hold_s2n = $s2n_hold
+alterparam hold_s2p = $s2_hold
+alterparam hold_s2n = $s2_hold
 alterparam hold_cmc2 = $cmc2_hold
 
 * voltage injection with CLK held low

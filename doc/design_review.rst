@@ -49,7 +49,9 @@ and no limit of the specification was eased.
      - minor
      - The summer holds until p2d, and the comparator, latch and DAC gating
        must finish within the p1-to-p2d gap.
-     - comparator timing at slow_cold and fast_hot (block benches)
+     - block benches outside CI at the three corners: the comparator decides
+       1 mV in 1.22 ns at slow_cold, and the p1-to-p2d gap is 8.1 ns at
+       fast_hot (schematic); no project bench keeps this yet
    * - The plan claimed 65 to 67 dB of ideal SQNR. At bin 19, -3.00 dBFS and
        zero start phase the ideal loop gives 63.6 dB.
      - minor

@@ -2,7 +2,10 @@ Design failures
 ===============
 
 Each failure met while the design was built is kept here with its cause and
-its fix.
+its fix. Every figure below comes from the schematic netlists, simulated with
+``signoff sim signoff/jolcif.toml BENCH`` at the corner named (typ unless
+stated) or with scratch copies of the same decks, and none from a model or an
+extracted layout.
 
 First OTA waveform peak from DAC feedthrough
 --------------------------------------------
@@ -69,3 +72,44 @@ within p2:
 The charge still on Cs1 when p2 opens is a gain error that the supply and the
 mismatch of the DAC switches modulate, so the DAC resistor is now 93 kohm (two
 segments) and the first OTA current is unchanged.
+
+Comparator flipped at p2d in the slow_cold swing run
+----------------------------------------------------
+
+With the 93 kohm DAC resistor the swing run at slow_cold read a settled peak
+of 0.563 FS. One cycle near cycle 307 had no DAC step, because the latched
+comparator and the SR latch changed state as p2d rose, 21 ns after a clean
+decision with 98 mV at its input. The run used ngspice's trapezoidal
+integration, which stepped across the p2d edge in 1 ns, and the latch landed
+in its other state. The same deck with Gear integration keeps the decision, so
+the flip is numerical, not a hazard of the circuit. Every bench now runs with
+method=gear, which the configuration sets for all simulations.
+
+Second OTA gain read low after the change to Gear
+-------------------------------------------------
+
+With method=gear the loop2 bench read 57.8 dB of OTA gain at typ, against
+74.6 dB before. The bench held each summing node at its own settled voltage,
+and with the OTA open at DC a few microvolts between them (the second
+integrator had not finished integrating a small I1) pushed its outputs toward
+a rail in the AC operating point. Both summing nodes of each integrator are
+now held at their mean, and loop2 reads 75.3 dB at typ.
+
+Waveform peak against supply rejection
+--------------------------------------
+
+The project's own swing_waveform row (first-OTA waveform peak at most 0.5 FS)
+is not met. The DAC resistor that bounds the feedthrough also decides how
+much DAC charge is left on Cs1 when p2 opens, and that charge made the supply
+rejection with mismatch fail. The recorded attempts, each with the five-unit
+output load in place:
+
+- 186 kohm DAC resistor: waveform peak 0.45 FS at typ, but supply rejection
+  45.7 dB in the worst of eight mismatch samples (Gear integration).
+- 279 kohm: settled swing 0.36 FS and waveform 0.39 FS at typ, supply
+  rejection 36.4 dB worst of eight (trapezoidal integration).
+- 93 kohm, as built: supply rejection 53.9 dB worst of eight, waveform peak
+  0.505 to 0.541 FS over the three corners.
+
+The supply row is the specification's, so the 93 kohm resistor stays and the
+waveform row stands in signoff/pending with its best figure.

@@ -94,9 +94,11 @@ transmission gate, and every capacitor is a cap_mim_m3_1 unit.
 
 The DAC step at p2d moves the Cs1 bottom plate by up to 0.77 V per side. Each
 first-integrator output carries five 5x5 um MIM units of load, and a shared
-186 kohm poly resistor between the reference switches and the bottom plate
-spreads the DAC charge over about 30 ns, so the first OTA tracks the step
-instead of being thrown the wrong way (see `doc/failures.rst`).
+93 kohm poly resistor between the reference switches and the bottom plate
+spreads the DAC charge over about 15 ns, so the first OTA tracks the step
+instead of being thrown the wrong way. A slower DAC edge lowers the waveform
+peak further but leaves charge on Cs1 that the supply modulates (see
+`doc/failures.rst`).
 
 ## Benches
 
