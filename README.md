@@ -23,7 +23,33 @@ differential reference VREFP - VREFN = 0.9 V, and the bitstream DOUT reads as
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (no layout is drawn yet),
+from one whole `signoff run signoff/jolcif.toml` on 2026-12-23 at the three
+corners: typ (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C)
+and fast_hot (ff, 1.98 V, 85 C, low R and C). The loop rows come from
+`signoff sim` runs of the loop benches at each corner after their last change.
+The worst corner is shown.
+
+| Row | Limit | Worst figure | Where | Bench |
+|---|---|---|---|---|
+| function_typ: in-band SNDR, -3 dBFS | at least 56 dB | 69.1 dB | typ | sine |
+| function: fitted signed gain | 0.95 to 1.05 | 0.993 | slow_cold | swing |
+| level: mean at half scale | 0.48 to 0.52 | 0.505 | typ | level |
+| swing: settled first-OTA peak | at most 0.5 FS | 0.419 FS | typ | swing |
+| swing_waveform (project row): first-OTA waveform peak | at most 0.5 FS | 0.541 FS, not met | typ | swing |
+| supply: rejection of a 50 mV 16 kHz tone | at least 50 dB | 59.3 dB | fast_hot | supply |
+| supply_mismatch: the same over 8 seeded samples | at least 50 dB | 53.9 dB | typ, sample 5 | supply |
+| ota1_gain | at least 55 dB | 76.8 dB | fast_hot | loop1 |
+| ota1_phase_margin | at least 55 deg | 92.4 deg | slow_cold | loop1 |
+| ota2_gain | at least 55 dB | 73.7 dB | fast_hot | loop2 |
+| ota2_phase_margin | at least 55 deg | 75.8 deg | fast_hot | loop2 |
+| startup: output CM error 20 cycles after the ramp | at most 50 mV | 7.2 mV | slow_cold | startup |
+| power: all bench sources | at most 150 uW | 46.0 uW | typ | power |
+
+The model rows (resolution, level_agreement and the two stretch rows), the
+decimator rows and the flow rows are not measured, because those parts are
+not built yet. `signoff/pending` lists them with every other open item, and
+`doc/failures.rst` records the attempts on swing_waveform.
 
 ## Set-up
 
@@ -130,7 +156,13 @@ measure the loop gain with differential Tian probes between sp and gp.
 
 ## CPU time
 
-CPU_LINE
+`make cpu` runs 40 cycles of the whole modulator at typical and prints the CPU
+time per clock cycle that ngspice reports. It read 1.01 s per cycle (schematic,
+Gear integration, one thread, 2026-12-23), on the 1 s budget of the plan. Gear
+integration costs about half again over the trapezoidal rule (0.66 s per
+cycle), which is what keeps the comparator's latched decision across the p2d
+edge at slow_cold. The sine bench (1088 cycles) is the longest run, about 18
+minutes, and a whole `signoff run` took 18 minutes on 8 cores.
 
 ## Documents
 
