@@ -24,11 +24,10 @@ differential reference VREFP - VREFN = 0.9 V, and the bitstream DOUT reads as
 ## Results
 
 Every figure below comes from the schematic netlists (no layout is drawn yet),
-from one whole `signoff run signoff/jolcif.toml` on 2026-12-23 at the three
-corners: typ (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C)
-and fast_hot (ff, 1.98 V, 85 C, low R and C). The loop rows come from
-`signoff sim` runs of the loop benches at each corner after their last change.
-The worst corner is shown.
+from the `signoff run signoff/jolcif.toml` that `.ci/run` made in a clean
+clone on 2026-12-23 (1083 s on 8 cores), at the three corners: typ (tt, 1.8 V,
+27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V,
+85 C, low R and C). The worst corner is shown.
 
 | Row | Limit | Worst figure | Where | Bench |
 |---|---|---|---|---|
@@ -158,11 +157,11 @@ measure the loop gain with differential Tian probes between sp and gp.
 
 `make cpu` runs 40 cycles of the whole modulator at typical and prints the CPU
 time per clock cycle that ngspice reports. It read 1.01 s per cycle (schematic,
-Gear integration, one thread, 2026-12-23), on the 1 s budget of the plan. Gear
+Gear integration, one thread, 2026-12-23), 1% over the 1 s budget of the plan. Gear
 integration costs about half again over the trapezoidal rule (0.66 s per
 cycle), which is what keeps the comparator's latched decision across the p2d
 edge at slow_cold. The sine bench (1088 cycles) is the longest run, about 18
-minutes, and a whole `signoff run` took 18 minutes on 8 cores.
+minutes, and the whole `signoff run` took 18 minutes on 8 cores.
 
 ## Documents
 
