@@ -11,14 +11,13 @@ differential reference VREFP - VREFN = 0.9 V, and the bitstream DOUT reads as
 +1 (high) or -1 (low).
 
 ```
-            +-----------------------------------------------+ c0 = 1
-            |                                               v
- INP/INN ---+--> [int1: a1 = 0.3] --+--> [int2: a2 = 2/3] --+--> summer --> comparator --> DOUT
-              ^   sc1 + ota + cmfb  |     sc2 + ota + cmfb  |    C0:C1:C2     StrongARM,
-              |                     +-----------------------+    = 4:10:5     SR latch
-              |                       c1 = 2.5       c2 = 1.25                    |
-              +----------------- 1-bit DAC (VREFP/VREFN) on Cs1 <----------------+
-   clkgen: p1, p1d, p2, p2d and complements from CLK     bias: IBIAS -> 2 uA and 1 uA
+ INP/INN --+-------------------------------------------------------- c0 = 1 --+
+           |                                                                  v
+           +--(+)--> [int1: a1 = 0.3] --+--> [int2: a2 = 2/3] -- c2 = 1.25 --> summer --> comparator --+--> DOUT
+               ^     sc1 + ota + cmfb   |    sc2 + ota + cmfb                  ^       StrongARM,      |
+               |                        +----------------------- c1 = 2.5 -----+       SR latch        |
+               +-------------------- 1-bit DAC (VREFP/VREFN) on Cs1 <----------------------------------+
+   clkgen: p1, p1d, p2, p2d and complements from CLK        bias: IBIAS -> 2 uA and 1 uA
 ```
 
 ## Results
