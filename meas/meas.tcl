@@ -210,6 +210,7 @@ proc jolcif::meas::fitted_tone {integrator bits fullscale frequency sample_rate}
     return [dict create amplitude_fs [expr {hypot($in_phase, $quadrature) / $gain}] a1 $gain]
 }
 
+# Solve the least-squares fit of values to a sum of basis columns
 proc jolcif::meas::LeastSquares {columns values} {
     set size [llength $columns]
 
