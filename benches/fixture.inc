@@ -13,8 +13,12 @@ rcm vcm_src vcm 50
 ibias vdd ibias pwl(0 {2u*start_level} {ramp} 2u)
 
 * clock with 1 ns edges through 50 ohm
-vclk clk_src 0 pulse(0 {vdd} {tclk} 1n 1n 249n 500n)
+vclk clk_src clk_start pulse(0 {vdd} {tclk} 1n 1n 249n 500n)
 rclk clk_src clk 50
+
+* Start in phase 1 for the first half of tclk, so the comparator makes one
+* decision before the first p2d and the DAC never sees an undecided latch.
+vclkstart clk_start 0 pulse({vdd*start_level} 0 {tclk/2} 1n 1n 1 2)
 
 * differential input through 1 kohm per side
 vinp inp_src 0 sin({0.9 + level/2} {amplitude/2} {fin} {tclk} 0 {phase})

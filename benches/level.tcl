@@ -15,7 +15,6 @@ set deck [open [file join $folder level.sp] w]
 puts $deck "JOLCIF level at half scale
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
-.include $root/spice/int1.spice
 .include $root/spice/int2.spice
 .include $root/spice/jolcif.spice
 .include $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

@@ -13,20 +13,19 @@ vdd vdd 0 {vdd}
 xdut inp inn vrefp vrefn vcm ibias clk dout vdd 0 jolcif
 xload clk dout 0 0 vdd vdd dload sky130_fd_sc_hd__dfxtp_1
 
-* 10 cycles of start-up, then 50 cycles of conversion
+* 10 cycles of start-up, then 50 cycles of conversion. The bias current
+* source hangs from vdd, so the vdd source already carries it.
 .control
 set num_threads=1
 save vdd#branch vrefp#branch vrefn#branch vcm#branch vinp#branch vinn#branch vclk#branch
 + v(vdd) v(vrefp) v(vrefn) v(vcm) v(inp) v(inn) v(clk)
 tran 10n 30.1u
 let pvdd = -v(vdd)*vdd#branch
-let pbias = v(vdd)*2u
 let pref = -(v(vrefp)*vrefp#branch + v(vrefn)*vrefn#branch + v(vcm)*vcm#branch)
 let pin = -(v(inp)*vinp#branch + v(inn)*vinn#branch)
 let pclk = -v(clk)*vclk#branch
-let ptotal = pvdd + pbias + pref + pin + pclk
+let ptotal = pvdd + pref + pin + pclk
 meas tran supply_w avg pvdd from=5.1u to=30.1u
-meas tran bias_w avg pbias from=5.1u to=30.1u
 meas tran reference_w avg pref from=5.1u to=30.1u
 meas tran input_w avg pin from=5.1u to=30.1u
 meas tran clock_w avg pclk from=5.1u to=30.1u

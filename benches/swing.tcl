@@ -44,8 +44,8 @@ set bits [sample_bitstream $time [dict get $vectors v(dout)] $samples [expr {$en
 set offsets [lmap t $decisions {expr {$t - $start}}]
 set gain [fit_known_sine $bits $offsets $frequency $phase $amplitude]
 
-puts "peak_fs = [format %.4f $peak]"
-puts "raw_peak_fs = [format %.4f $waveform]"
+puts "waveform_peak_fs = [format %.4f $waveform]"
+puts "settled_peak_fs = [format %.4f $peak]"
 puts "i2_peak_fs = [format %.4f $peak2]"
 puts "fit_gain = [format %.4f $gain]"
 puts "note: settled peak at [format %.3f [expr {$peak_at * 1e6}]] us, waveform peak at [format %.3f [expr {$waveform_at * 1e6}]] us"

@@ -12,12 +12,4 @@ xota GN GP OUTP OUTN CMC CMREF IB VDD VSS ota
 * common-mode feedback
 xcmfb OUTP OUTN CMC CMREF VCM P1 P1B P2 P2B VDD VSS cmfb
 
-* estimated wiring until the cell is drawn
-cwsp SP VSS 4f
-cwsn SN VSS 4f
-cwgp GP VSS 2f
-cwgn GN VSS 2f
-cwop OUTP VSS 10f
-cwon OUTN VSS 10f
-cwcmc CMC VSS 3f
 .ends int1
