@@ -34,12 +34,47 @@ check: netlist test
 	done
 
 # the modulator at typical: sine spectrum
-run: netlist
+run: netlist layout
 	signoff sim signoff/jolcif.toml sine --corner typ
 
 # CPU seconds per clock cycle of the whole modulator at typical
-cpu: netlist
+cpu: netlist layout
 	signoff sim signoff/jolcif.toml cpu --corner typ
 
 clean:
 	rm -rf $(BUILD)
+
+# first integrator layout in batch Magic, and its LVS schematic
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+.PHONY: layout
+layout: $(BUILD)/layout/int1.gds $(BUILD)/int1/int1.spice
+check: layout
+
+$(BUILD)/layout/int1.gds: layout/int1.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl </dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+$(BUILD)/int1/int1.spice: $(BUILD)/xschem/ota.spice $(BUILD)/xschem/cmfb.spice $(BUILD)/xschem/sc1.spice spice/int1.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+# picture of the first integrator layout
+doc/int1_layout.png: $(BUILD)/layout/int1.gds doc/int1_layout.py
+	$(PYTHON_EXE) doc/int1_layout.py $< $@
+
+# first integrator sweep of IB1 and the DAC resistor, outside CI
+# (make sweep-int1 SWEEP="-points '4:93 4:140' -corners typ" runs a part)
+.PHONY: sweep-int1 crossings
+sweep-int1: netlist
+	tclsh sweep/int1.tcl $(SWEEP)
+
+# each block's shortest bench once at the corner crossings, outside CI
+CROSSING_CORNERS := slow_cold,slow_cold_low_rc,fast_hot_low_vdd,fast_hot_high_rc
+CROSSING_BENCHES := loop1 loop2 supply startup $(if $(shell grep -s 'name = "latch"' signoff/jolcif.toml),latch)
+crossings: netlist layout
+	signoff sim crossings/jolcif.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	  --samples 0 -j 2 --out $(BUILD)/crossings; status=$$?; \
+	tclsh crossings/table.tcl $(BUILD)/crossings/spec/values.csv $(BUILD)/crossings/table.rst \
+	  && exit $$status

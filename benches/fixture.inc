@@ -18,7 +18,9 @@ rclk clk_src clk 50
 
 * Start in phase 1 for the first half of tclk, so the comparator makes one
 * decision before the first p2d and the DAC never sees an undecided latch.
-vclkstart clk_start 0 pulse({vdd*start_level} 0 {tclk/2} 1n 1n 1 2)
+* An AC run sets clk_start_level to 0, because its operating point must hold CLK low.
+.param clk_start_level=1
+vclkstart clk_start 0 pulse({vdd*start_level*clk_start_level} 0 {tclk/2} 1n 1n 1 2)
 
 * differential input through 1 kohm per side
 vinp inp_src 0 sin({0.9 + level/2} {amplitude/2} {fin} {tclk} 0 {phase})

@@ -6,6 +6,10 @@
 * full-scale input against V = 1 leaves the first integrator with no net charge each cycle
 .param amplitude=0 level=0.9 fin=4400 phase=0 tclk=100n
 .include $ROOT/benches/fixture.inc
+
+* The loop benches start in phase 2, because their AC operating point holds
+* CLK low and its transient must end in the same state.
+.param clk_start_level=0
 vdd vdd 0 {vdd}
 vv v 0 {vdd}
 vvb vb 0 0
@@ -49,3 +53,20 @@ lh2n s2n h2n 1e12
 vh2n h2n 0 {hold_s2n}
 lhc2 cmc2 hc2 1e12
 vhc2 hc2 0 {hold_cmc2}
+
+* The output common mode is open at DC with CMC held, so a few nanoamperes
+* of imbalance rail the outputs in the AC operating point. Each output is
+* tied to its settled voltage through 1 TH, linked only after the transient.
+.param hold_link=1e15 hold_i1p=0.9 hold_i1n=0.9 hold_i2p=0.9 hold_i2n=0.9
+lo1p i1p ho1p 1e12
+ro1p ho1p so1p {hold_link}
+vo1p so1p 0 {hold_i1p}
+lo1n i1n ho1n 1e12
+ro1n ho1n so1n {hold_link}
+vo1n so1n 0 {hold_i1n}
+lo2p i2p ho2p 1e12
+ro2p ho2p so2p {hold_link}
+vo2p so2p 0 {hold_i2p}
+lo2n i2n ho2n 1e12
+ro2n ho2n so2n {hold_link}
+vo2n so2n 0 {hold_i2n}

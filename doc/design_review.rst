@@ -95,9 +95,11 @@ and no limit of the specification was eased.
    * - The swing row passes on settled samples while the waveform exceeds the
        0.5 FS limit of the specification.
      - serious
-     - The swing bench prints the waveform peak, and the project's own row
-       swing_waveform judges it against 0.5 FS.
-     - swing_waveform row
+     - The swing row now judges the waveform peak over the whole record
+       (waveform_peak_fs), and the bench prints the settled peak beside it.
+       The first OTA runs at 4 uA, so it tracks the DAC step at p2d.
+     - swing row at three corners, on the extracted first integrator;
+       doc/int1_sweep.rst
    * - The transistor SNDR bench on bin 3 of 1024 puts the third harmonic at
        bin 9, just outside the 16 kHz band, so third-order distortion escapes
        the function_typ row.
@@ -106,3 +108,23 @@ and no limit of the specification was eased.
        on bin 6. The SNDR removes the mean before the Hann window and counts
        every in-band bin outside the signal's three.
      - function_typ row, and the SNDR tests of the measurements
+   * - The benches' 10 ns time-step cap let steps cross the StrongARM reset,
+       and V changed about 6 ns after the rising edge of CLK in most cycles.
+       Figures that hinge on internal edges could pass on integration error.
+     - serious
+     - Gear runs with trtol=1, the cheapest setting checked whose swing,
+       supply and sine figures and latch count match runs with a 1 ns cap.
+       The benches start in phase 1, so the comparator decides once before
+       the first p2d.
+     - doc/accuracy.rst; latch bench (latch_changes row) at three corners
+   * - The comparator deadline (1 mV decided, latched and gated before p2d)
+       was simulated only in scratch benches.
+     - minor
+     - The latch bench measures the decision time for 1 mV against the
+       p1-to-p2d gap at every corner.
+     - latch_deadline row at three corners
+   * - The power bench added v(vdd) times 2 uA for the bias current, which
+       the vdd source already carries.
+     - minor
+     - Each source is counted once.
+     - power row

@@ -98,18 +98,45 @@ now held at their mean, and loop2 reads 75.3 dB at typ.
 Waveform peak against supply rejection
 --------------------------------------
 
-The project's own swing_waveform row (first-OTA waveform peak at most 0.5 FS)
-is not met. The DAC resistor that bounds the feedthrough also decides how
-much DAC charge is left on Cs1 when p2 opens, and that charge made the supply
-rejection with mismatch fail. The recorded attempts, each with the five-unit
-output load in place:
+With the swing row judging the waveform peak, the first integrator at 2 uA
+read 0.541 FS at typ, 0.505 FS at slow_cold and 0.539 FS at fast_hot. The DAC
+resistor that bounds the feedthrough also decides how much DAC charge is left
+on Cs1 when p2 opens, and that charge made the supply rejection with mismatch
+fail. The recorded attempts, each with the five-unit output load in place:
 
 - 186 kohm DAC resistor: waveform peak 0.45 FS at typ, but supply rejection
   45.7 dB in the worst of eight mismatch samples (Gear integration).
 - 279 kohm: settled swing 0.36 FS and waveform 0.39 FS at typ, supply
   rejection 36.4 dB worst of eight (trapezoidal integration).
-- 93 kohm, as built: supply rejection 53.9 dB worst of eight, waveform peak
-  0.505 to 0.541 FS over the three corners.
+- 93 kohm: supply rejection 53.9 dB worst of eight, waveform peak 0.505 to
+  0.541 FS over the three corners.
 
-The supply row is the specification's, so the 93 kohm resistor stays and the
-waveform row stands in signoff/pending with its best figure.
+The loop1 unity-gain frequency was only 10 to 14 MHz against a 15 ns DAC
+edge, so the OTA could not follow the step. The bias tree now gives the first
+OTA 4 uA in four mirror units (it had two), the 93 kohm resistor stays, and
+the sweep in doc/int1_sweep.rst records the current and resistor that were
+tried.
+
+Latch moved at the StrongARM reset
+----------------------------------
+
+With a 10 ns time-step cap and ngspice's default truncation-error control, V
+and DOUT changed about 6 ns after the rising edge of CLK, when the StrongARM
+resets, in 271 of 350 cycles of the swing record at typ. Steps of up to 10 ns
+crossed the reset edge, which no breakpoint marks, and the SR latch landed in
+its other state for a moment. Cutting the cap to 1 ns or tightening the
+truncation-error control removes every such change. The benches now run with
+``trtol=1`` (doc/accuracy.rst), and the latch bench counts any change of V
+outside its decision window at every corner.
+
+First OTA gain lost to coupling onto CMC in the first drawing
+-------------------------------------------------------------
+
+The first extraction of the drawn first integrator read 54.4 dB of loop1
+gain at typ against 79 dB on the schematic. Long parallel metal1 tracks
+coupled 17 fF from CMREF and up to 9 fF from the CMFB refresh nodes onto CMC,
+so the output common mode settled 49 mV high. The loop bench holds CMC at its
+settled value, and the OTA was then measured with its outputs at 1.32 V and
+its PMOS cascodes in triode. The trunks of the high-impedance nets now run
+beside the device rows at a wider pitch, CMC sees 5 fF from CMREF, and the
+extracted gain is 79.0 dB at typ (``signoff run signoff/int1.toml``).

@@ -1,5 +1,6 @@
 package ifneeded jolcif::meas 1.0 [list apply {{dir} {
     source [file join $dir raw.tcl]
     source [file join $dir meas.tcl]
+    source [file join $dir edges.tcl]
     package provide jolcif::meas 1.0
 }} $dir]

@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 20 480 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 450 0 0 {name=l16 sig_type=std_logic lab=IBIAS}
 T {mirror unit, 1 uA, long for matching} 150 440 0 0 0.25 0.25 {}
-T {IB1, 2 uA} 580 -80 0 0 0.4 0.4 {}
+T {IB1, 4 uA in four units, so the first OTA tracks the DAC step at p2d} 580 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 0 0 0 {name=MOUT1CAS1
 W=2
 L=1
@@ -165,6 +165,83 @@ C {devices/lab_pin.sym} 640 480 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 640 450 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 600 450 0 0 {name=l32 sig_type=std_logic lab=IBIAS}
 T {mirror unit, 1 uA} 770 440 0 0 0.25 0.25 {}
+T {IB1, units 3 and 4} 1820 -80 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 0 0 0 {name=MOUT1CAS3
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1880 -30 0 1 {name=l61 sig_type=std_logic lab=IB1}
+C {devices/lab_pin.sym} 1880 30 0 1 {name=l62 sig_type=std_logic lab=out1_mid}
+C {devices/lab_pin.sym} 1880 0 0 1 {name=l63 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1840 0 0 0 {name=l64 sig_type=std_logic lab=cascode}
+T {cascode unit, output resistance about 400 MOhm} 2010 -10 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 150 0 0 {name=MOUT1SINK3
+W=4
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1880 120 0 1 {name=l65 sig_type=std_logic lab=out1_mid}
+C {devices/lab_pin.sym} 1880 180 0 1 {name=l66 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1880 150 0 1 {name=l67 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1840 150 0 0 {name=l68 sig_type=std_logic lab=IBIAS}
+T {mirror unit, 1 uA} 2010 140 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 300 0 0 {name=MOUT1CAS4
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1880 270 0 1 {name=l69 sig_type=std_logic lab=IB1}
+C {devices/lab_pin.sym} 1880 330 0 1 {name=l70 sig_type=std_logic lab=out1_mid}
+C {devices/lab_pin.sym} 1880 300 0 1 {name=l71 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1840 300 0 0 {name=l72 sig_type=std_logic lab=cascode}
+T {cascode unit, output resistance about 400 MOhm} 2010 290 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 450 0 0 {name=MOUT1SINK4
+W=4
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1880 420 0 1 {name=l73 sig_type=std_logic lab=out1_mid}
+C {devices/lab_pin.sym} 1880 480 0 1 {name=l74 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1880 450 0 1 {name=l75 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1840 450 0 0 {name=l76 sig_type=std_logic lab=IBIAS}
+T {mirror unit, 1 uA} 2010 440 0 0 0.25 0.25 {}
 T {IB2, 1 uA} 1200 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 0 0 0 {name=MOUT2CAS
 W=2

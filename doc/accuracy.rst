@@ -1,0 +1,98 @@
+Integration accuracy
+====================
+
+Every bench runs with Gear integration, a 10 ns time-step cap and
+``trtol=1`` (``[spice] options`` in ``signoff/jolcif.toml``). Edges made inside
+the circuit, such as the StrongARM reset and the DAC gate, are not
+breakpoints. With ngspice's default truncation-error control (``trtol=7``) a
+10 ns cap let steps cross the reset, and the latch then moved V and DOUT about
+6 ns after the rising edge of CLK, outside the decision window. Tightening the
+truncation-error control removes these changes at a lower cost than cutting
+the cap.
+
+How the setting was chosen
+--------------------------
+
+The runs below use copies of the deck that ``signoff sim signoff/jolcif.toml
+swing --corner typ`` wrote on the schematic of the modulator as it stood
+before the first-integrator repair (first OTA at 2 uA, int1 not yet drawn),
+with V saved as well. Only the options line and the cap of the ``tran`` line
+were changed. A change of V counts as outside the decision window when it
+falls more than 40 ns after the falling edge of CLK, where p2d has risen. The
+six swing runs ran together on the 8-core machine. The CPU time per clock
+cycle is ngspice's total analysis time over the 350 cycles.
+
+.. list-table:: Swing record at typ, 350 cycles
+   :header-rows: 1
+
+   * - Options
+     - Cap
+     - CPU per cycle
+     - V changes outside the window
+     - Waveform peak
+     - Settled peak
+   * - gear
+     - 10 ns
+     - 1.00 s
+     - 271
+     - 0.498 FS
+     - 0.379 FS
+   * - gear trtol=1
+     - 10 ns
+     - 1.67 s
+     - 0
+     - 0.507 FS
+     - 0.388 FS
+   * - gear reltol=1e-4
+     - 10 ns
+     - 1.91 s
+     - 0
+     - 0.520 FS
+     - 0.394 FS
+   * - gear trtol=1
+     - 1 ns
+     - 2.19 s
+     - 0
+     - 0.525 FS
+     - 0.414 FS
+   * - gear reltol=1e-4
+     - 1 ns
+     - 2.44 s
+     - 0
+     - 0.519 FS
+     - 0.415 FS
+
+The loop is chaotic, so runs that differ by a few microvolts at one
+decision part ways there and then sample other cycles of the same signal.
+The ``trtol=1`` runs with 10 ns and 1 ns caps give the same bitstream for the
+first 89 cycles. Over those cycles their settled first-integrator samples
+agree within 0.0016 FS, and their waveform peaks (the DAC dip included) are
+0.4783 and 0.4791 FS. After the runs part, their whole-record figures differ
+by about 0.02 FS, which is the spread that the choice of cycles gives and not
+integration error. The swing limit must therefore be met with more margin
+than that spread.
+
+The supply bench at typ with ``trtol=1`` reads 86.1 dB with a 10 ns cap and
+82.0 dB with a 1 ns cap. Both are supply gains below 1e-4, where a few
+microvolts decide the figure, and far above the 50 dB row.
+
+The worst mismatch sample of the supply bench (sample 3 of 8, seed as
+signoff sets it) reads 56.8 dB with the 10 ns cap and 59.5 dB with the 1 ns
+cap.
+
+The sine record (1088 cycles, a copy of the sine deck on the same circuit)
+kept every change of V inside its window with both caps. It reads 72.2 dB of
+SNDR with the 10 ns cap (1.56 s of CPU per cycle) and 68.7 dB with the 1 ns
+cap (2.10 s per cycle), with the same signal amplitude of 0.708 FS. The two
+bitstreams part early, and the 3.5 dB between them is the spread of a
+1024-point spectrum over trajectories of this loop, against a row of 56 dB.
+
+Cheaper settings
+----------------
+
+In a shorter record of 80 cycles (same deck, four runs together)
+``trtol=2`` and ``trtol=3`` also kept V inside its window, at 0.85 and 0.80
+times the CPU of ``trtol=1``, and ``trtol=2`` did so over the whole 350-cycle
+swing record as well. Neither was compared against a run with a ten times
+smaller cap on the supply and sine benches, so the project keeps ``trtol=1``,
+the cheapest setting checked on all of them.
