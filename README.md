@@ -57,8 +57,9 @@ You need the tools below on the PATH, and the SKY130 PDK under `$PDK_ROOT`
     make run      # the modulator at typical: the sine spectrum and its SNDR
     make check    # measurement tests, then signoff run on each configuration
 
-`make run` netlists the schematics into `build/` and runs the sine bench at
-the typical corner through `signoff sim`. `make check` runs the Tcl tests
+`make run` netlists the schematics into `build/`, draws the first integrator
+with Magic into `build/layout/`, and runs the sine bench at the typical
+corner through `signoff sim`. `make check` runs the Tcl tests
 (`tclsh tests/all.tcl`) and then `signoff run` on every configuration in
 `signoff/`. CI (`.ci/run`) installs the Debian packages, calls `make check`
 and prints `signoff/pending`.
@@ -68,6 +69,7 @@ and prints `signoff/pending`.
 | signoff | the project's sign-off: it runs the benches at every corner and holds each figure to its limit |
 | ngspice 45 | every simulation |
 | xschem | netlisting the leaf cells |
+| Magic, Netgen, KLayout | drawing the first integrator, and its DRC, LVS and extraction inside signoff |
 | tclsh 8.6 with tcllib (math::fourier) | the measurement package and its tests |
 | GNU make | the build |
 
@@ -78,8 +80,10 @@ verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending`, the list of figures not
 met yet and of parts not built yet. The locked limits of the specification are
 kept in `signoff/jolcif.limits.toml`, an exact copy that the configuration
-includes, and the project adds one row of its own (swing_waveform, the first
-OTA waveform peak). While you design, `signoff sim signoff/jolcif.toml BENCH
+includes. The project adds two rows of its own, latch_changes and
+latch_deadline, for the comparator. `signoff run signoff/int1.toml` signs the
+drawn first integrator off alone (DRC, LVS, extraction, and the loop1 rows on
+its extraction), with a planted layout fault. While you design, `signoff sim signoff/jolcif.toml BENCH
 --corner typ` runs one bench at one corner.
 
 ## Ports
@@ -99,7 +103,8 @@ OTA waveform peak). While you design, `signoff sim signoff/jolcif.toml BENCH
 | Cell | Kind | Contents |
 |---|---|---|
 | jolcif | SPICE (`spice/jolcif.spice`) | the modulator, with estimated wire loads between blocks |
-| int1, int2 | SPICE (`spice/int1.spice`, `spice/int2.spice`) | ota, cmfb and sc1 or sc2, with the OTA inputs (gp, gn), summing nodes (sp, sn) and CMFB control (cmc) brought out |
+| int1 | SPICE (`spice/int1.spice`), drawn by `layout/int1.tcl` | ota, cmfb and sc1, with the OTA inputs (gp, gn), summing nodes (sp, sn) and CMFB control (cmc) brought out; simulated from its extracted layout |
+| int2 | SPICE (`spice/int2.spice`) | ota, cmfb and sc2, with the same test access and estimated wire loads |
 | ota | xschem | folded-cascode OTA, NMOS input pair, own cascode bias from its IB current |
 | cmfb | xschem | dynamic switched-capacitor common-mode feedback |
 | sc1 | xschem | Cs1 (3 units of 5x5 um) and Ci1 (10 units), input, DAC and summing switches, DAC gating, output load and DAC resistor |
@@ -107,7 +112,7 @@ OTA waveform peak). While you design, `signoff sim signoff/jolcif.toml BENCH
 | summer | xschem | passive feed-forward summer C0:C1:C2 = 4:10:5 units of 3x3 um |
 | comparator | xschem | StrongARM latch, NAND SR latch and DOUT buffer |
 | clkgen | xschem | non-overlapping phases, delayed phases and complements |
-| bias | xschem | cascode mirror tree from IBIAS |
+| bias | xschem | cascode mirror tree from IBIAS, 4 uA to the first OTA and 1 uA to the second |
 
 Phase 1 (CLK high) samples the input on Cs1 and I1 on Cs2, and puts U, I1 and
 I2 on the summer's bottom plates while its top plate floats. The comparator
@@ -136,13 +141,15 @@ sky130_fd_sc_hd__dfxtp_1 flip-flop.
 | Bench | Circuit | Record | Figures |
 |---|---|---|---|
 | sine | jolcif | 64 + 1024 cycles, -3 dBFS on bin 2 (3.9 kHz) | sndr_db, amplitude_fs |
-| swing | jolcif | 50 + 300 cycles, -3 dBFS at 4.4 kHz, input peak at cycle 200 | peak_fs (settled, ends of p1 and p2d), raw_peak_fs (waveform), i2_peak_fs, fit_gain |
+| swing | jolcif | 50 + 300 cycles, -3 dBFS at 4.4 kHz, input peak at cycle 200 | waveform_peak_fs (whole waveform), settled_peak_fs (ends of p1 and p2d), i2_peak_fs, fit_gain |
 | level | jolcif | 50 + 400 cycles, DC input at half scale | mean |
 | supply | int1, comparator and clkgen in a first-order loop | 20 + 250 cycles with a 50 mV 16 kHz supply tone, then with a 50 mV differential tone | rejection_db |
 | loop1, loop2 | all blocks, DAC held at V = 1 against a full-scale input | 20 cycles, then AC with CLK low | gain_db, pm_deg |
 | startup | jolcif | supply ramp over 10 us, then 30 cycles | cm_error_mv |
 | power | jolcif | 10 + 50 cycles at -3 dBFS | total_uw |
 | cpu | jolcif | 40 cycles | seconds_per_cycle |
+| latch | summer, comparator, clkgen, bias, int1 and int2 as loads | 32 cycles of a fixed input sequence from 1 mV to 400 mV of both signs | changes_outside, decision_ns, gap_ns, margin_ns |
+| int1 loop1 (`signoff/int1.toml`) | extracted int1 with the other blocks from their netlists | as loop1 | gain_db, pm_deg |
 
 The SNDR removes the mean, applies a Hann window and counts every in-band bin
 (up to 16 kHz) outside the three signal bins as noise and distortion. Bin 2
@@ -150,7 +157,22 @@ puts the third harmonic inside the band. The supply figure compares the 16 kHz
 content of the reconstructed input u[n] = (I1[n+1] - I1[n])/a1 + V[n] in the
 two runs. The loop benches settle the circuit, hold the summing nodes and the
 CMFB control nodes at their settled voltages through 1 TH inductors, and
-measure the loop gain with differential Tian probes between sp and gp.
+measure the loop gain with differential Tian probes between sp and gp. They
+also tie each OTA output to its settled voltage through 1 TH and 1 kohm,
+because with CMC held the output common mode is open at DC. The loop benches
+start in phase 2 and every other bench in phase 1, so the comparator decides
+once before the first p2d.
+
+The latch bench feeds a fixed sequence through the summer with the sc1 DAC
+gating on V and VB. It counts every crossing of VDD/2 by V outside the
+decision window (p1 falling to p2d rising), and for the 1 mV cycles it prints
+the decision time from p1 falling, the p1-to-p2d gap and the least margin
+between V and p2d. A 1 mV step at the summer inputs is 0.75 to 0.96 mV at the
+comparator, so the decision time is slightly pessimistic.
+
+Every bench runs with Gear integration, a 10 ns time-step cap and
+`trtol=1`. `doc/accuracy.rst` records how that setting was chosen against
+runs with a ten times smaller cap.
 
 ## CPU time
 
@@ -166,3 +188,5 @@ minutes, and the whole `signoff run` took 18 minutes on 8 cores.
 
 - `doc/design_review.rst`: each finding of the design review, its fix and the run that covers it.
 - `doc/failures.rst`: each design failure met, with its cause and fix.
+- `doc/accuracy.rst`: the integration setting and the runs that chose it.
+- `doc/int1_layout.png`: the drawn first integrator (made by `make doc/int1_layout.png`, which runs `doc/int1_layout.py` through KLayout).
