@@ -17,37 +17,53 @@ differential reference VREFP - VREFN = 0.9 V, and the bitstream DOUT reads as
                ^     sc1 + ota + cmfb   |    sc2 + ota + cmfb                  ^       StrongARM,      |
                |                        +----------------------- c1 = 2.5 -----+       SR latch        |
                +-------------------- 1-bit DAC (VREFP/VREFN) on Cs1 <----------------------------------+
-   clkgen: p1, p1d, p2, p2d and complements from CLK        bias: IBIAS -> 2 uA and 1 uA
+   clkgen: p1, p1d, p2, p2d and complements from CLK        bias: IBIAS -> 4 uA and 1 uA
 ```
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet),
-from the `signoff run signoff/jolcif.toml` that `.ci/run` made in a clean
-clone on 2026-12-23 (1083 s on 8 cores), at the three corners: typ (tt, 1.8 V,
-27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V,
-85 C, low R and C). The worst corner is shown.
+The first integrator (int1) is simulated from its extracted layout, and
+every other block from its schematic. The corners are typ (tt, 1.8 V, 27 C),
+slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C,
+low R and C). Each figure names its run, all from 2026-12-23:
 
-| Row | Limit | Worst figure | Where | Bench |
-|---|---|---|---|---|
-| function_typ: in-band SNDR, -3 dBFS | at least 56 dB | 69.1 dB | typ | sine |
-| function: fitted signed gain | 0.95 to 1.05 | 0.993 | slow_cold | swing |
-| level: mean at half scale | 0.48 to 0.52 | 0.505 | typ | level |
-| swing: settled first-OTA peak | at most 0.5 FS | 0.419 FS | typ | swing |
-| swing_waveform (project row): first-OTA waveform peak | at most 0.5 FS | 0.541 FS, not met | typ | swing |
-| supply: rejection of a 50 mV 16 kHz tone | at least 50 dB | 59.3 dB | fast_hot | supply |
-| supply_mismatch: the same over 8 seeded samples | at least 50 dB | 53.9 dB | typ, sample 5 | supply |
-| ota1_gain | at least 55 dB | 76.8 dB | fast_hot | loop1 |
-| ota1_phase_margin | at least 55 deg | 92.4 deg | slow_cold | loop1 |
-| ota2_gain | at least 55 dB | 73.7 dB | fast_hot | loop2 |
-| ota2_phase_margin | at least 55 deg | 75.8 deg | fast_hot | loop2 |
-| startup: output CM error 20 cycles after the ramp | at most 50 mV | 7.2 mV | slow_cold | startup |
-| power: all bench sources | at most 150 uW | 46.0 uW | typ | power |
+- CI: the `signoff run signoff/jolcif.toml` of `.ci/run` in a clean clone of
+  the commit that raised the bench time-outs.
+- sim: `signoff sim signoff/jolcif.toml BENCH --corner typ,slow_cold,fast_hot`
+  in the work tree of the same circuit (`--samples 8` for the mismatch run,
+  whose samples 7 and 8 were stopped before they ended).
+
+| Row | Limit | typ | slow_cold | fast_hot | Run |
+|---|---|---|---|---|---|
+| swing: first-OTA waveform peak | at most 0.5 FS | 0.443 FS | 0.403 FS | 0.401 FS | CI |
+| function: fitted signed gain | 0.95 to 1.05 | 1.032 | 1.030 | 0.993 | CI |
+| supply: rejection of a 50 mV 16 kHz tone | at least 50 dB | 70.0 dB | 63.9 dB | 67.6 dB | sim |
+| supply_mismatch: the same over 8 seeded samples at typ | at least 50 dB | 38.9 dB worst of 6, not met | | | sim |
+| ota1_gain (extracted) | at least 55 dB | 79.1 dB | 78.7 dB | 78.7 dB | sim |
+| ota1_phase_margin (extracted) | at least 55 deg | 88.9 deg | 90.4 deg | 88.2 deg | sim |
+| ota2_gain | at least 55 dB | 75.3 dB | 74.1 dB | 73.5 dB | sim |
+| ota2_phase_margin | at least 55 deg | 76.1 deg | 83.0 deg | 75.7 deg | sim |
+| latch_changes (project row) | at most 0 | 0 | 0 | 0 | sim |
+| latch_deadline (project row): margin of V before p2d | at least 0 ns | 10.45 ns | 19.22 ns | 7.15 ns | sim |
+
+The settled first-OTA peak, which no row judges, reads 0.429, 0.389 and
+0.385 FS in the same CI run. The function_typ, level, startup and power rows
+were not measured on this circuit before this page was written, and the CI
+run above was still running. `signoff run signoff/int1.toml` passes on its own
+(DRC, LVS, extraction, loop1 at three corners, and the planted layout
+fault), in a run made before the loop benches gained their output holds.
+
+The supply row with mismatch is the one row that fails. The nominal
+extraction rejects the supply tone by 64 to 70 dB, but three of the six
+mismatch samples that ended read 38.9, 39.7 and 43.6 dB. On the schematic the
+same row read 56.8 dB at 2 uA and 51.2 dB at 4 uA in the worst sample, so the
+drawn first integrator lowers the mismatch floor, and its outputs load VSS
+unequally (121 fF against 99 fF). The cause is not found yet, and
+`signoff/pending` lists the row with these figures.
 
 The model rows (resolution, level_agreement and the two stretch rows), the
 decimator rows and the flow rows are not measured, because those parts are
-not built yet. `signoff/pending` lists them with every other open item, and
-`doc/failures.rst` records the attempts on swing_waveform.
+not built yet. `signoff/pending` lists them with every other open item.
 
 ## Set-up
 
@@ -177,12 +193,14 @@ runs with a ten times smaller cap.
 ## CPU time
 
 `make cpu` runs 40 cycles of the whole modulator at typical and prints the CPU
-time per clock cycle that ngspice reports. It read 1.01 s per cycle (schematic,
-Gear integration, one thread, 2026-12-23), 1% over the 1 s budget of the plan. Gear
-integration costs about half again over the trapezoidal rule (0.66 s per
-cycle), which is what keeps the comparator's latched decision across the p2d
-edge at slow_cold. The sine bench (1088 cycles) is the longest run, about 18
-minutes, and the whole `signoff run` took 18 minutes on 8 cores.
+time per clock cycle that ngspice reports. On the schematic before the first
+integrator was drawn, with Gear integration and trtol=1, the sine record took
+1.56 s per cycle (a copy of the sine deck run alone, doc/accuracy.rst),
+against 1.00 s per cycle at the default tolerance. The CPU per cycle of the
+modulator with the extracted first integrator was not measured on a quiet
+machine. In the clean-clone CI run, with eight simulations at once, each
+350-cycle swing run took about 16 minutes, so the sine bench has 80 minutes
+and the swing, level and supply benches 40, 45 and 30.
 
 ## Documents
 
