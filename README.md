@@ -37,6 +37,7 @@ low R and C). Each figure names its run, all from 2026-12-23:
 |---|---|---|---|---|---|
 | swing: first-OTA waveform peak | at most 0.5 FS | 0.443 FS | 0.403 FS | 0.401 FS | CI |
 | function: fitted signed gain | 0.95 to 1.05 | 1.032 | 1.030 | 0.993 | CI |
+| level: mean at half scale (first integrator extracted) | 0.48 to 0.52 | 0.500 | 0.500 | 0.500 | CI |
 | supply: rejection of a 50 mV 16 kHz tone | at least 50 dB | 70.0 dB | 63.9 dB | 67.6 dB | sim |
 | supply_mismatch: the same over 8 seeded samples at typ | at least 50 dB | 38.9 dB worst of 6, not met | | | sim |
 | ota1_gain (extracted) | at least 55 dB | 79.1 dB | 78.7 dB | 78.7 dB | sim |
@@ -47,7 +48,7 @@ low R and C). Each figure names its run, all from 2026-12-23:
 | latch_deadline (project row): margin of V before p2d | at least 0 ns | 10.45 ns | 19.22 ns | 7.15 ns | sim |
 
 The settled first-OTA peak, which no row judges, reads 0.429, 0.389 and
-0.385 FS in the same CI run. The function_typ, level, startup and power rows
+0.385 FS in the same CI run. The function_typ, startup and power rows
 were not measured on this circuit before this page was written, and the CI
 run above was still running. `signoff run signoff/int1.toml` passes on its own
 (DRC, LVS, extraction, loop1 at three corners, and the planted layout
