@@ -29,26 +29,27 @@ low R and C). Each figure names its run, all from 2026-12-23:
 
 - CI: the `signoff run signoff/jolcif.toml` of `.ci/run` in a clean clone of
   the commit that raised the bench time-outs.
-- sim: `signoff sim signoff/jolcif.toml BENCH --corner typ,slow_cold,fast_hot`
-  in the work tree of the same circuit (`--samples 8` for the mismatch run,
-  whose samples 7 and 8 were stopped before they ended).
+- sim: `signoff sim signoff/jolcif.toml supply --corner typ --samples 8` in
+  the work tree of the same circuit, whose samples 7 and 8 were stopped
+  before they ended. The CI run gave the same figures for samples 1 to 5.
 
 | Row | Limit | typ | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
 | swing: first-OTA waveform peak | at most 0.5 FS | 0.443 FS | 0.403 FS | 0.401 FS | CI |
 | function: fitted signed gain | 0.95 to 1.05 | 1.032 | 1.030 | 0.993 | CI |
 | level: mean at half scale (first integrator extracted) | 0.48 to 0.52 | 0.500 | 0.500 | 0.500 | CI |
-| supply: rejection of a 50 mV 16 kHz tone | at least 50 dB | 70.0 dB | 63.9 dB | 67.6 dB | sim |
-| supply_mismatch: the same over 8 seeded samples at typ | at least 50 dB | 38.9 dB worst of 6, not met | | | sim |
-| ota1_gain (extracted) | at least 55 dB | 79.1 dB | 78.7 dB | 78.7 dB | sim |
-| ota1_phase_margin (extracted) | at least 55 deg | 88.9 deg | 90.4 deg | 88.2 deg | sim |
-| ota2_gain | at least 55 dB | 75.3 dB | 74.1 dB | 73.5 dB | sim |
-| ota2_phase_margin | at least 55 deg | 76.1 deg | 83.0 deg | 75.7 deg | sim |
-| latch_changes (project row) | at most 0 | 0 | 0 | 0 | sim |
-| latch_deadline (project row): margin of V before p2d | at least 0 ns | 10.45 ns | 19.22 ns | 7.15 ns | sim |
+| supply: rejection of a 50 mV 16 kHz tone | at least 50 dB | 70.0 dB | 63.9 dB | 67.6 dB | CI |
+| supply_mismatch: the same over 8 seeded samples at typ | at least 50 dB | 38.9 dB worst of 6, not met | | | sim, CI |
+| ota1_gain (extracted) | at least 55 dB | 79.1 dB | 78.7 dB | 78.7 dB | CI |
+| ota1_phase_margin (extracted) | at least 55 deg | 88.9 deg | 90.4 deg | 88.2 deg | CI |
+| ota2_gain | at least 55 dB | 75.3 dB | 74.1 dB | 73.5 dB | CI |
+| ota2_phase_margin | at least 55 deg | 76.1 deg | 83.0 deg | 75.7 deg | CI |
+| startup: output CM error 20 cycles after the ramp | at most 50 mV | 5.4 mV | 7.3 mV | 10.9 mV | CI |
+| latch_changes (project row) | at most 0 | 0 | 0 | 0 | CI |
+| latch_deadline (project row): margin of V before p2d | at least 0 ns | 10.45 ns | 19.22 ns | 7.15 ns | CI |
 
 The settled first-OTA peak, which no row judges, reads 0.429, 0.389 and
-0.385 FS in the same CI run. The function_typ, startup and power rows
+0.385 FS in the same CI run. The function_typ and power rows
 were not measured on this circuit before this page was written, and the CI
 run above was still running. `signoff run signoff/int1.toml` passes on its own
 (DRC, LVS, extraction, loop1 at three corners, and the planted layout
