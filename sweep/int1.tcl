@@ -6,7 +6,7 @@ set build [file join build sweep int1]
 set segment_kohm 46.5
 
 # Defaults
-set points {2:93 3:93 4:93 4:140}
+set points {2:93 4:93 2:93:3 4:93:3}
 set corners {typ slow_cold fast_hot}
 set benches {swing supply mismatch loop1 power}
 set samples 8

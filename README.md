@@ -35,6 +35,8 @@ low R and C). Each figure names its run, all from 2026-12-23:
 
 | Row | Limit | typ | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
+| function_typ: in-band SNDR, -3 dBFS | at least 56 dB | 68.6 dB | | | CI |
+| power: all bench sources | at most 150 uW | 65.6 uW | | | CI |
 | swing: first-OTA waveform peak | at most 0.5 FS | 0.443 FS | 0.403 FS | 0.401 FS | CI |
 | function: fitted signed gain | 0.95 to 1.05 | 1.032 | 1.030 | 0.993 | CI |
 | level: mean at half scale (first integrator extracted) | 0.48 to 0.52 | 0.500 | 0.500 | 0.500 | CI |
@@ -49,9 +51,8 @@ low R and C). Each figure names its run, all from 2026-12-23:
 | latch_deadline (project row): margin of V before p2d | at least 0 ns | 10.45 ns | 19.22 ns | 7.15 ns | CI |
 
 The settled first-OTA peak, which no row judges, reads 0.429, 0.389 and
-0.385 FS in the same CI run. The function_typ and power rows
-were not measured on this circuit before this page was written, and the CI
-run above was still running. `signoff run signoff/int1.toml` passes on its own
+0.385 FS in the same CI run. The CI run took about 61 minutes on 8 cores and ended SIGNOFF OPEN, with
+int1.toml at SIGNOFF PASS. `signoff run signoff/int1.toml` passes on its own
 (DRC, LVS, extraction, loop1 at three corners, and the planted layout
 fault), in a run made before the loop benches gained their output holds.
 
