@@ -98,8 +98,7 @@ and no limit of the specification was eased.
      - The swing row now judges the waveform peak over the whole record
        (waveform_peak_fs), and the bench prints the settled peak beside it.
        The first OTA runs at 4 uA, so it tracks the DAC step at p2d.
-     - swing row at three corners, on the extracted first integrator;
-       doc/int1_sweep.rst
+     - swing row at three corners, on the extracted first integrator
    * - The transistor SNDR bench on bin 3 of 1024 puts the third harmonic at
        bin 9, just outside the 16 kHz band, so third-order distortion escapes
        the function_typ row.

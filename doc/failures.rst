@@ -113,9 +113,17 @@ fail. The recorded attempts, each with the five-unit output load in place:
 
 The loop1 unity-gain frequency was only 10 to 14 MHz against a 15 ns DAC
 edge, so the OTA could not follow the step. The bias tree now gives the first
-OTA 4 uA in four mirror units (it had two), the 93 kohm resistor stays, and
-the sweep in doc/int1_sweep.rst records the current and resistor that were
-tried.
+OTA 4 uA in four mirror units (it had two), the 93 kohm resistor stays.
+
+Scratch runs of the supply bench on the schematic at 4 uA (worst mismatch
+sample, 51.3 dB with every block on the tone) traced the tone to the p2
+drive of the summing-node switches: the clock generator on a quiet supply
+gave 70.8 dB, and the p2 and p2b drive of sc1 alone from a quiet generator
+gave 64.0 dB. When p2 falls, the Cs1 bottom plate still hangs on the DAC
+resistor, so the switch charge splits by the supply-moved edge and the
+switch mismatch. Three 5x5 um MIM units from each Cs1 bottom plate to VSS
+raised that sample to 69.4 dB. This is not yet applied, because it changes
+the drawn sc1 array, so supply_mismatch stays open.
 
 Latch moved at the StrongARM reset
 ----------------------------------
