@@ -83,6 +83,7 @@ set mim_unit 5
 set cs_units 3
 set ci_units 10
 set load_units 5
+set bottom_units 3
 set cmfb_unit 3
 set sense_units 2
 set refresh_units 1
@@ -118,6 +119,14 @@ set track_pitch 0.7
 set mim_pitch 1.6
 set trunk_pitch 1.6
 set near_rows {CMREF refresh_p_bottom refresh_n_bottom refresh_p_top refresh_n_top CMC}
+
+# Switching nets and the supply carry the supply tone. Their tracks and trunks
+# are kept together and held a gap away from every other net, because a
+# coupling of a few femtofarads onto one bottom plate turned the tone into an
+# input error.
+set switching {P1 P1B P1D P1DB P2 P2B P2D V VB DACH DACHB DACL DACLB XDACH XDACL VDD}
+set quiet {VSS VCM VREFP VREFN IB cascode_n cascode_p diode_n stack_n stack_p}
+set gap_pitches 3
 
 set cell_dir build/layout/cells
 file mkdir $cell_dir
@@ -331,8 +340,54 @@ proc group_nets {row direction} {
     }
     return $nets
 }
+# Order a group by class: 0 other nets, 1 quiet nets, 2 switching nets
+proc net_class {net} {
+    global switching quiet
+    expr {$net in $switching ? 2 : ($net in $quiet ? 1 : 0)}
+}
+
+proc order_by_class {nets classes} {
+    set result {}
+    foreach class $classes {
+        foreach net $nets {
+            if {[net_class $net] == $class} {lappend result $net}
+        }
+    }
+    return $result
+}
+
+# Insert a gap marker wherever a switching net meets any other net
+proc with_gaps {nets} {
+    set result {}
+    set previous ""
+    foreach net $nets {
+        if {$previous ne "" && ([net_class $previous] == 2) != ([net_class $net] == 2)} {
+            lappend result |
+        }
+        lappend result $net
+        set previous $net
+    }
+    return $result
+}
+
+proc track_height {nets} {
+    global track_pitch gap_pitches
+    set height 0
+    foreach net $nets {
+        set height [expr {$height + ($net eq "|" ? $gap_pitches - 1 : 1) * $track_pitch}]
+    }
+    return $height
+}
+
 for {set row -1} {$row < $row_count} {incr row} {
-    set channel_groups($row) [list [group_nets $row up] [group_nets [expr {$row + 1}] down]]
+    set lower [order_by_class [group_nets $row up] {0 1 2}]
+    set upper [order_by_class [group_nets [expr {$row + 1}] down] {2 1 0}]
+    set gapped_lower [with_gaps $lower]
+    if {[llength $lower] && [llength $upper] &&
+            [lindex [with_gaps [list [lindex $lower end] [lindex $upper 0]]] 1] eq "|"} {
+        lappend gapped_lower |
+    }
+    set channel_groups($row) [list $gapped_lower [with_gaps $upper]]
 }
 
 # Capacitor arrays in common centroid, point symmetric, with a ring of dummies
@@ -510,23 +565,31 @@ set cmfb_grid [centroid_grid [list \
 set sc1_grid [centroid_grid [list \
     cs $cs_units {TPP BPP} {TPN BPN} \
     ci $ci_units {SP OUTP} {SN OUTN} \
-    load $load_units {OUTP VSS} {OUTN VSS}]]
+    load $load_units {OUTP VSS} {OUTN VSS} \
+    bottom $bottom_units {BPP VSS} {BPN VSS}]]
 lassign [mim_array int1_cmfb_caps $cmfb_unit $cmfb_grid] cmfb_exits cmfb_width cmfb_height
 lassign [mim_array int1_sc1_caps $mim_unit $sc1_grid] sc1_exits sc1_width sc1_height
 
 # Trunks on metal2, one for each net that leaves its channel
 foreach net [concat $ports VDD VSS] {incr uses($net) 2}
 for {set row -1} {$row < $row_count} {incr row} {
-    foreach net [concat {*}$channel_groups($row)] {incr uses($net)}
+    foreach net [concat {*}$channel_groups($row)] {
+        if {$net ne "|"} {incr uses($net)}
+    }
 }
 foreach exit [concat $cmfb_exits $sc1_exits] {incr uses([lindex $exit 0]) 2}
 set trunk_nets [lsort -dictionary [lmap net [array names uses] {
     expr {$uses($net) > 1 ? $net : [continue]}
 }]]
 # high-impedance nets take the trunks next to the rows, so their tracks across the band stay short
-set trunk_nets [concat [lmap net $trunk_nets {expr {$net in $near_rows ? [continue] : $net}}] $near_rows]
+set far_nets [lmap net $trunk_nets {expr {$net in $near_rows ? [continue] : $net}}]
+set trunk_nets [concat [order_by_class $far_nets {0 1 2}] $near_rows]
 set index 0
-foreach net $trunk_nets {
+foreach net [with_gaps $trunk_nets] {
+    if {$net eq "|"} {
+        set index [expr {$index + $gap_pitches - 1}]
+        continue
+    }
     set trunk_x($net) [expr {0.6 + $index * $trunk_pitch}]
     set trunk_ys($net) {}
     incr index
@@ -562,8 +625,12 @@ foreach {cell exits width height} [list \
 
 # Tracks of one channel group on metal1, joined to the terminals by metal2 stubs
 proc draw_group {nets y row direction} {
-    global row_fingers track_y track_pitch
+    global row_fingers track_y track_pitch gap_pitches
     foreach net $nets {
+        if {$net eq "|"} {
+            set y [expr {$y + ($gap_pitches - 1) * $track_pitch}]
+            continue
+        }
         set track_y($net) $y
         set y [expr {$y + $track_pitch}]
     }
@@ -605,7 +672,7 @@ for {set row -1} {$row < $row_count} {incr row} {
     }
     if {![info exists row_fingers($next)]} break
     set upper_y [expr {$y + 0.3}]
-    set y [expr {$upper_y + [llength $upper] * $track_pitch + 0.4}]
+    set y [expr {$upper_y + [track_height $upper] + 0.4}]
 
     # tap along the bottom of the row
     set kind $row_kind($next)

@@ -320,3 +320,22 @@ C {devices/lab_pin.sym} 920 1870 0 1 {name=lMPIDACL_0 lab=VDD}
 C {devices/lab_pin.sym} 880 1900 0 0 {name=lMPIDACL_1 lab=DACLB}
 C {devices/lab_pin.sym} 920 1930 0 1 {name=lMPIDACL_2 lab=DACL}
 C {devices/lab_pin.sym} 920 1900 0 1 {name=lMPIDACL_3 lab=VDD}
+T {Cs1 bottom plate to VSS: 3 units, so the charge of the p2 switches lands on a fixed capacitor and not on the DAC resistor} 800 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -500 0 0 {name=CBP0 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 -530 0 1 {name=lCBP0_t lab=BPP}
+C {devices/lab_pin.sym} 800 -470 0 1 {name=lCBP0_b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -500 0 0 {name=CBP1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 -530 0 1 {name=lCBP1_t lab=BPP}
+C {devices/lab_pin.sym} 900 -470 0 1 {name=lCBP1_b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -500 0 0 {name=CBP2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -530 0 1 {name=lCBP2_t lab=BPP}
+C {devices/lab_pin.sym} 1000 -470 0 1 {name=lCBP2_b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1450 0 0 {name=CBN0 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1420 0 1 {name=lCBN0_t lab=BPN}
+C {devices/lab_pin.sym} 800 1480 0 1 {name=lCBN0_b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1450 0 0 {name=CBN1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 1420 0 1 {name=lCBN1_t lab=BPN}
+C {devices/lab_pin.sym} 900 1480 0 1 {name=lCBN1_b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1450 0 0 {name=CBN2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 1420 0 1 {name=lCBN2_t lab=BPN}
+C {devices/lab_pin.sym} 1000 1480 0 1 {name=lCBN2_b lab=VSS}
