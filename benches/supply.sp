@@ -28,8 +28,14 @@ save v(dout) v(i1p) v(i1n)
 tran 10n 135.6u
 write supply_tone.raw v(dout) v(i1p) v(i1n)
 
-* differential tone of the same size, quiet supply
+* quiet supply, input at common mode
 alterparam supply_tone = 0
+reset
+save v(dout) v(i1p) v(i1n)
+tran 10n 135.6u
+write supply_quiet.raw v(dout) v(i1p) v(i1n)
+
+* differential tone of the same size, quiet supply
 alterparam amplitude = 0.05
 reset
 save v(dout) v(i1p) v(i1n)

@@ -4,7 +4,7 @@ package require math::fourier
 
 namespace eval jolcif::meas {
     namespace export sample_waveform sample_bitstream inband_sndr \
-        fit_known_sine settled_peak raw_peak pick_worst fitted_tone
+        fit_known_sine settled_peak raw_peak pick_worst fitted_tone added_tone
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -207,7 +207,23 @@ proc jolcif::meas::fitted_tone {integrator bits fullscale frequency sample_rate}
     if {$gain <= 0.0} {
         error "fitted integrator gain $gain is not positive"
     }
-    return [dict create amplitude_fs [expr {hypot($in_phase, $quadrature) / $gain}] a1 $gain]
+    return [dict create amplitude_fs [expr {hypot($in_phase, $quadrature) / $gain}] a1 $gain \
+        sine_fs [expr {$in_phase / $gain}] cosine_fs [expr {$quadrature / $gain}]]
+}
+
+# Return the amplitude in FS of the tone that one record adds to another of
+# the same loop, from the sine and cosine parts that fitted_tone gives. Content
+# that both records share, such as the loop's own tones, cancels.
+proc jolcif::meas::added_tone {with without} {
+    foreach result [list $with $without] {
+        foreach key {sine_fs cosine_fs} {
+            if {![dict exists $result $key] || ![string is double -strict [dict get $result $key]]} {
+                error "tone fit has no number for $key"
+            }
+        }
+    }
+    expr {hypot([dict get $with sine_fs] - [dict get $without sine_fs],
+        [dict get $with cosine_fs] - [dict get $without cosine_fs])}
 }
 
 # Solve the least-squares fit of values to a sum of basis columns

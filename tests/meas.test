@@ -328,4 +328,57 @@ test meas-5.6 {unequal record lengths fail} -body {
     fitted_tone {0 0.1 0.2 0.1 0 0.1} {1 -1 1 -1 1} 0.9 16e3 2e6
 } -returnCodes error -match glob -result {tone needs*one per bit}
 
+proc square_record {inputs} {
+    set bits [lmap n [indices 251] {expr {$n % 125 < 62 ? 1 : -1}}]
+    set integrator [integrate $inputs $bits 0.3 0.9]
+    fitted_tone $integrator $bits 0.9 16e3 2e6
+}
+
+proc tone {amplitude phase} {
+    global pi
+    lmap n [indices 251] {expr {$amplitude * sin(2.0 * $pi * 16e3 * $n / 2e6 + $phase)}}
+}
+
+proc sum_of {first second} {
+    lmap a $first b $second {expr {$a + $b}}
+}
+
+test meas-5.7 {a sine input reads as sine, a cosine input as cosine} -body {
+    global pi
+    set sine [square_record [tone 0.05 0.0]]
+    set cosine [square_record [tone -0.03 [expr {$pi / 2}]]]
+    list [close_to 0.05 [dict get $sine sine_fs] 0.0005] [close_to 0.0 [dict get $sine cosine_fs] 0.0005] \
+        [close_to 0.0 [dict get $cosine sine_fs] 0.0005] [close_to -0.03 [dict get $cosine cosine_fs] 0.0005]
+} -result {1 1 1 1}
+
+test meas-5.8 {the added tone leaves out what both records share} -body {
+    set shared [tone 0.03 1.1]
+    set with [square_record [sum_of $shared [tone 0.02 0.4]]]
+    set without [square_record $shared]
+    close_to 0.02 [added_tone $with $without] 0.0002
+} -result 1
+
+test meas-5.9 {a tone of the same size and opposite sign adds twice} -body {
+    global pi
+    set with [square_record [tone 0.05 0.7]]
+    set without [square_record [tone 0.05 [expr {0.7 + $pi}]]]
+    close_to 0.1 [added_tone $with $without] 0.001
+} -result 1
+
+test meas-5.10 {the added tone is the same in both orders} -body {
+    set first [square_record [tone 0.04 0.2]]
+    set second [square_record [tone 0.01 2.5]]
+    expr {abs([added_tone $first $second] - [added_tone $second $first]) < 1e-12
+        && [added_tone $first $second] > 0.03}
+} -result 1
+
+test meas-5.11 {a fit without its parts fails} -body {
+    added_tone {amplitude_fs 0.05 a1 0.3} [square_record [tone 0.01 0.0]]
+} -returnCodes error -match glob -result {tone fit has no number for sine_fs}
+
+test meas-5.12 {a garbled part fails} -body {
+    set good [square_record [tone 0.01 0.0]]
+    added_tone $good [dict replace $good cosine_fs abc]
+} -returnCodes error -match glob -result {tone fit has no number for cosine_fs}
+
 cleanupTests
