@@ -71,10 +71,11 @@ sweep-int1: netlist
 	tclsh sweep/int1.tcl $(SWEEP)
 
 # each block's shortest bench once at the corner crossings, outside CI
+CROSSING_JOBS ?= 2
 CROSSING_CORNERS := slow_cold,slow_cold_low_rc,fast_hot_low_vdd,fast_hot_high_rc
 CROSSING_BENCHES := loop1 loop2 supply startup $(if $(shell grep -s 'name = "latch"' signoff/jolcif.toml),latch)
 crossings: netlist layout
 	signoff sim crossings/jolcif.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
-	  --samples 0 -j 2 --out $(BUILD)/crossings; status=$$?; \
+	  --samples 0 -j $(CROSSING_JOBS) --out $(BUILD)/crossings; status=$$?; \
 	tclsh crossings/table.tcl $(BUILD)/crossings/spec/values.csv $(BUILD)/crossings/table.rst \
 	  && exit $$status

@@ -31,8 +31,8 @@ for {set i 0} {$i < $argc} {incr i} {
         default usage
     }
 }
-if {$cores < 1 || $cores > 2} {
-    puts stderr "at most two simulations may run at once"
+if {$cores < 1 || $cores > 8} {
+    puts stderr "-cores takes 1 to 8 simulations at once"
     exit 2
 }
 
@@ -103,11 +103,12 @@ proc bias_variant {source target current} {
 }
 
 # Chain the DAC resistor of each side from its segments, and load each
-# bottom plate with MIM units to VSS
+# bottom plate with its own count of MIM units to VSS
 proc sc1_variant {source target segments units} {
     set kept {}
     foreach entry [read_entries $source] {
         set name [entry_name $entry]
+        if {[string match XCB* $name]} continue
         if {[regexp {^XCS([PN])0$} $name -> side]} {
             set fields [split [lindex $entry 0]]
             for {set k 0} {$k < $units} {incr k} {
@@ -198,7 +199,7 @@ proc jobs {points corners benches samples} {
                     mismatch {
                         if {$corner ne "typ"} continue
                         set run supply
-                        set use [expr {min(2, $cores)}]
+                        set use $cores
                         lappend options --samples $samples -j $use
                     }
                     supply {
