@@ -127,3 +127,34 @@ and no limit of the specification was eased.
      - minor
      - Each source is counted once.
      - power row
+   * - The drawn first integrator read 38.9 dB of supply rejection in its
+       worst mismatch sample. DACHB, which swings to VDD at p2d, ran on the
+       metal1 track next to BPN across a whole channel and coupled 13.0 fF
+       onto one bottom plate only.
+     - serious
+     - The layout script keeps the switching nets and VDD together in each
+       channel and among the trunks, three track pitches from other nets.
+       Each Cs1 bottom plate carries three 5x5 um MIM units to VSS.
+     - supply and supply_mismatch rows on the extracted first integrator
+   * - The supply bench read the first-order loop's own idle tone near
+       16 kHz as supply tone. With an offset of 0.0042 FS, a run with a
+       quiet supply gave 4.8e-4 FS at 16 kHz against 5.0e-4 FS with the tone.
+     - serious
+     - The bench adds a quiet-supply run and takes the 16 kHz part that the
+       supply adds, from the fitted sine and cosine parts.
+     - supply rows; measurement tests meas-5.7 to meas-5.12
+   * - A slip in the OTA schematic that costs the second OTA its gain had no
+       planted case, and the first OTA no longer shows it, since it is
+       simulated from its layout.
+     - minor
+     - A planted fault puts the OTA's nmos output cascodes on the pmos
+       cascode bias. It read 38.9 dB at typ, 24.2 dB at slow_cold and
+       78.5 dB at fast_hot in scratch runs of loop2, so ota2_gain fails.
+     - [[fault]] ota2_cascode_bias in signoff/jolcif.toml
+   * - At ff, 85 C and 1.62 V the loop2 bench read 7.6 dB for the second OTA,
+       whose outputs sat at the rails after the open-loop settling.
+     - minor
+     - Not mended. A centred start read 71.7 dB in a scratch run, and the
+       closed loop at that crossing read a fitted gain of 0.992
+       (doc/crossings.rst). The case is listed as open.
+     - doc/crossings.rst; signoff/pending

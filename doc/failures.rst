@@ -2,10 +2,10 @@ Design failures
 ===============
 
 Each failure met while the design was built is kept here with its cause and
-its fix. Every figure below comes from the schematic netlists, simulated with
-``signoff sim signoff/jolcif.toml BENCH`` at the corner named (typ unless
-stated) or with scratch copies of the same decks, and none from a model or an
-extracted layout.
+its fix. The figures come from ``signoff sim signoff/jolcif.toml BENCH`` at
+the corner named (typ unless stated) or from scratch copies of the same decks.
+They come from the schematic netlists unless an entry says that the first
+integrator was extracted, and none comes from a model.
 
 First OTA waveform peak from DAC feedthrough
 --------------------------------------------
@@ -148,3 +148,43 @@ settled value, and the OTA was then measured with its outputs at 1.32 V and
 its PMOS cascodes in triode. The trunks of the high-impedance nets now run
 beside the device rows at a wider pitch, CMC sees 5 fF from CMREF, and the
 extracted gain is 79.0 dB at typ (``signoff run signoff/int1.toml``).
+
+Supply tone through a switching track beside a Cs1 bottom plate
+----------------------------------------------------------------
+
+With the first integrator extracted, supply_mismatch read 38.9 dB in its
+worst sample at typ, against 51.2 dB on the schematic. Three MIM units from
+each Cs1 bottom plate to VSS, which had lifted the worst schematic sample to
+69.4 dB, did not help the drawn cell. Its samples read 38.8 to 60.3 dB, and
+61.8 dB without mismatch (``signoff sim signoff/jolcif.toml supply --corner
+typ --samples 8``, int1 extracted). The extraction showed 13.0 fF from DACHB,
+the gate drive of the DAC switches that swings to VDD at p2d, onto the BPN
+bottom plate, and under 0.6 fF onto BPP. The two nets had neighbouring
+metal1 tracks across the first channel, because the tracks of a channel were
+placed in the order of their first terminal.
+
+The layout script now places the switching nets and VDD together in each
+channel and among the trunks, with a gap of three track pitches to every
+other net, and the quiet nets (VSS, VCM, the references and the bias lines)
+next to the gap. DACHB now couples 0.77 fF onto BPN, and every other
+switching net 0.3 fF or less onto any summing node, top plate or bottom
+plate. The bottom-plate units stay, as on the schematic. A run of the drawn
+cell without them (gap in place, old supply bench) read 74.8 dB without
+mismatch and about 41.8 dB in samples 1 to 3, but those samples carry the
+loop tone of the next entry, and that run was not repeated with the bench
+as it is now.
+
+Supply figure counted the loop's own tone
+-----------------------------------------
+
+After that change, four of the mismatch samples still read 41.0 to 42.5 dB
+and the other four above 61 dB, with the old supply bench. In sample 4 the
+first-order loop of the bench ran with an offset of 0.0042 FS, and its own
+idle tone fell near 16 kHz. A rerun of that sample with a quiet supply and
+the input at common mode gave 4.8e-4 FS at 16 kHz, against 5.0e-4 FS with
+the supply tone, so almost all of the figure was there without any tone on
+the supply. The bench now runs the same loop a second time with a quiet
+supply and takes the 16 kHz part that the supply adds (the difference of the
+fitted sine and cosine parts), so content that both runs share cancels.
+With a quiet run added to each of the two records (scratch copies of the
+signoff-written decks), sample 4 reads 59.4 dB and sample 1 reads 72.8 dB.

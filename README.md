@@ -126,7 +126,7 @@ its extraction), with a planted layout fault. While you design, `signoff sim sig
 | int2 | SPICE (`spice/int2.spice`) | ota, cmfb and sc2, with the same test access and estimated wire loads |
 | ota | xschem | folded-cascode OTA, NMOS input pair, own cascode bias from its IB current |
 | cmfb | xschem | dynamic switched-capacitor common-mode feedback |
-| sc1 | xschem | Cs1 (3 units of 5x5 um) and Ci1 (10 units), input, DAC and summing switches, DAC gating, output load and DAC resistor |
+| sc1 | xschem | Cs1 (3 units of 5x5 um) and Ci1 (10 units), three units from each Cs1 bottom plate to VSS, input, DAC and summing switches, DAC gating, output load and DAC resistor |
 | sc2 | xschem | Cs2 (2 units of 4x4 um) and Ci2 (3 units) with their switches |
 | summer | xschem | passive feed-forward summer C0:C1:C2 = 4:10:5 units of 3x3 um |
 | comparator | xschem | StrongARM latch, NAND SR latch and DOUT buffer |
@@ -146,7 +146,10 @@ first-integrator output carries five 5x5 um MIM units of load, and a shared
 spreads the DAC charge over about 15 ns, so the first OTA tracks the step
 instead of being thrown the wrong way. A slower DAC edge lowers the waveform
 peak further but leaves charge on Cs1 that the supply modulates (see
-`doc/failures.rst`).
+`doc/failures.rst`). Three MIM units from each Cs1 bottom plate to VSS hold
+the plate while p2 opens, so the charge of the summing-node switches does
+not land on the DAC resistor. In the drawn cell the switching nets and VDD
+run a gap of three track pitches away from every other net.
 
 ## Benches
 
@@ -162,7 +165,7 @@ sky130_fd_sc_hd__dfxtp_1 flip-flop.
 | sine | jolcif | 64 + 1024 cycles, -3 dBFS on bin 2 (3.9 kHz) | sndr_db, amplitude_fs |
 | swing | jolcif | 50 + 300 cycles, -3 dBFS at 4.4 kHz, input peak at cycle 200 | waveform_peak_fs (whole waveform), settled_peak_fs (ends of p1 and p2d), i2_peak_fs, fit_gain |
 | level | jolcif | 50 + 400 cycles, DC input at half scale | mean |
-| supply | int1, comparator and clkgen in a first-order loop | 20 + 250 cycles with a 50 mV 16 kHz supply tone, then with a 50 mV differential tone | rejection_db |
+| supply | int1, comparator and clkgen in a first-order loop | 20 + 250 cycles with a 50 mV 16 kHz supply tone, again with a quiet supply, then with a 50 mV differential tone | rejection_db, quiet_tone_v |
 | loop1, loop2 | all blocks, DAC held at V = 1 against a full-scale input | 20 cycles, then AC with CLK low | gain_db, pm_deg |
 | startup | jolcif | supply ramp over 10 us, then 30 cycles | cm_error_mv |
 | power | jolcif | 10 + 50 cycles at -3 dBFS | total_uw |
@@ -174,7 +177,9 @@ The SNDR removes the mean, applies a Hann window and counts every in-band bin
 (up to 16 kHz) outside the three signal bins as noise and distortion. Bin 2
 puts the third harmonic inside the band. The supply figure compares the 16 kHz
 content of the reconstructed input u[n] = (I1[n+1] - I1[n])/a1 + V[n] in the
-two runs. The loop benches settle the circuit, hold the summing nodes and the
+runs. The supply's share is the difference of the fitted sine and cosine
+parts between the tone run and the quiet run, so the loop's own tone near
+16 kHz, which the offset of a mismatch sample sets, cancels. The loop benches settle the circuit, hold the summing nodes and the
 CMFB control nodes at their settled voltages through 1 TH inductors, and
 measure the loop gain with differential Tian probes between sp and gp. They
 also tie each OTA output to its settled voltage through 1 TH and 1 kohm,
