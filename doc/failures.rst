@@ -188,3 +188,15 @@ supply and takes the 16 kHz part that the supply adds (the difference of the
 fitted sine and cosine parts), so content that both runs share cancels.
 With a quiet run added to each of the two records (scratch copies of the
 signoff-written decks), sample 4 reads 59.4 dB and sample 1 reads 72.8 dB.
+
+In the full run of the bench as it is now (``signoff sim
+signoff/jolcif.toml supply --corner typ --samples 8``, int1 extracted), the
+nominal circuit reads 71.3 dB and samples 1 to 3 read 71.2 to 72.8 dB, but
+samples 4 to 7 read 59.4, 56.4, 66.3 and 46.5 dB. Each of those four carries
+about 0.4 mV of its own tone at 16 kHz in the quiet run, against 0.02 to
+0.03 mV in samples 1 to 3. The supply tone shifts the slips of that idle
+pattern, so the tone run and the quiet run no longer share it, and what the
+subtraction leaves is no longer the supply's share alone. Extra regressors
+for the previous bit and for the integrator state removed less than half of
+the idle content in sample 4. supply_mismatch stays open with these figures.
+
