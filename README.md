@@ -28,41 +28,44 @@ slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C,
 low R and C). Each figure names its run, all from 2026-12-23:
 
 - CI: the `signoff run signoff/jolcif.toml` of `.ci/run` in a clean clone of
-  the commit that raised the bench time-outs.
-- sim: `signoff sim signoff/jolcif.toml supply --corner typ --samples 8` in
-  the work tree of the same circuit, whose samples 7 and 8 were stopped
-  before they ended. The CI run gave the same figures for samples 1 to 5.
+  commit ffabc89.
 
 | Row | Limit | typ | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| function_typ: in-band SNDR, -3 dBFS | at least 56 dB | 68.6 dB | | | CI |
-| power: all bench sources | at most 150 uW | 65.6 uW | | | CI |
-| swing: first-OTA waveform peak | at most 0.5 FS | 0.443 FS | 0.403 FS | 0.401 FS | CI |
-| function: fitted signed gain | 0.95 to 1.05 | 1.032 | 1.030 | 0.993 | CI |
-| level: mean at half scale (first integrator extracted) | 0.48 to 0.52 | 0.500 | 0.500 | 0.500 | CI |
-| supply: rejection of a 50 mV 16 kHz tone | at least 50 dB | 70.0 dB | 63.9 dB | 67.6 dB | CI |
-| supply_mismatch: the same over 8 seeded samples at typ | at least 50 dB | 38.9 dB worst of 6, not met | | | sim, CI |
-| ota1_gain (extracted) | at least 55 dB | 79.1 dB | 78.7 dB | 78.7 dB | CI |
-| ota1_phase_margin (extracted) | at least 55 deg | 88.9 deg | 90.4 deg | 88.2 deg | CI |
-| ota2_gain | at least 55 dB | 75.3 dB | 74.1 dB | 73.5 dB | CI |
-| ota2_phase_margin | at least 55 deg | 76.1 deg | 83.0 deg | 75.7 deg | CI |
-| startup: output CM error 20 cycles after the ramp | at most 50 mV | 5.4 mV | 7.3 mV | 10.9 mV | CI |
+| function_typ: in-band SNDR, -3 dBFS | at least 56 dB | 69.6 dB | | | CI |
+| power: all bench sources | at most 150 uW | 65.4 uW | | | CI |
+| swing: first-OTA waveform peak | at most 0.5 FS | 0.407 FS | 0.399 FS | 0.441 FS | CI |
+| function: fitted signed gain | 0.95 to 1.05 | 1.032 | 0.991 | 1.032 | CI |
+| level: mean at half scale | 0.48 to 0.52 | 0.500 | 0.500 | 0.500 | CI |
+| supply: rejection of a 50 mV 16 kHz tone | at least 50 dB | 71.3 dB | 59.0 dB | 67.4 dB | CI |
+| supply_mismatch: the same over 8 seeded samples at typ | at least 50 dB | 46.5 dB worst of 8, not met | | | CI |
+| ota1_gain | at least 55 dB | 79.1 dB | 78.7 dB | 78.8 dB | CI |
+| ota1_phase_margin | at least 55 deg | 86.9 deg | 90.4 deg | 86.5 deg | CI |
+| ota2_gain | at least 55 dB | 75.1 dB | 75.9 dB | 73.4 dB | CI |
+| ota2_phase_margin | at least 55 deg | 76.1 deg | 83.1 deg | 75.8 deg | CI |
+| startup: output CM error 20 cycles after the ramp | at most 50 mV | 5.5 mV | 7.3 mV | 10.9 mV | CI |
 | latch_changes (project row) | at most 0 | 0 | 0 | 0 | CI |
-| latch_deadline (project row): margin of V before p2d | at least 0 ns | 10.45 ns | 19.22 ns | 7.15 ns | CI |
+| latch_deadline (project row): margin of V before p2d | at least 0 ns | 10.46 ns | 19.23 ns | 7.15 ns | CI |
 
-The settled first-OTA peak, which no row judges, reads 0.429, 0.389 and
-0.385 FS in the same CI run. The CI run took about 61 minutes on 8 cores and ended SIGNOFF OPEN, with
-int1.toml at SIGNOFF PASS. `signoff run signoff/int1.toml` passes on its own
-(DRC, LVS, extraction, loop1 at three corners, and the planted layout
-fault), in a run made before the loop benches gained their output holds.
+Every row except function_typ, power and latch runs on the extracted first
+integrator. The settled first-OTA peak, which no row judges, reads 0.404,
+0.395 and 0.434 FS in the same run. The CI run took about 55 minutes on 8
+cores, against an aim of 30, and ended SIGNOFF OPEN, with int1.toml at
+SIGNOFF PASS (DRC, LVS, extraction, the loop1 rows on the extraction, and
+the planted layout fault). The planted loop2 fault was caught.
 
-The supply row with mismatch is the one row that fails. The nominal
-extraction rejects the supply tone by 64 to 70 dB, but three of the six
-mismatch samples that ended read 38.9, 39.7 and 43.6 dB. On the schematic the
-same row read 56.8 dB at 2 uA and 51.2 dB at 4 uA in the worst sample, so the
-drawn first integrator lowers the mismatch floor, and its outputs load VSS
-unequally (121 fF against 99 fF). The cause is not found yet, and
+The supply row with mismatch is the one locked row that fails. The eight
+samples read 72.75, 71.42, 71.23, 59.41, 56.38, 66.25, 46.45 and 71.00 dB.
+In samples 4 to 7 the first-order loop of the bench carries its own idle
+tone near 16 kHz. The bench subtracts a quiet-supply run, but the supply
+tone moves the slips of that idle pattern, so the subtraction does not
+isolate the supply's share in those samples (`doc/failures.rst`).
 `signoff/pending` lists the row with these figures.
+
+The corner crossings outside CI are in `doc/crossings.rst`. Every row is met
+there except the loop2 bench at ff, 85 C and 1.62 V, where the second
+integrator starts at its rails in the bench's open-loop settling. That case
+is listed as open.
 
 The model rows (resolution, level_agreement and the two stretch rows), the
 decimator rows and the flow rows are not measured, because those parts are
@@ -204,11 +207,12 @@ runs with a ten times smaller cap.
 time per clock cycle that ngspice reports. On the schematic before the first
 integrator was drawn, with Gear integration and trtol=1, the sine record took
 1.56 s per cycle (a copy of the sine deck run alone, doc/accuracy.rst),
-against 1.00 s per cycle at the default tolerance. The CPU per cycle of the
-modulator with the extracted first integrator was not measured on a quiet
-machine. In the clean-clone CI run, with eight simulations at once, each
-350-cycle swing run took about 16 minutes, so the sine bench has 80 minutes
-and the swing, level and supply benches 40, 45 and 30.
+against 1.00 s per cycle at the default tolerance. On a quiet machine, `signoff
+sim signoff/jolcif.toml cpu --corner typ` reads 2.31 s per cycle with the
+extracted first integrator, and the same run with `--schematic` reads 1.64 s
+per cycle (2026-12-23, the circuit of the CI run above). Under the load of CI,
+with eight simulations at once, the runs take longer, so the sine bench has
+80 minutes and the swing, level and supply benches 40, 45 and 60.
 
 ## Documents
 
