@@ -356,16 +356,18 @@ proc order_by_class {nets classes} {
     return $result
 }
 
-# Insert a gap marker wherever a switching net meets any other net
+# A gap goes wherever a switching net meets any other net
+proc needs_gap {previous net} {
+    expr {([net_class $previous] == 2) != ([net_class $net] == 2)}
+}
+
 proc with_gaps {nets} {
     set result {}
-    set previous ""
     foreach net $nets {
-        if {$previous ne "" && ([net_class $previous] == 2) != ([net_class $net] == 2)} {
+        if {[llength $result] && [needs_gap [lindex $result end] $net]} {
             lappend result |
         }
         lappend result $net
-        set previous $net
     }
     return $result
 }
@@ -383,8 +385,7 @@ for {set row -1} {$row < $row_count} {incr row} {
     set lower [order_by_class [group_nets $row up] {0 1 2}]
     set upper [order_by_class [group_nets [expr {$row + 1}] down] {2 1 0}]
     set gapped_lower [with_gaps $lower]
-    if {[llength $lower] && [llength $upper] &&
-            [lindex [with_gaps [list [lindex $lower end] [lindex $upper 0]]] 1] eq "|"} {
+    if {[llength $lower] && [llength $upper] && [needs_gap [lindex $lower end] [lindex $upper 0]]} {
         lappend gapped_lower |
     }
     set channel_groups($row) [list $gapped_lower [with_gaps $upper]]
