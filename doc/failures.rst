@@ -200,3 +200,18 @@ subtraction leaves is no longer the supply's share alone. Extra regressors
 for the previous bit and for the integrator state removed less than half of
 the idle content in sample 4. supply_mismatch stays open with these figures.
 
+Second integrator railed in the loop2 bench at ff, 1.62 V and 85 C
+-------------------------------------------------------------------
+
+At the corner crossing of fast transistors, 85 C and 1.62 V (``make
+crossings``, int1 extracted, int2 schematic), loop2 read 7.6 dB for the
+second OTA. The loop benches settle 20 cycles with the loop open before the
+AC run. At that crossing the starting operating point put both integrators
+near their rails, the first integrator settled 0.14 V apart, and the second
+integrated that difference until its outputs sat at 0.04 and 1.60 V. A
+scratch copy of the deck whose outputs were tied to the common mode through
+10 Mohm in the starting operating point read 71.7 dB, but the same change in
+``benches/loopfixture.inc`` read 22.9 dB in a ``signoff sim`` run, so it was
+not kept. The case is not fixed and is listed in ``signoff/pending``
+(doc/crossings.rst).
+

@@ -47,12 +47,12 @@ low R and C). Each figure names its run, all from 2026-12-23:
 | latch_changes (project row) | at most 0 | 0 | 0 | 0 | CI |
 | latch_deadline (project row): margin of V before p2d | at least 0 ns | 10.46 ns | 19.23 ns | 7.15 ns | CI |
 
-Every row except function_typ, power and latch runs on the extracted first
-integrator. The settled first-OTA peak, which no row judges, reads 0.404,
-0.395 and 0.434 FS in the same run. The CI run took about 55 minutes on 8
-cores, against an aim of 30, and ended SIGNOFF OPEN, with int1.toml at
-SIGNOFF PASS (DRC, LVS, extraction, the loop1 rows on the extraction, and
-the planted layout fault). The planted loop2 fault was caught.
+Every row runs with the first integrator extracted, as stated above. The
+settled first-OTA peak, which no row judges, reads 0.404, 0.395 and 0.434 FS
+in the same run. The CI run took about 55 minutes on 8 cores, against an aim
+of 30, and ended SIGNOFF OPEN, with int1.toml at SIGNOFF PASS (DRC, LVS,
+extraction, the loop1 rows on the extraction, and the planted layout fault).
+The planted loop2 fault was caught.
 
 The supply row with mismatch is the one locked row that fails. The eight
 samples read 72.75, 71.42, 71.23, 59.41, 56.38, 66.25, 46.45 and 71.00 dB.
