@@ -215,3 +215,19 @@ scratch copy of the deck whose outputs were tied to the common mode through
 not kept. The case is not fixed and is listed in ``signoff/pending``
 (doc/crossings.rst).
 
+Supply samples that read low at the 10 ns time-step cap
+--------------------------------------------------------
+
+The low mismatch samples of the supply bench do not hold at a smaller time
+step. Scratch copies of the signoff-written decks of samples 7 and 1 (int1
+extracted, typ), with the cap cut from 10 ns to 1 ns in all three runs,
+read 72.21 and 72.19 dB against 46.45 and 72.75 dB at 10 ns. The quiet-run
+tone of sample 7 fell from 0.40 mV to 0.029 mV. The idle tone of the loop
+near 16 kHz in samples 4 to 7 is therefore mostly integration error of Gear
+with trtol=1 at a 10 ns cap, which doc/accuracy.rst chose on the schematic
+before the drawing. The supply bench still runs at 10 ns, and
+supply_mismatch stays open until the bench's accuracy is set again and the
+row is rerun. The same check on the swing bench at typ agreed within
+0.0003 FS in waveform_peak_fs and exactly in fit_gain, while i2_peak_fs,
+which no row judges, read 0.398 FS at 1 ns against 0.473 FS at 10 ns.
+
