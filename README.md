@@ -59,7 +59,11 @@ samples read 72.75, 71.42, 71.23, 59.41, 56.38, 66.25, 46.45 and 71.00 dB.
 In samples 4 to 7 the first-order loop of the bench carries its own idle
 tone near 16 kHz. The bench subtracts a quiet-supply run, but the supply
 tone moves the slips of that idle pattern, so the subtraction does not
-isolate the supply's share in those samples (`doc/failures.rst`).
+isolate the supply's share in those samples (`doc/failures.rst`). With the
+time-step cap cut from 10 ns to 1 ns, scratch copies of the decks of samples
+7 and 1 read 72.21 and 72.19 dB, so the low samples look like integration
+error at the benches' 10 ns cap. The bench has not been rerun at a finer
+setting yet.
 `signoff/pending` lists the row with these figures.
 
 The corner crossings outside CI are in `doc/crossings.rst`. Every row is met
