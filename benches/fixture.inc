@@ -18,8 +18,8 @@ rclk clk_src clk 50
 
 * Start in phase 1 for the first half of tclk, so the comparator makes one
 * decision before the first p2d and the DAC never sees an undecided latch.
-* The loop benches set clk_start_level to 0, because their AC operating point
-* must hold CLK low.
+* The loop benches set clk_start_level to 0 for their AC analyses, whose
+* operating point must hold CLK low.
 .param clk_start_level=1
 vclkstart clk_start 0 pulse({vdd*start_level*clk_start_level} 0 {tclk/2} 1n 1n 1 2)
 

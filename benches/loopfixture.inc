@@ -3,16 +3,22 @@
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
 
-* full-scale input against V = 1 leaves the first integrator with no net charge each cycle
-.param amplitude=0 level=0.9 fin=4400 phase=0 tclk=100n
+* input at common mode; the settle runs the modulator's own loop
+.param amplitude=0 level=0 fin=4400 phase=0 tclk=100n
 .include $ROOT/benches/fixture.inc
 
-* The loop benches start in phase 2, because their AC operating point holds
-* CLK low and its transient must end in the same state.
-.param clk_start_level=0
 vdd vdd 0 {vdd}
-vv v 0 {vdd}
-vvb vb 0 0
+
+* V and VB follow the comparator through 1 ohm in the settle. For the AC
+* analyses benches/loopsettle.ngs opens that link and holds them at the last
+* decision.
+.param r_cmp=1 r_hold=1e12 v_hold={vdd} vb_hold=0
+rvq vq v {r_cmp}
+rvqb vqb vb {r_cmp}
+vv vh 0 {v_hold}
+rvh vh v {r_hold}
+vvb vbh 0 {vb_hold}
+rvbh vbh vb {r_hold}
 
 * blocks as in the modulator, with loop probes between summing nodes and gates
 xbias ibias ib1 ib2 vdd 0 bias

@@ -2,7 +2,7 @@ JOLCIF first integrator supply rejection in a first-order loop
 
 .include $ROOT/spice/int1.spice
 
-* 20 + 250 cycles, two periods of the 16 kHz tone in the record
+* 106 + 1250 cycles: settling, then two periods of the 16 kHz tone
 .param amplitude=0 level=0 fin=16k phase=0 tclk=100n supply_tone=0.05
 .include $ROOT/benches/fixture.inc
 vdd vdd 0 sin({vdd} {supply_tone} {fin} {tclk})
@@ -23,23 +23,27 @@ cwi1n i1n 0 15f
 .control
 set num_threads=1
 
+* A 1 ns step cap: with the 10 ns cap of the other benches the quiet run
+* carried up to 0.4 mV of integration error near 16 kHz in some mismatch
+* samples, larger than the share that the supply adds (doc/accuracy.rst).
+
 * supply tone, input at common mode
 save v(dout) v(i1p) v(i1n)
-tran 10n 135.6u
+tran 10n 135.6u 0 1n
 write supply_tone.raw v(dout) v(i1p) v(i1n)
 
 * quiet supply, input at common mode
 alterparam supply_tone = 0
 reset
 save v(dout) v(i1p) v(i1n)
-tran 10n 135.6u
+tran 10n 135.6u 0 1n
 write supply_quiet.raw v(dout) v(i1p) v(i1n)
 
 * differential tone of the same size, quiet supply
 alterparam amplitude = 0.05
 reset
 save v(dout) v(i1p) v(i1n)
-tran 10n 135.6u
+tran 10n 135.6u 0 1n
 write supply_input.raw v(dout) v(i1p) v(i1n)
 .endc
 .end

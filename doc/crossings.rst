@@ -65,12 +65,16 @@ Results
 -------
 
 The table gives the rows at the four corners of ``crossings/jolcif.toml``,
-from two runs on 2026-12-23 with the first integrator extracted. Every row
-but supply comes from ``make crossings CROSSING_JOBS=4``. The supply row
-comes from ``signoff sim crossings/jolcif.toml supply --corner
-slow_cold,slow_cold_low_rc,fast_hot_low_vdd,fast_hot_high_rc --samples 0``,
-run after the supply bench gained its quiet-supply run
-(doc/failures.rst), and the first run's supply figures are given below it.
+from runs on 2026-12-23 with the first integrator extracted. The startup
+and latch rows come from ``make crossings CROSSING_JOBS=4``. The loop rows
+come from ``signoff sim crossings/jolcif.toml loop1 loop2 --corner
+slow_cold_low_rc,fast_hot_low_vdd,fast_hot_high_rc --samples 0`` and, for
+slow_cold, ``signoff sim signoff/jolcif.toml loop1 loop2 --corner
+typ,slow_cold,fast_hot --samples 0``, both run after the loop benches began
+to settle in the modulator's own loop (see below). The supply row comes from
+``signoff sim crossings/jolcif.toml supply --corner
+slow_cold,slow_cold_low_rc,fast_hot_low_vdd,fast_hot_high_rc --samples 0``
+with the supply bench's 1 ns step cap (doc/accuracy.rst).
 
 .. list-table::
    :header-rows: 1
@@ -90,27 +94,27 @@ run after the supply bench gained its quiet-supply run
      - 71.25
    * - ota1_gain
      - dB
-     - 78.69
-     - 78.69
-     - 65.12
-     - 78.78
+     - 78.77
+     - 78.82
+     - 73.91
+     - 78.77
    * - ota1_phase_margin
      - deg
-     - 90.42
-     - 90.01
-     - 87.39
-     - 86.66
+     - 90.20
+     - 89.68
+     - 87.18
+     - 86.67
    * - ota2_gain
      - dB
-     - 75.87
-     - 75.07
-     - **7.56, missed**
-     - 73.64
+     - 76.11
+     - 76.12
+     - 72.85
+     - 73.65
    * - ota2_phase_margin
      - deg
-     - 83.05
-     - 78.15
-     - 196.48
+     - 83.00
+     - 77.89
+     - 76.70
      - 78.10
    * - startup
      - mV
@@ -139,27 +143,11 @@ of it remains in the quiet run at slow_cold).
 The second OTA at fast_hot_low_vdd
 ----------------------------------
 
-The one row missed is ota2_gain at ff, 85 C and 1.62 V. The loop2 bench
-settles the loop open for 20 cycles and then measures each OTA about its
-settled state. At this crossing the starting operating point put both
-integrator outputs near the rails, the first integrator settled 0.14 V
-apart, and the second integrator integrated that difference open-loop until
-its outputs sat at 0.04 and 1.60 V. The OTA was then measured with its
-output stage in triode.
-
-The following runs point at the bench and not at the second OTA:
-
-- A scratch copy of the same deck, with the outputs tied to the common mode
-  through 10 Mohm in the starting operating point (1 TH holds that link in
-  the transient), read 71.7 dB and 76.7 deg at this crossing.
-- The same change in ``benches/loopfixture.inc``, run through ``signoff sim
-  crossings/jolcif.toml loop1 loop2`` at the four corners, read 22.9 dB at
-  this crossing and 72.5 to 76.9 dB at the other three. The second
-  integrator still left the rail only slowly within the 20 cycles, so the
-  change was not kept.
-- The swing bench at this crossing (``signoff sim crossings/jolcif.toml
-  swing --corner fast_hot_low_vdd``), where the modulator loop is closed,
-  read a fitted gain of 0.992 and a first-OTA waveform peak of 0.429 FS.
-
-The case is listed in ``signoff/pending`` as a crossing left open, until the
-loop benches start from a defined integrator state.
+In the first ``make crossings`` run ota2_gain read 7.56 dB (and 196.48 deg)
+at ff, 85 C and 1.62 V, and ota1_gain 65.12 dB. The loop benches then
+settled for 20 cycles with the modulator loop open, and at this crossing the
+second integrator integrated the first one's settled difference until its
+outputs sat at 0.04 and 1.60 V, so the OTA was measured in triode. The
+loop benches now settle in the modulator's own loop (benches/loopsettle.ngs)
+and hold V, VB and CLK only for the AC analyses; the table above comes from
+that bench. doc/failures.rst keeps the failure with its cause.

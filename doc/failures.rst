@@ -205,15 +205,24 @@ Second integrator railed in the loop2 bench at ff, 1.62 V and 85 C
 
 At the corner crossing of fast transistors, 85 C and 1.62 V (``make
 crossings``, int1 extracted, int2 schematic), loop2 read 7.6 dB for the
-second OTA. The loop benches settle 20 cycles with the loop open before the
-AC run. At that crossing the starting operating point put both integrators
-near their rails, the first integrator settled 0.14 V apart, and the second
-integrated that difference until its outputs sat at 0.04 and 1.60 V. A
-scratch copy of the deck whose outputs were tied to the common mode through
-10 Mohm in the starting operating point read 71.7 dB, but the same change in
-``benches/loopfixture.inc`` read 22.9 dB in a ``signoff sim`` run, so it was
-not kept. The case is not fixed and is listed in ``signoff/pending``
-(doc/crossings.rst).
+second OTA. The loop benches settled 20 cycles with the modulator loop open
+(V held high against a full-scale input) before the AC run. At that crossing
+the starting operating point put both integrators near their rails, the
+first integrator settled 0.14 V apart, and the second integrated that
+difference until its outputs sat at 0.04 and 1.60 V. The OTA was then
+measured with its output stage in triode. A start with the outputs tied to
+the common mode through 10 Mohm read 22.9 dB in a ``signoff sim`` run: the
+second integrator still integrated the first one's difference open-loop.
+
+Cause: an open second integrator has no defined state; wherever the first
+integrator settles, the second ramps towards a rail. Fix: the settle now
+runs in the modulator's own loop (benches/loopsettle.ngs, shared by the
+three loop benches): V and VB follow the comparator through 1 ohm, the input
+sits at common mode and the clock starts in phase 1. The AC analyses then
+hold V and VB at the last decision and CLK low. With the fix (``signoff sim
+crossings/jolcif.toml loop1 loop2 --corner
+slow_cold_low_rc,fast_hot_low_vdd,fast_hot_high_rc``) loop2 reads 72.85 dB
+and 76.7 deg at this crossing (doc/crossings.rst).
 
 Supply samples that read low at the 10 ns time-step cap
 --------------------------------------------------------
