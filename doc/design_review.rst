@@ -154,7 +154,8 @@ and no limit of the specification was eased.
    * - At ff, 85 C and 1.62 V the loop2 bench read 7.6 dB for the second OTA,
        whose outputs sat at the rails after the open-loop settling.
      - minor
-     - Not mended. A centred start read 71.7 dB in a scratch run, and the
-       closed loop at that crossing read a fitted gain of 0.992
-       (doc/crossings.rst). The case is listed as open.
-     - doc/crossings.rst; signoff/pending
+     - The loop benches settle in the modulator's own loop, with V and VB
+       from the comparator and the clock starting in phase 1, and hold V,
+       VB and CLK only for the AC analyses (benches/loopsettle.ngs). loop2
+       reads 72.85 dB and 76.7 deg at that crossing.
+     - loop1 and loop2 rows at three corners; doc/crossings.rst

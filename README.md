@@ -66,10 +66,8 @@ error at the benches' 10 ns cap. The bench has not been rerun at a finer
 setting yet.
 `signoff/pending` lists the row with these figures.
 
-The corner crossings outside CI are in `doc/crossings.rst`. Every row is met
-there except the loop2 bench at ff, 85 C and 1.62 V, where the second
-integrator starts at its rails in the bench's open-loop settling. That case
-is listed as open.
+The corner crossings outside CI are in `doc/crossings.rst`, with the run
+that made each figure.
 
 The model rows (resolution, level_agreement and the two stretch rows), the
 decimator rows and the flow rows are not measured, because those parts are
@@ -186,13 +184,13 @@ puts the third harmonic inside the band. The supply figure compares the 16 kHz
 content of the reconstructed input u[n] = (I1[n+1] - I1[n])/a1 + V[n] in the
 runs. The supply's share is the difference of the fitted sine and cosine
 parts between the tone run and the quiet run, so the loop's own tone near
-16 kHz, which the offset of a mismatch sample sets, cancels. The loop benches settle the circuit, hold the summing nodes and the
+16 kHz, which the offset of a mismatch sample sets, cancels. The loop benches settle the circuit for 20 cycles in the modulator's own
+loop (`benches/loopsettle.ngs`), then hold V, VB and CLK low, the summing nodes and the
 CMFB control nodes at their settled voltages through 1 TH inductors, and
 measure the loop gain with differential Tian probes between sp and gp. They
 also tie each OTA output to its settled voltage through 1 TH and 1 kohm,
-because with CMC held the output common mode is open at DC. The loop benches
-start in phase 2 and every other bench in phase 1, so the comparator decides
-once before the first p2d.
+because with CMC held the output common mode is open at DC. Every bench
+starts in phase 1, so the comparator decides once before the first p2d.
 
 The latch bench feeds a fixed sequence through the summer with the sc1 DAC
 gating on V and VB. It counts every crossing of VDD/2 by V outside the
