@@ -2,7 +2,7 @@ JOLCIF first integrator supply rejection in a first-order loop
 
 .include $ROOT/spice/int1.spice
 
-* 106 + 1250 cycles: settling, then two periods of the 16 kHz tone
+* 20 + 250 cycles, two periods of the 16 kHz tone in the record
 .param amplitude=0 level=0 fin=16k phase=0 tclk=100n supply_tone=0.05
 .include $ROOT/benches/fixture.inc
 vdd vdd 0 sin({vdd} {supply_tone} {fin} {tclk})
