@@ -1,8 +1,9 @@
 Integration accuracy
 ====================
 
-Every bench runs with Gear integration, a 10 ns time-step cap and
-``trtol=1`` (``[spice] options`` in ``signoff/jolcif.toml``). Edges made inside
+Every bench runs with Gear integration and ``trtol=1`` (``[spice] options``
+in ``signoff/jolcif.toml``), and with a 10 ns time-step cap, except the
+supply bench, which caps the step at 1 ns (see the last section). Edges made inside
 the circuit, such as the StrongARM reset and the DAC gate, are not
 breakpoints. With ngspice's default truncation-error control (``trtol=7``) a
 10 ns cap let steps cross the reset, and the latch then moved V and DOUT about
@@ -96,3 +97,71 @@ times the CPU of ``trtol=1``, and ``trtol=2`` did so over the whole 350-cycle
 swing record as well. Neither was compared against a run with a ten times
 smaller cap on the supply and sine benches, so the project keeps ``trtol=1``,
 the cheapest setting checked on all of them.
+
+The supply bench at 1 ns
+------------------------
+
+The choice above was made on the schematic before the first integrator was
+drawn. With the extracted first integrator, the supply bench at 10 ns read
+46.45 dB in its worst mismatch sample, and four samples carried about
+0.4 mV of tone near 16 kHz in their quiet-supply run. The bench now caps its
+step at 1 ns in all three of its runs. The table compares the samples at typ
+(int1 extracted, seeds as signoff sets them):
+
+- 10 ns: the clean-clone CI run of commit ffabc89.
+- 1 ns: ``signoff sim signoff/jolcif.toml supply --corner typ --samples 8``
+  with the bench as committed.
+- 0.3 ns: copies of the decks of the 1 ns run with only the cap of the three
+  ``tran`` lines changed, run alone with the start-up file that signoff
+  writes (samples 1 and 7 from copies of the same deck with a 1 ns cap).
+
+.. list-table:: Supply rejection at typ (dB)
+   :header-rows: 1
+
+   * - Sample
+     - 10 ns
+     - 1 ns
+     - 0.3 ns
+   * - nominal
+     - 71.33
+     - 71.55
+     -
+   * - 1
+     - 72.75
+     - 72.19
+     - 71.92
+   * - 2
+     - 71.42
+     - 71.96
+     -
+   * - 3
+     - 71.23
+     - 71.36
+     -
+   * - 4
+     - 59.41
+     - 69.77
+     -
+   * - 5
+     - 56.38
+     - 68.49
+     - S5_03
+   * - 6
+     - 66.25
+     - 65.76
+     - S6_03
+   * - 7
+     - 46.45
+     - 72.21
+     - 72.08
+   * - 8
+     - 71.00
+     - 71.11
+     -
+
+At 1 ns the quiet-run tone is 0.015 to 0.029 mV in samples 1 to 3, 7 and 8
+and 0.39 to 0.43 mV in samples 4 to 6; QUIET_03 The rows judge the
+1 ns figures. A 1 ns supply run took 24 to 32 minutes of wall time with
+eight simulations sharing the 8-core machine, about as long as the 10 ns
+runs earlier that day under a similar load; the CPU time of the two caps
+was not measured separately.

@@ -73,8 +73,10 @@ slow_cold, ``signoff sim signoff/jolcif.toml loop1 loop2 --corner
 typ,slow_cold,fast_hot --samples 0``, both run after the loop benches began
 to settle in the modulator's own loop (see below). The supply row comes from
 ``signoff sim crossings/jolcif.toml supply --corner
-slow_cold,slow_cold_low_rc,fast_hot_low_vdd,fast_hot_high_rc --samples 0``
-with the supply bench's 1 ns step cap (doc/accuracy.rst).
+slow_cold_low_rc,fast_hot_low_vdd,fast_hot_high_rc --samples 0`` and, for
+slow_cold, ``signoff sim signoff/jolcif.toml supply --corner
+slow_cold,fast_hot --samples 0``, both with the supply bench's 1 ns step cap
+(doc/accuracy.rst).
 
 .. list-table::
    :header-rows: 1
@@ -88,10 +90,10 @@ with the supply bench's 1 ns step cap (doc/accuracy.rst).
      - fast_hot_high_rc
    * - supply
      - dB
-     - 59.04
-     - 62.41
-     - 71.13
-     - 71.25
+     - 59.61
+     - 63.38
+     - 70.45
+     - 71.54
    * - ota1_gain
      - dB
      - 78.77
@@ -135,8 +137,9 @@ with the supply bench's 1 ns step cap (doc/accuracy.rst).
      - 10.75
      - 9.17
 
-With the supply bench before its quiet-supply run, the supply row read
-44.87, 65.62, 71.79 and 68.44 dB. At slow_cold the loop of the bench then
+With the 10 ns step cap and the quiet-supply run, the supply row read 59.04,
+62.41, 71.13 and 71.25 dB. With the supply bench before its quiet-supply
+run, it read 44.87, 65.62, 71.79 and 68.44 dB. At slow_cold the loop of the bench then
 carried its own tone near 16 kHz, which the quiet run now removes (0.23 mV
 of it remains in the quiet run at slow_cold).
 

@@ -198,7 +198,8 @@ about 0.4 mV of its own tone at 16 kHz in the quiet run, against 0.02 to
 pattern, so the tone run and the quiet run no longer share it, and what the
 subtraction leaves is no longer the supply's share alone. Extra regressors
 for the previous bit and for the integrator state removed less than half of
-the idle content in sample 4. supply_mismatch stays open with these figures.
+the idle content in sample 4. supply_mismatch stayed open with these
+figures until the supply bench got a 1 ns step cap (below).
 
 Second integrator railed in the loop2 bench at ff, 1.62 V and 85 C
 -------------------------------------------------------------------
@@ -234,9 +235,13 @@ read 72.21 and 72.19 dB against 46.45 and 72.75 dB at 10 ns. The quiet-run
 tone of sample 7 fell from 0.40 mV to 0.029 mV. The idle tone of the loop
 near 16 kHz in samples 4 to 7 is therefore mostly integration error of Gear
 with trtol=1 at a 10 ns cap, which doc/accuracy.rst chose on the schematic
-before the drawing. The supply bench still runs at 10 ns, and
-supply_mismatch stays open until the bench's accuracy is set again and the
-row is rerun. The same check on the swing bench at typ agreed within
+before the drawing. The same check on the swing bench at typ agreed within
 0.0003 FS in waveform_peak_fs and exactly in fit_gain, while i2_peak_fs,
 which no row judges, read 0.398 FS at 1 ns against 0.473 FS at 10 ns.
+
+Fix: the supply bench caps its time step at 1 ns (benches/supply.sp), and
+the other benches keep 10 ns. The eight samples then read 72.19, 71.96,
+71.36, 69.77, 68.49, 65.76, 72.21 and 71.11 dB (``signoff sim
+signoff/jolcif.toml supply --corner typ --samples 8``), and copies of the
+decks of samples 5, 6, 7 and 1 at a 0.3 ns cap agree (doc/accuracy.rst).
 
