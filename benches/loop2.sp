@@ -27,16 +27,8 @@ ac dec 20 1 1g
 let iret = -(vpr2p#branch - vpr2n#branch)
 let ti = iret/(1 - iret)
 
-* loop gain from both runs
-let tl = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let tdb = db(tl)
-let tph = 180/pi*cph(tl)
-meas ac ugf_hz when tdb=0
-meas ac phase_ugf find tph when tdb=0
-let gain_db = db(ac1.ota[0])
-let pm_deg = 180 + phase_ugf
-echo "gain_db = $&gain_db"
-echo "pm_deg = $&pm_deg"
+* loop gain from both runs, the OTA's DC gain and the phase margin
+source benches/loopgain.ngs
 echo "cmc_v = $cmc2_hold"
 .endc
 .end

@@ -148,8 +148,12 @@ and no limit of the specification was eased.
        simulated from its layout.
      - minor
      - A planted fault puts the OTA's nmos output cascodes on the pmos
-       cascode bias. It read 38.9 dB at typ, 24.2 dB at slow_cold and
-       78.5 dB at fast_hot in scratch runs of loop2, so ota2_gain fails.
+       cascode bias. With the loop benches' closed-loop settle, loop2 on a
+       patched copy (``signoff sim ... loop2``) read 35.1 dB at typ and
+       1.9 dB at slow_cold, where the loop gain never reaches 0 dB, so
+       ota2_gain fails. The benches print no phase margin when the loop
+       gain does not cross 0 dB (benches/loopgain.ngs), so the DC gain
+       still counts there.
      - [[fault]] ota2_cascode_bias in signoff/jolcif.toml
    * - At ff, 85 C and 1.62 V the loop2 bench read 7.6 dB for the second OTA,
        whose outputs sat at the rails after the open-loop settling.
