@@ -171,8 +171,8 @@ sky130_fd_sc_hd__dfxtp_1 flip-flop.
 | sine | jolcif | 64 + 1024 cycles, -3 dBFS on bin 2 (3.9 kHz) | sndr_db, amplitude_fs |
 | swing | jolcif | 50 + 300 cycles, -3 dBFS at 4.4 kHz, input peak at cycle 200 | waveform_peak_fs (whole waveform), settled_peak_fs (ends of p1 and p2d), i2_peak_fs, fit_gain |
 | level | jolcif | 50 + 400 cycles, DC input at half scale | mean |
-| supply | int1, comparator and clkgen in a first-order loop | 20 + 250 cycles with a 50 mV 16 kHz supply tone, again with a quiet supply, then with a 50 mV differential tone | rejection_db, quiet_tone_v |
-| loop1, loop2 | all blocks, DAC held at V = 1 against a full-scale input | 20 cycles, then AC with CLK low | gain_db, pm_deg |
+| supply | int1, comparator and clkgen in a first-order loop | 20 + 250 cycles with a 50 mV 16 kHz supply tone, again with a quiet supply, then with a 50 mV differential tone; 1 ns step cap | rejection_db, quiet_tone_v |
+| loop1, loop2 | all blocks, input at common mode | 20 cycles in the modulator's loop, then AC with V, VB and CLK held | gain_db, pm_deg (none when the loop gain does not cross 0 dB) |
 | startup | jolcif | supply ramp over 10 us, then 30 cycles | cm_error_mv |
 | power | jolcif | 10 + 50 cycles at -3 dBFS | total_uw |
 | cpu | jolcif | 40 cycles | seconds_per_cycle |
@@ -185,10 +185,13 @@ puts the third harmonic inside the band. The supply figure compares the 16 kHz
 content of the reconstructed input u[n] = (I1[n+1] - I1[n])/a1 + V[n] in the
 runs. The supply's share is the difference of the fitted sine and cosine
 parts between the tone run and the quiet run, so the loop's own tone near
-16 kHz, which the offset of a mismatch sample sets, cancels. The loop benches settle the circuit for 20 cycles in the modulator's own
-loop (`benches/loopsettle.ngs`), then hold V, VB and CLK low, the summing nodes and the
-CMFB control nodes at their settled voltages through 1 TH inductors, and
-measure the loop gain with differential Tian probes between sp and gp. They
+16 kHz, which the offset of a mismatch sample sets, cancels.
+
+The loop benches settle the circuit for 20 cycles in the modulator's own
+loop (`benches/loopsettle.ngs`). They then hold V and VB at the last
+decision, CLK low, and the summing nodes and the CMFB control nodes at their
+settled voltages through 1 TH inductors, and measure the loop gain with
+differential Tian probes between sp and gp (`benches/loopgain.ngs`). They
 also tie each OTA output to its settled voltage through 1 TH and 1 kohm,
 because with CMC held the output common mode is open at DC. Every bench
 starts in phase 1, so the comparator decides once before the first p2d.
