@@ -111,9 +111,12 @@ step at 1 ns in all three of its runs. The table compares the samples at typ
 - 10 ns: the clean-clone CI run of commit ffabc89.
 - 1 ns: ``signoff sim signoff/jolcif.toml supply --corner typ --samples 8``
   with the bench as committed.
-- 0.3 ns: copies of the decks of the 1 ns run with only the cap of the three
-  ``tran`` lines changed, run alone with the start-up file that signoff
-  writes (samples 1 and 7 from copies of the same deck with a 1 ns cap).
+- 0.3 ns: for samples 5 and 6, copies of the decks of the 1 ns run with only
+  the cap of the three ``tran`` lines changed, run alone with the start-up
+  file that signoff writes. For samples 1 and 7, copies of the 10 ns decks
+  of an earlier ``signoff sim`` run on the same circuit with the cap changed,
+  run with ngspice's HSPICE compatibility mode only; at 1 ns those copies
+  read 72.19 and 72.21 dB, as the bench does.
 
 .. list-table:: Supply rejection at typ (dB)
    :header-rows: 1
@@ -145,11 +148,11 @@ step at 1 ns in all three of its runs. The table compares the samples at typ
    * - 5
      - 56.38
      - 68.49
-     - S5_03
+     - 66.37
    * - 6
      - 66.25
      - 65.76
-     - S6_03
+     - 65.92
    * - 7
      - 46.45
      - 72.21
@@ -160,8 +163,11 @@ step at 1 ns in all three of its runs. The table compares the samples at typ
      -
 
 At 1 ns the quiet-run tone is 0.015 to 0.029 mV in samples 1 to 3, 7 and 8
-and 0.39 to 0.43 mV in samples 4 to 6; QUIET_03 The rows judge the
-1 ns figures. A 1 ns supply run took 24 to 32 minutes of wall time with
+and 0.39 to 0.43 mV in samples 4 to 6. At 0.3 ns samples 5 and 6 keep
+0.43 and 0.39 mV, so that tone is the loop's own, set by the offset of those
+samples, and the quiet-run subtraction removes it. The 0.3 ns figures lie
+within 2.2 dB of the 1 ns ones and at least 15.9 dB above the row's 50 dB.
+The rows judge the 1 ns figures. A 1 ns supply run took 24 to 32 minutes of wall time with
 eight simulations sharing the 8-core machine, about as long as the 10 ns
 runs earlier that day under a similar load; the CPU time of the two caps
 was not measured separately.

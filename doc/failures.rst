@@ -243,5 +243,6 @@ Fix: the supply bench caps its time step at 1 ns (benches/supply.sp), and
 the other benches keep 10 ns. The eight samples then read 72.19, 71.96,
 71.36, 69.77, 68.49, 65.76, 72.21 and 71.11 dB (``signoff sim
 signoff/jolcif.toml supply --corner typ --samples 8``), and copies of the
-decks of samples 5, 6, 7 and 1 at a 0.3 ns cap agree (doc/accuracy.rst).
+decks of samples 5, 6, 7 and 1 at a 0.3 ns cap read 66.37, 65.92, 72.08
+and 71.92 dB (doc/accuracy.rst).
 

@@ -64,8 +64,9 @@ The eight supply samples read 72.19, 71.96, 71.36, 69.77, 68.49, 65.76, 72.21
 and 71.11 dB (run S). At the benches' 10 ns step cap the same bench read
 46.45 dB in sample 7 (CI of ffabc89): integration error at that cap left up
 to 0.4 mV of tone near 16 kHz in the first-order loop of the bench, so the
-supply bench caps its step at 1 ns, and copies of four sample decks at
-0.3 ns agree with it (`doc/accuracy.rst`, `doc/failures.rst`).
+supply bench caps its step at 1 ns. Copies of four sample decks at 0.3 ns
+read within 2.2 dB of the 1 ns figures (`doc/accuracy.rst`,
+`doc/failures.rst`).
 
 The corner crossings outside CI are in `doc/crossings.rst`, with the run
 that made each figure.
