@@ -25,16 +25,10 @@ differential reference VREFP - VREFN = 0.9 V, and the bitstream DOUT reads as
 The first integrator (int1) is simulated from its extracted layout, and
 every other block from its schematic. The corners are typ (tt, 1.8 V, 27 C),
 slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C,
-low R and C). Each figure names its run, all from 2026-12-23:
+low R and C). Each figure names its run:
 
 - CI: the `signoff run signoff/jolcif.toml` of `.ci/run` in a clean clone of
-  commit ffabc89. The circuits and these benches have not changed since.
-- S: `signoff sim signoff/jolcif.toml supply --corner typ --samples 8` and
-  `signoff sim signoff/jolcif.toml supply --corner slow_cold,fast_hot
-  --samples 0`, with the supply bench's 1 ns step cap.
-- L: `signoff sim signoff/jolcif.toml loop1 loop2 --corner
-  typ,slow_cold,fast_hot --samples 0`, with the loop benches settling in the
-  modulator's own loop.
+  commit bd86ce5 (2026-12-23 23:53 to 2026-12-24 01:05).
 
 | Row | Limit | typ | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
@@ -43,25 +37,27 @@ low R and C). Each figure names its run, all from 2026-12-23:
 | swing: first-OTA waveform peak | at most 0.5 FS | 0.407 FS | 0.399 FS | 0.441 FS | CI |
 | function: fitted signed gain | 0.95 to 1.05 | 1.032 | 0.991 | 1.032 | CI |
 | level: mean at half scale | 0.48 to 0.52 | 0.500 | 0.500 | 0.500 | CI |
-| supply: rejection of a 50 mV 16 kHz tone | at least 50 dB | 71.6 dB | 59.6 dB | 67.1 dB | S |
-| supply_mismatch: the same over 8 seeded samples at typ | at least 50 dB | 65.8 dB worst of 8 | | | S |
-| ota1_gain | at least 55 dB | 78.3 dB | 78.8 dB | 78.6 dB | L |
-| ota1_phase_margin | at least 55 deg | 86.9 deg | 90.2 deg | 86.5 deg | L |
-| ota2_gain | at least 55 dB | 75.3 dB | 76.1 dB | 73.7 dB | L |
-| ota2_phase_margin | at least 55 deg | 76.1 deg | 83.0 deg | 75.7 deg | L |
+| supply: rejection of a 50 mV 16 kHz tone | at least 50 dB | 71.6 dB | 59.6 dB | 67.1 dB | CI |
+| supply_mismatch: the same over 8 seeded samples at typ | at least 50 dB | 65.8 dB worst of 8 | | | CI |
+| ota1_gain | at least 55 dB | 78.3 dB | 78.8 dB | 78.6 dB | CI |
+| ota1_phase_margin | at least 55 deg | 86.9 deg | 90.2 deg | 86.5 deg | CI |
+| ota2_gain | at least 55 dB | 75.3 dB | 76.1 dB | 73.7 dB | CI |
+| ota2_phase_margin | at least 55 deg | 76.1 deg | 83.0 deg | 75.7 deg | CI |
 | startup: output CM error 20 cycles after the ramp | at most 50 mV | 5.5 mV | 7.3 mV | 10.9 mV | CI |
 | latch_changes (project row) | at most 0 | 0 | 0 | 0 | CI |
 | latch_deadline (project row): margin of V before p2d | at least 0 ns | 10.46 ns | 19.23 ns | 7.15 ns | CI |
 
 Every row runs with the first integrator extracted, as stated above. The
 settled first-OTA peak, which no row judges, reads 0.404, 0.395 and 0.434 FS
-in the same run. The CI run took about 55 minutes on 8 cores, against an aim
-of 30, and ended SIGNOFF OPEN, with int1.toml at SIGNOFF PASS (DRC, LVS,
-extraction, the loop1 rows on the extraction, and the planted layout fault).
-The planted loop2 fault was caught.
+in the same run. The CI run took 72 minutes on 8 cores, against an aim of
+30, and ended SIGNOFF OPEN with only the rows of the parts not built yet
+failing, and with int1.toml at SIGNOFF PASS (DRC, LVS, extraction, the loop1
+rows on the extraction, and the planted layout fault). The planted loop2
+fault was caught. The supply bench's 1 ns step cap makes its 11 runs the
+longest part.
 
 The eight supply samples read 72.19, 71.96, 71.36, 69.77, 68.49, 65.76, 72.21
-and 71.11 dB (run S). At the benches' 10 ns step cap the same bench read
+and 71.11 dB (CI). At the benches' 10 ns step cap the same bench read
 46.45 dB in sample 7 (CI of ffabc89): integration error at that cap left up
 to 0.4 mV of tone near 16 kHz in the first-order loop of the bench, so the
 supply bench caps its step at 1 ns. Copies of four sample decks at 0.3 ns
