@@ -3,8 +3,8 @@ Integration accuracy
 
 Every bench runs with Gear integration and ``trtol=1`` (``[spice] options``
 in ``signoff/jolcif.toml``), and with a 10 ns time-step cap, except the
-supply bench, which caps the step at 1 ns (see the last section). Edges made inside
-the circuit, such as the StrongARM reset and the DAC gate, are not
+supply bench, which caps the step at 1 ns (see the last sections). Edges
+made inside the circuit, such as the StrongARM reset and the DAC gate, are not
 breakpoints. With ngspice's default truncation-error control (``trtol=7``) a
 10 ns cap let steps cross the reset, and the latch then moved V and DOUT about
 6 ns after the rising edge of CLK, outside the decision window. Tightening the
@@ -167,7 +167,23 @@ and 0.39 to 0.43 mV in samples 4 to 6. At 0.3 ns samples 5 and 6 keep
 0.43 and 0.39 mV, so that tone is the loop's own, set by the offset of those
 samples, and the quiet-run subtraction removes it. The 0.3 ns figures lie
 within 2.2 dB of the 1 ns ones and at least 15.9 dB above the row's 50 dB.
-The rows judge the 1 ns figures. A 1 ns supply run took 24 to 32 minutes of wall time with
-eight simulations sharing the 8-core machine, about as long as the 10 ns
-runs earlier that day under a similar load; the CPU time of the two caps
-was not measured separately.
+The rows judge the 1 ns figures. The supply bench was checked against a
+cap 3.3 times smaller, not ten times: a 0.3 ns run of one sample took about
+an hour, and a 0.1 ns run was not made.
+
+A 1 ns supply run took 24 to 32 minutes of wall time with eight simulations
+sharing the 8-core machine, about as long as the 10 ns runs earlier that
+day under a similar load; the CPU time of the two caps was not measured
+separately.
+
+The loop benches' settle at 1 ns
+--------------------------------
+
+The loop benches settle 20 cycles in the modulator's loop at the 10 ns cap
+before their AC analyses (benches/loopsettle.ngs). Copies of the loop2 decks
+of ``signoff sim signoff/jolcif.toml loop1 loop2 --corner typ`` and of
+``signoff sim crossings/jolcif.toml loop1 loop2 --corner
+fast_hot_low_vdd`` (int1 extracted, int2 schematic), with only the settle's
+cap cut to 1 ns, read 75.2554 dB and 76.0946 deg at typ against 75.2551 dB
+and 76.0946 deg, and 72.8518 dB and 76.7041 deg at the crossing against
+72.8501 dB and 76.7041 deg.

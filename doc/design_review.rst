@@ -148,9 +148,11 @@ and no limit of the specification was eased.
        simulated from its layout.
      - minor
      - A planted fault puts the OTA's nmos output cascodes on the pmos
-       cascode bias. With the loop benches' closed-loop settle, loop2 on a
-       patched copy (``signoff sim ... loop2``) read 35.1 dB at typ and
-       1.9 dB at slow_cold, where the loop gain never reaches 0 dB, so
+       cascode bias. With the loop benches' closed-loop settle, loop2 in
+       a copy of the project with the patch applied (``signoff sim
+       signoff/jolcif.toml loop2 --corner typ,slow_cold``, int2 from its
+       schematic) read 35.1 dB at typ and 1.9 dB at slow_cold, where the
+       loop gain never reaches 0 dB, so
        ota2_gain fails. The benches print no phase margin when the loop
        gain does not cross 0 dB (benches/loopgain.ngs), so the DC gain
        still counts there.

@@ -246,3 +246,18 @@ signoff/jolcif.toml supply --corner typ --samples 8``), and copies of the
 decks of samples 5, 6, 7 and 1 at a 0.3 ns cap read 66.37, 65.92, 72.08
 and 71.92 dB (doc/accuracy.rst).
 
+
+Planted second-OTA fault left unjudged at slow_cold
+---------------------------------------------------
+
+With the closed-loop settle, loop2 on a copy with the cascode-bias fault
+(tests/faults/ota2_cascode_bias.patch) read 1.9 dB at slow_cold, and its
+loop gain never reached 0 dB. The unity-gain measure then failed, and
+signoff took no figure from that run, so ota2_gain was not measured there
+instead of missed. Cause: the loop benches measured the phase margin
+unconditionally. Fix: benches/loopgain.ngs prints the DC gain first and the
+phase margin only when the loop gain crosses 0 dB between 1 Hz and 1 GHz;
+otherwise it prints a note, and the phase-margin row stays unmeasured. The
+same copy then read ota2_gain 1.9 dB at slow_cold and 35.1 dB at typ, both
+missed (``signoff sim signoff/jolcif.toml loop2 --corner slow_cold,typ``,
+int2 from its schematic).
