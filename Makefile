@@ -10,8 +10,21 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist test check run cpu clean
+.PHONY: all deps netlist test check run cpu clean
 all: netlist
+
+# Debian packages that the build, the benches and the flow use
+DEB_PACKAGES := tcl tcllib make rsync iverilog time
+deps:
+	@missing=""; \
+	for package in $(DEB_PACKAGES); do \
+	  dpkg -s $$package >/dev/null 2>&1 || missing="$$missing $$package"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	  echo "installing$$missing"; \
+	  apt-get update -qq && \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends $$missing >/dev/null; \
+	fi
 
 netlist: $(NETLISTS)
 
@@ -23,18 +36,18 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
 # measurement tests
-test:
+test: deps
 	tclsh tests/all.tcl
 
 # tests, then every configuration signed off
-check: netlist test
+check: deps netlist test
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
 # the modulator at typical: sine spectrum
-run: netlist layout
+run: deps netlist layout
 	signoff sim signoff/jolcif.toml sine --corner typ
 
 # CPU seconds per clock cycle of the whole modulator at typical
@@ -43,6 +56,9 @@ cpu: netlist layout
 
 clean:
 	rm -rf $(BUILD)
+
+# model, decimator and plot targets
+include $(wildcard mk/*.mk)
 
 # first integrator layout in batch Magic, and its LVS schematic
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc

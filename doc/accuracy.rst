@@ -187,3 +187,67 @@ fast_hot_low_vdd`` (int1 extracted, int2 schematic), with only the settle's
 cap cut to 1 ns, read 75.2554 dB and 76.0946 deg at typ against 75.2551 dB
 and 76.0946 deg, and 72.8518 dB and 76.7041 deg at the crossing against
 72.8501 dB and 76.7041 deg.
+
+The KLU solver
+--------------
+
+Both configurations run with ``.options klu`` beside ``method=gear
+trtol=1``. Before the change, the swing and supply benches at typ were run
+twice side by side on the 8-core machine, once with the configuration as it
+stood (ngspice's default sparse solver) and once with KLU added, with int1
+extracted (``signoff sim CONFIG swing supply --corner typ --samples 0`` on
+copies of ``signoff/jolcif.toml`` that differ only in the options line,
+2026-12-24). The integrator outputs were sampled at every rising edge of CLK
+and DOUT at the same edges.
+
+.. list-table:: Default solver against KLU at typ
+   :header-rows: 1
+
+   * - Run
+     - Decisions compared
+     - Decisions changed
+     - Largest first-integrator difference
+     - Figure, default solver
+     - Figure, KLU
+   * - swing
+     - 349
+     - 0
+     - 0.023 mV
+     - 0.4069 FS, fit_gain 1.0324
+     - 0.4068 FS, fit_gain 1.0324
+   * - supply, supply tone
+     - 251
+     - 0
+     - 0.020 mV
+     - 71.55 dB
+     - 71.58 dB
+   * - supply, quiet supply
+     - 251
+     - 0
+     - 0.037 mV
+     -
+     -
+   * - supply, input tone
+     - 251
+     - 0
+     - 0.006 mV
+     -
+     -
+
+No decision changed in these records, so the outputs were compared over
+the whole of each. The supply figure moves by 0.03 dB. The wall time of
+the KLU runs was 0.87 (swing) and 0.88 (supply) of the default solver's,
+with seven to ten simulations sharing the machine. The 40-cycle cpu bench
+(``signoff sim signoff/jolcif.toml cpu --corner typ`` and the same bench on
+the copy without KLU, run side by side under that load) read 2.09 s of CPU
+per cycle with KLU against 3.09 s without it. On a quiet machine the
+default solver had read 2.31 s per cycle earlier.
+
+The sine record was not run with both solvers here. Its figure with KLU
+is in the README. A few changed decisions move a 1024-point spectrum of this
+loop by about 2 dB, so ``doc/model.rst`` gives the model's spread over noise
+seeds on the same record beside the transistor figure.
+
+KLU stops a ``.noise`` analysis in ngspice 45. The model bench's noise deck
+therefore puts ``.option sparse`` after the configuration's header, and the
+bench fails unless that run's log reports the sparse solver in use.

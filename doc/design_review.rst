@@ -165,3 +165,20 @@ and no limit of the specification was eased.
        VB and CLK only for the AC analyses (benches/loopsettle.ngs). loop2
        reads 72.85 dB and 76.7 deg at that crossing.
      - loop1 and loop2 rows at three corners; doc/crossings.rst
+   * - The drawn first integrator is not mirrored about one axis. Its
+       channel tracks are ordered by first terminal, so the Cs1
+       top-to-bottom-plate wiring reads 23.6 fF on P against 15.4 fF on N
+       (about 5% more sampling capacitance on P, many times the random
+       sigma of Cs1), the DAC node on P couples 11.0 fF onto SP against
+       0.4 fF from the DAC node on N onto SN, INN couples 10.5 fF onto SN
+       against 0.06 fF from INP onto SP, and SP has 60.3 fF to VSS against
+       34.9 fF on SN. The cell is 318 x 194 um, and its merged MIM layer
+       covers 3.2% of that area.
+     - minor
+     - None in this drawing. Every row passes on the extraction, and the
+       datasheet lists these figures among its known limits. A
+       mirror-symmetric redraw belongs to the layout of the whole
+       modulator, which is later work.
+     - figures read from the extracted int1 netlist of ``signoff sim
+       signoff/jolcif.toml swing --corner typ`` (build/signoff netlists,
+       2026-12-24) and from the GDS with KLayout
