@@ -1,6 +1,5 @@
 # Level bench: half-scale DC input
-lappend auto_path [file join [pwd] meas]
-package require jolcif::meas
+source [file join [pwd] benches characterise.tcl]
 namespace import jolcif::meas::*
 
 set root [pwd]
@@ -33,11 +32,14 @@ write level.raw v(dout)
 .end"
 close $deck
 
-# run the transistors
+# The mean depends on the first integrator's offset alone, so the model takes
+# only that, from the quiet run of the supply coupling loop.
+characterise::supply_deck offset 20 48 125e3 208333.3 0.05 quiet
+
+# run the transistors and the offset loop
 puts "running the modulator for [expr {$settle + $count}] cycles"
-cd $folder
-if {[catch {exec ngspice -b level.sp > level.log 2>@1} message]} {
-    puts stderr "ngspice failed: $message (see [file join $folder level.log])"
+if {[catch {characterise::run_all {level offset}} message]} {
+    puts stderr $message
     exit 1
 }
 set raw [file join $folder level.raw]
@@ -58,4 +60,20 @@ set sum 0.0
 foreach bit $bits {
     set sum [expr {$sum + $bit}]
 }
-puts "mean = [format %.4f [expr {$sum / $count}]]"
+set mean [expr {$sum / $count}]
+puts "mean = [format %.4f $mean]"
+
+# the model on the same record
+if {[catch {
+    set quiet [characterise::supply_fit [file join $folder offset_quiet.raw] 20 48 {125e3 208333.3}]
+    set offset [dict get $quiet offset_fs]
+    puts "offset_fs = [format %.6g $offset]"
+    set params [dict create offset_fs $offset input_amplitude_fs 0 input_dc_fs 0.5]
+    set model_bits [characterise::model_run [characterise::model_build] $params $settle $count level]
+    set model_mean [expr {[tcl::mathop::+ {*}$model_bits] / double($count)}]
+} message]} {
+    puts stderr "model run failed: $message"
+    exit 1
+}
+puts "model_mean = [format %.4f $model_mean]"
+puts "model_error = [format %.4f [expr {abs($mean - $model_mean)}]]"

@@ -1,0 +1,370 @@
+# Block characterisation for the model
+lappend auto_path [file join [pwd] meas]
+package require jolcif::meas
+
+namespace eval characterise {
+    variable root [pwd]
+    variable period 500e-9
+    variable start 100e-9
+    variable fullscale 0.9
+    variable rate 2e6
+    variable failed {}
+}
+
+# Common head of every deck
+proc characterise::head {title {solver ""}} {
+    global env
+    set text "$title\n.include $env(SIGNOFF_HEADER)\n"
+    if {$solver ne ""} {
+        append text "$solver\n"
+    }
+    append text ".include $env(SIGNOFF_NETLIST)\n"
+    return $text
+}
+
+# Read "name = number" from a log, or fail
+proc characterise::figure {text name deck} {
+    if {![regexp -line "^\\s*$name\\s*=\\s*(\[-+0-9.eE\]+)" $text - value]
+        || ![string is double -strict $value]} {
+        error "$deck printed no number for $name"
+    }
+    return $value
+}
+
+# Supply coupling: the supply bench's first-order loop around int1 with a 1 ns
+# step cap, one run with a supply tone and a differential tone of other
+# frequencies, one run quiet
+proc characterise::supply_deck {name settle count supply_frequency input_frequency tone {runs {tone quiet}}} {
+    global env
+    variable root
+    variable period
+    variable start
+    set stop [expr {$start + ($settle + $count + 1) * $period + 100e-9}]
+    set chan [open [file join $env(SIGNOFF_DIR) $name.sp] w]
+    puts $chan [head "JOLCIF model characterisation: supply coupling"]
+    puts $chan ".param amplitude=$tone level=0 fin=$input_frequency phase=0 tclk=100n
+.param supply_tone=$tone supply_frequency=$supply_frequency
+.include $root/benches/fixture.inc
+vdd vdd 0 sin({vdd} {supply_tone} {supply_frequency} {tclk})
+
+xbias ibias ib1 ib2 vdd 0 bias
+xclk clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 clkgen
+xint1 inp inn vrefp vrefn vcm i1p i1n s1p s1n s1p s1n cmc1 ib1 v vb
++ p1 p1b p1d p1db p2 p2b p2d vdd 0 int1
+xcmp i1p i1n p1b v vb dout vdd 0 comparator
+cload1p i1p 0 250f
+cload1n i1n 0 250f
+cwi1p i1p 0 15f
+cwi1n i1n 0 15f
+
+.control
+set num_threads=1"
+    foreach run $runs {
+        if {$run eq "quiet"} {
+            puts $chan "alterparam supply_tone = 0
+alterparam amplitude = 0
+reset"
+        }
+        puts $chan "save v(dout) v(i1p) v(i1n)
+tran 10n $stop 0 1n
+write ${name}_$run.raw v(dout) v(i1p) v(i1n)"
+    }
+    puts $chan ".endc
+.end"
+    close $chan
+}
+
+# Tone fit of one supply run
+proc characterise::supply_fit {path settle count frequencies} {
+    global env
+    variable period
+    variable start
+    variable fullscale
+    variable rate
+    set vectors [jolcif::meas::raw_vectors $path]
+    set time [dict get $vectors time]
+    set instants {}
+    for {set n $settle} {$n <= $settle + $count} {incr n} {
+        lappend instants [expr {$start + $n * $period - 1e-9}]
+    }
+    set integrator [lmap p [jolcif::meas::sample_waveform $time [dict get $vectors v(i1p)] $instants] \
+                         n [jolcif::meas::sample_waveform $time [dict get $vectors v(i1n)] $instants] \
+                         {expr {$p - $n}}]
+    set bits [jolcif::meas::sample_bitstream $time [dict get $vectors v(dout)] \
+        [lmap t $instants {expr {$t + $period}}] [expr {$env(SIGNOFF_VDD) / 2.0}]]
+    jolcif::meas::tone_fit $integrator $bits $fullscale $frequencies $rate
+}
+
+# Rejection in dB, differential gain and the first integrator's offset in FS
+# from the two runs of a supply deck
+proc characterise::supply {name settle count supply_frequency input_frequency tone} {
+    global env
+    variable fullscale
+    set frequencies [list $supply_frequency $input_frequency]
+    set with [supply_fit [file join $env(SIGNOFF_DIR) ${name}_tone.raw] $settle $count $frequencies]
+    set without [supply_fit [file join $env(SIGNOFF_DIR) ${name}_quiet.raw] $settle $count $frequencies]
+    set supply_gain [expr {$fullscale * [jolcif::meas::added_tones $with $without $supply_frequency] / $tone}]
+    set input_gain [expr {$fullscale * [jolcif::meas::added_tones $with $without $input_frequency] / $tone}]
+    if {$supply_gain <= 0.0 || $input_gain <= 0.0} {
+        error "supply run found no tone"
+    }
+    dict create supply_rejection_db [expr {20.0 * log10($input_gain / $supply_gain)}] \
+        supply_input_gain $input_gain offset_fs [dict get $without offset_fs]
+}
+
+# The loop benches' fixture with the first integrator left to the run's netlist
+proc characterise::loop_fixture {} {
+    variable root
+    set chan [open [file join $root benches loopfixture.inc] r]
+    set text [read $chan]
+    close $chan
+    set text [regsub -line {^\.include \$ROOT/spice/int1\.spice$} $text "* int1 from the run's netlist"]
+    if {[string first "int1.spice" $text] >= 0} {
+        error "benches/loopfixture.inc still includes spice/int1.spice"
+    }
+    string map [list {$ROOT} $root] $text
+}
+
+# Sampled noise and loop gain of both OTAs from one settle. KLU stops .noise,
+# so this deck selects the sparse solver after the header.
+proc characterise::loop_deck {name} {
+    global env
+    variable root
+    set chan [open [file join $env(SIGNOFF_DIR) $name.sp] w]
+    puts $chan [head "JOLCIF model characterisation: loop gains and noise" ".option sparse"]
+    puts $chan [loop_fixture]
+    puts $chan "* poly resistor of the DAC alone, for its noise
+ipoly 0 rpoly dc 1u ac 1
+xrpoly rpoly 0 0 sky130_fd_pr__res_high_po_0p35 l=50
+cpoly rpoly 0 1p"
+    puts $chan ".control
+set num_threads=1
+source $root/benches/loopsettle.ngs
+write settle.raw v(i1p) v(i1n) v(i2p) v(i2n)
+
+* sampled noise of the first integrator in phase 2, ahead of the AC runs
+* because a noise run after them did not converge
+reset
+noise v(i1p,i1n) vpr1p dec 20 10k 1g
+setplot noise2
+let int1_noise = onoise_total
+echo \"int1_noise_v = \$&int1_noise\""
+    # ngspice numbers the plots by a counter that the noise plots share, so
+    # the voltage runs land in ac2 and ac4 and the poly spectrum in noise5
+    foreach ota {1 2} ac_voltage {2 4} {
+        puts $chan "
+* OTA $ota, voltage and current injection with CLK held low
+alterparam vinj$ota = 0.5
+reset
+save all
+ac dec 20 1 1g
+let tv = -(v(s${ota}p) - v(s${ota}n))/(v(g${ota}p) - v(g${ota}n))
+let ota = (v(i${ota}p) - v(i${ota}n))/(v(g${ota}p) - v(g${ota}n))
+alterparam vinj$ota = 0
+alterparam iinj$ota = 0.5
+reset
+ac dec 20 1 1g
+let iret = -(vpr${ota}p#branch - vpr${ota}n#branch)
+let ti = iret/(1 - iret)
+alterparam iinj$ota = 0
+let tl = (ac${ac_voltage}.tv*ti - 1)/(ac${ac_voltage}.tv + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let gain_db = db(ac${ac_voltage}.ota\[0\])
+echo \"ota${ota}_gain_db = \$&gain_db\"
+meas ac ugf_hz when tdb=0
+meas ac phase_ugf find tph when tdb=0
+let pm_deg = 180 + phase_ugf
+echo \"ota${ota}_ugf_hz = \$&ugf_hz\"
+echo \"ota${ota}_pm_deg = \$&pm_deg\""
+    }
+    puts $chan "
+* poly resistor noise at 1 kHz against its resistance
+reset
+op
+let poly_ohm = v(rpoly)/1u
+echo \"poly_ohm = \$&poly_ohm\"
+noise v(rpoly) ipoly dec 10 1k 10k
+setplot noise5
+let poly_density = onoise_spectrum\[0\]
+echo \"poly_noise_v_per_rthz = \$&poly_density\"
+.endc
+.end"
+    close $chan
+}
+
+# Swing of both OTAs: V held high with the input at -FS, so the first
+# integrator steps by 0.6 FS a cycle into its limit and drags the second
+proc characterise::step_deck {name cycles} {
+    global env
+    variable root
+    variable period
+    variable start
+    set stop [expr {$start + $cycles * $period}]
+    set chan [open [file join $env(SIGNOFF_DIR) $name.sp] w]
+    puts $chan [head "JOLCIF model characterisation: output swing"]
+    puts $chan [loop_fixture]
+    puts $chan ".control
+set num_threads=1
+alterparam level = -0.9
+alterparam r_cmp = 1e12
+alterparam r_hold = 1
+reset
+save v(i1p) v(i1n) v(i2p) v(i2n)
+tran 10n $stop 0 10n
+write $name.raw v(i1p) v(i1n) v(i2p) v(i2n)
+.endc
+.end"
+    close $chan
+}
+
+# Swing in FS as the largest value at the ends of the phases 2
+proc characterise::swings {path cycles} {
+    variable period
+    variable start
+    variable fullscale
+    set vectors [jolcif::meas::raw_vectors $path]
+    set time [dict get $vectors time]
+    set ends {}
+    for {set n 0} {$n < $cycles - 1} {incr n} {
+        lappend ends [expr {$start + ($n + 1) * $period - 1e-9}]
+    }
+    set result {}
+    foreach ota {1 2} {
+        set output [lmap p [dict get $vectors v(i${ota}p)] n [dict get $vectors v(i${ota}n)] {expr {$p - $n}}]
+        dict set result ota${ota}_swing_fs [expr {[jolcif::meas::plateau_swing $time $output $ends] / $fullscale}]
+    }
+    return $result
+}
+
+# Slew in V/us as the fastest 30-70% step of a phase 2 in the loop's settle.
+# Only steps of at least the given size in FS count, because a small step
+# settles linearly and would read low.
+proc characterise::slews {path cycles least} {
+    variable period
+    variable start
+    variable fullscale
+    set vectors [jolcif::meas::raw_vectors $path]
+    set time [dict get $vectors time]
+    set result {}
+    foreach ota {1 2} smallest $least {
+        set output [lmap p [dict get $vectors v(i${ota}p)] n [dict get $vectors v(i${ota}n)] {expr {$p - $n}}]
+        set slew 0.0
+        for {set n 1} {$n < $cycles} {incr n} {
+            set begin [expr {$start + $n * $period - $period / 2 + 2e-9}]
+            set end [expr {$start + $n * $period - 1e-9}]
+            lassign [jolcif::meas::sample_waveform $time $output [list $begin $end]] from to
+            if {abs($to - $from) < $smallest * $fullscale} continue
+            set slew [expr {max($slew, [jolcif::meas::step_slew $time $output $begin $end])}]
+        }
+        if {$slew <= 0.0} {
+            error "OTA $ota made no step of $smallest FS in $cycles cycles"
+        }
+        dict set result ota${ota}_slew_v_per_us [expr {$slew * 1e-6}]
+    }
+    return $result
+}
+
+# Run several decks at once, failing if any fails. Returns name -> log text.
+proc characterise::run_all {names} {
+    global env
+    variable pending
+    variable logs
+    variable failed
+    set folder $env(SIGNOFF_DIR)
+    set failed [dict create]
+    set pending {}
+    set logs [dict create]
+    foreach name $names {
+        puts "running $name.sp"
+        set chan [open [list | sh -c {cd "$1" && exec ngspice -b "$2.sp"} run $folder $name 2>@1] r]
+        fconfigure $chan -blocking 0
+        dict set logs $name ""
+        lappend pending $name
+        fileevent $chan readable [list characterise::Collect $chan $name]
+    }
+    flush stdout
+    while {[llength $pending]} {
+        vwait characterise::pending
+    }
+    set failures {}
+    dict for {name text} $logs {
+        set out [open [file join $folder $name.log] w]
+        puts -nonewline $out $text
+        close $out
+        if {[dict exists $characterise::failed $name]} {
+            lappend failures "ngspice failed on $name.sp: [dict get $characterise::failed $name]"
+            continue
+        }
+        foreach pattern {{(?i)\merror\M} {(?i)\mfatal\M} {(?i)singular matrix} {(?i)timestep too small}} {
+            if {[regexp -line $pattern $text line]} {
+                lappend failures "ngspice reported \"$line\" in $name.sp"
+            }
+        }
+    }
+    if {[llength $failures]} {
+        error "[join $failures \n] (logs in $folder)"
+    }
+    return $logs
+}
+
+proc characterise::Collect {chan name} {
+    variable pending
+    variable logs
+    variable failed
+    dict append logs $name [read $chan]
+    if {[eof $chan]} {
+        fconfigure $chan -blocking 1
+        if {[catch {close $chan} message]} {
+            dict set failed $name $message
+        }
+        set pending [lsearch -all -inline -not -exact $pending $name]
+    }
+}
+
+# Build the model and its testbench in the run folder
+proc characterise::model_build {} {
+    global env
+    variable root
+    set binary [file join $env(SIGNOFF_DIR) model.vvp]
+    exec iverilog -g2012 -o $binary [file join $root model jolcif_model.sv] \
+        [file join $root model model_tb.sv] 2>@1
+    return $binary
+}
+
+# Run the model for settle + count cycles and return the last count bits as +1/-1
+proc characterise::model_run {binary params settle count name} {
+    global env
+    set folder $env(SIGNOFF_DIR)
+    set params_path [file join $folder ${name}_params.txt]
+    set bits_path [file join $folder ${name}_bits.txt]
+    jolcif::meas::write_params $params_path $params
+    set output [exec vvp -n $binary +cycles=[expr {$settle + $count}] \
+        +params=$params_path +bits=$bits_path 2>@1]
+    if {[regexp -line {(?i)^.*(fatal|error).*$} $output line]} {
+        error "model run $name: $line"
+    }
+    set chan [open $bits_path r]
+    set lines [split [string trim [read $chan]] \n]
+    close $chan
+    if {[llength $lines] != $settle + $count} {
+        error "model run $name wrote [llength $lines] bits, not [expr {$settle + $count}]"
+    }
+    lmap line [lrange $lines $settle end] {
+        switch -exact -- $line {
+            1 {expr {1}}
+            0 {expr {-1}}
+            default {error "model run $name wrote \"$line\" as a bit"}
+        }
+    }
+}
+
+# CPU seconds of this process and of every child it has waited for
+proc characterise::cpu_seconds {} {
+    set chan [open /proc/self/stat r]
+    set fields [split [lindex [split [read $chan] )] end]]
+    close $chan
+    set ticks [exec getconf CLK_TCK]
+    set fields [lrange [string trim [join $fields " "]] 0 end]
+    expr {([lindex $fields 11] + [lindex $fields 12] + [lindex $fields 13] + [lindex $fields 14]) / double($ticks)}
+}

@@ -1,0 +1,447 @@
+Real-number model
+=================
+
+``model/jolcif_model.sv`` is a real-number SystemVerilog model of the
+modulator's loop, in units of FS (0.9 V differential). Each clock cycle it
+does what the circuit does:
+
+- At the falling edge of CLK (end of phase 1) the summer forms
+  Y = U + 2.5 I1 + 1.25 I2 and the comparator decides V = +1 when Y >= 0,
+  else -1. DOUT takes V (high reads +1).
+- In phase 2 the first integrator moves towards
+  p1 I1 + g1 a1 (U + s + e + n - V) and the second towards p2 I2 + g2 a2 I1,
+  both from their phase 1 values. Here a1 = 0.3 and a2 = 2/3, s is the supply
+  tone referred to the input, e the first integrator's input-referred offset
+  and n the sampled noise.
+- Each step settles within phase 2 (235 ns) limited by slew and bandwidth,
+  and each integrator is clamped to its OTA's output swing.
+
+The finite OTA gain A sets the pole p = (1 + 1/A) / (1 + (1 + a)/A) and the
+gain g = 1 / (1 + (1 + a)/A) of each integrator. Settling follows the
+slew-then-linear form described in "Behavioral modeling of switched-capacitor
+sigma-delta modulators" (Malcovati et al., IEEE Transactions on Circuits and
+Systems I, 2003), with the time constant 1 / (2 pi f_u) taken from the
+unity-gain frequency f_u of the integrating-phase loop gain. A supply tone of
+amplitude As adds As 10^(-R/20) of equivalent differential input, where R is
+the supply rejection relative to the differential gain. The noise is a seeded
+Gaussian sample per cycle (Box-Muller on ``$random``). Both integrators start
+at zero.
+
+Interface
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - clk
+     - input
+     - 2 MHz, phase 1 while high
+   * - reset
+     - input
+     - active high, holds both integrators at zero and DOUT low
+   * - dout
+     - output
+     - decision, changes at the falling edge of clk, read at the rising edge
+
+Reset must be held past the first falling edge of clk. The first decision
+after reset has stimulus time zero, so the sine starts at zero phase there.
+
+``model/model_tb.sv`` runs the model alone::
+
+    iverilog -g2012 -o model.vvp model/jolcif_model.sv model/model_tb.sv
+    vvp -n model.vvp +cycles=8704 +bits=bits.txt +params=params.txt
+
+It writes one bit a line (1 or 0), sampled at each rising edge from the first
+decision on. ``+params`` names a file of ``name value`` lines (``#`` starts a
+comment). An unknown name stops the run. Without it, the model runs with the
+near-ideal values below on the specification's record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - ota1_gain_db, ota2_gain_db
+     - 120
+     - OTA DC gain
+   * - ota1_ugf_hz, ota2_ugf_hz
+     - 100e6
+     - unity-gain frequency of the integrating-phase loop gain
+   * - ota1_slew_v_per_us, ota2_slew_v_per_us
+     - 1000
+     - differential output slew rate
+   * - ota1_swing_fs, ota2_swing_fs
+     - 1.0
+     - integrator clamp
+   * - phase2_ns
+     - 235
+     - settling time in phase 2 (p2d)
+   * - supply_rejection_db
+     - 200
+     - supply rejection relative to the differential gain
+   * - offset_fs
+     - 0
+     - first integrator's input-referred offset
+   * - noise_fs_rms
+     - 0
+     - input-referred sampled noise per cycle
+   * - seed
+     - 1
+     - noise seed
+   * - input_amplitude_fs, input_freq_hz, input_phase_rad, input_dc_fs
+     - 0.708, 4638.67, 0, 0
+     - input, -3 dBFS on bin 19 of 8192 at 2 MHz by default
+   * - supply_amplitude_v, supply_freq_hz
+     - 0, 1000
+     - supply tone
+
+Block characterisation
+----------------------
+
+The ``model`` bench (``benches/model.tcl``, procedures in
+``benches/characterise.tcl``) runs once per corner with the first integrator
+from its extracted layout and every other block from its schematic. It runs
+three decks at once:
+
+- ``loop.sp`` settles the modulator for 20 cycles as the loop benches do
+  (``benches/loopsettle.ngs``), then takes the OTA DC gain, the loop-gain
+  unity-gain frequency and the phase margin of both OTAs from the Tian runs,
+  with the arithmetic of ``benches/loopgain.ngs``. The slew rate of each OTA is the fastest 30 to 70%
+  rate of the output over any phase 2 of the settle whose step is at least
+  0.2 FS (first OTA) or 0.1 FS (second OTA). This deck also runs the
+  ``.noise`` analyses below, so it selects the sparse solver after the
+  header, and the bench fails unless its log reads "Using SPARSE 1.3".
+- ``step.sp`` holds V high with the input at -FS for 7 cycles. The first
+  integrator steps by 0.6 FS a cycle into its limit and drags the second, and
+  the largest output at the end of a phase 2 is the swing.
+- ``supply.sp`` is the supply bench's first-order loop around the first
+  integrator with a 1 ns step cap, on a shorter record (see below). The
+  first integrator's offset is the DC term of the quiet run's fit.
+
+The sampled noise is an estimate from ``.noise``, because ngspice has no
+periodic noise analysis and its devices are silent in transient. With the
+operating point of the settle held and CLK low, the differential output noise
+of the first integrator is integrated from 10 kHz to 1 GHz. Phase 1 is
+counted as equal to phase 2, so the model takes
+noise_fs_rms = sqrt(2) v_n / (a1 FS). The same deck checks that the poly
+resistor makes noise: one res_high_po_0p35 segment of the DAC resistor
+(l = 50 um, two in series make the 93 kohm) reads 29.0 nV/rtHz at 1 kHz at
+typ against 29.0 nV/rtHz for 4kTR of its 50.7 kohm, and the bench fails if
+it reads below half of 4kTR.
+
+The bench prints each parameter, then runs the model on the specification's
+record (512 cycles of settling, then 8192 points with a Hann window, -3 dBFS
+on bin 19) and prints ``sndr_db`` over every in-band bin up to 16 kHz outside
+the three signal bins. It runs the record again with a 20 mV 1 kHz supply
+tone and prints ``supply_spur_dbfs``: the amplitude in the three Hann-window
+bins nearest 1 kHz, as a sine relative to a full-scale sine (amplitude 1 on
+the +1/-1 scale). When the spur lies below the noise in those bins, this
+figure reads the noise. The bench writes ``model_bits.txt`` (the main
+record, +1 or -1 a line) and ``model_params.txt`` to its run folder, and
+prints its CPU time (``cpu_s``) with that of every simulation it ran.
+
+Supply record
+-------------
+
+The supply bench needs 3 runs of 20 + 250 cycles at a 1 ns step cap, far over
+the model bench's budget. The model bench uses 2 runs of 8 + 32 cycles. The
+first carries the 50 mV supply tone at 125 kHz and a 50 mV differential tone
+at 187.5 kHz, the second is quiet. Both tones are fitted at once, and the
+quiet run's fit is subtracted. The decisions of the two runs were identical
+in the runs checked, so the difference is the tones alone. The table gives
+the supply bench's figures (default solver, CI) against this record, run by
+``signoff sim signoff/jolcif.toml model --corner CORNER`` with KLU.
+
+.. list-table:: Supply rejection, supply bench against the model bench's record
+   :header-rows: 1
+
+   * - Corner
+     - Supply bench
+     - 8 + 32 cycles
+     - Difference
+   * - typ
+     - 71.55 dB
+     - 71.70 dB
+     - +0.15 dB
+   * - slow_cold
+     - 59.61 dB
+     - 60.46 dB
+     - +0.85 dB
+   * - fast_hot
+     - 67.12 dB
+     - 70.58 dB
+     - +3.46 dB
+
+The record does not agree within 1 dB at fast_hot. Other records were run on
+copies of the same deck (scratch runs with the same header and netlist,
+rejection in dB):
+
+.. list-table:: Other records tried
+   :header-rows: 1
+
+   * - Record (cycles)
+     - Supply tone
+     - typ
+     - slow_cold
+     - fast_hot
+   * - 20 + 32
+     - 125 kHz
+     - 72.75
+     - 55.77
+     - 68.95
+   * - 16 + 32
+     - 125 kHz
+     -
+     -
+     - 68.93
+   * - 8 + 32
+     - 62.5 kHz
+     - 59.50
+     - 55.53
+     - 65.80
+   * - 8 + 40
+     - 100 kHz
+     -
+     -
+     - 78.62
+   * - 8 + 48
+     - 83.3 kHz
+     -
+     -
+     - 69.46
+   * - 8 + 64
+     - 62.5 kHz
+     -
+     -
+     - 65.91
+   * - 20 + 48, supply with +-50 mV DC steps
+     - DC
+     - 68.46
+     - 45.00
+     -
+
+The figure moves by several dB with the record, while a 100 mV tone reads
+within 0.1 dB of a 50 mV one (70.52 against 70.58 dB at fast_hot, 8 + 32).
+The spread is not noise but depends on where the record falls after
+start-up, and the DC steps show that slow nodes set much of the coupling.
+The differential gain is also lower at 187.5 kHz (0.92 to 0.97) than the
+supply bench's 0.999 at 16 kHz. No record up to 72 cycles agreed at every
+corner.
+
+Results
+-------
+
+From the model, with block parameters from ``signoff sim
+signoff/jolcif.toml model --corner CORNER`` (first integrator extracted,
+KLU):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow_cold
+     - fast_hot
+   * - ota1_gain_db
+     - 79.18
+     - 78.71
+     - 78.57
+   * - ota1_ugf_hz
+     - 7.41e6
+     - 8.41e6
+     - 6.84e6
+   * - ota1_slew_v_per_us
+     - 2.46
+     - 2.11
+     - 2.86
+   * - ota2_gain_db
+     - 75.29
+     - 76.00
+     - 73.73
+   * - ota2_ugf_hz
+     - 12.7e6
+     - 15.1e6
+     - 11.7e6
+   * - ota2_slew_v_per_us
+     - 11.89
+     - 7.46
+     - 12.45
+   * - ota1_swing_fs, ota2_swing_fs
+     - 1.96, 1.98
+     - 1.76, 1.79
+     - 2.14, 1.97
+   * - supply_rejection_db
+     - 71.70
+     - 60.46
+     - 70.58
+   * - offset_fs
+     - -0.0026
+     - -0.0025
+     - -0.0029
+   * - noise_estimate_fs_rms (from .noise)
+     - 0.0017
+     - 0.0014
+     - 0.0020
+   * - sndr_db
+     - 66.80
+     - 61.86
+     - 64.24
+   * - supply_spur_dbfs
+     - -82.13
+     - -82.87
+     - -80.70
+   * - cpu_s
+     - 156.7
+     - 154.3
+     - 161.9
+
+Each run took about 100 s of wall time with the three decks at once on a
+lightly loaded machine (98 s at typ). The second OTA's slew is the least
+steady figure: a run whose deck differed only by an unconnected source read
+7.33 V/us at typ. Its steps in the settle are small, so the 30 to 70% rate
+depends on where the 10 ns steps fall. The swing is the rail-limited output, well above the
+0.4 to 0.5 FS that the integrators reach, so the clamp does not act on the
+main record. The offset from the 8 + 32 record still carries start-up drift.
+Longer quiet runs read -0.0002 to -0.0005 FS. The SNDR of one record is one
+sample of a spread. The ideal loop reads 63.6 to 67.8 dB over start phases,
+and the model is near the edge of its slew budget, as the fault below shows.
+
+Level agreement
+---------------
+
+The level bench runs the model beside its transistor run, on the same record
+(half-scale DC input, 50 cycles of settling, then the mean of 400 decisions).
+The mean depends on the first integrator's offset alone, so the bench takes
+only that, from the quiet run of the supply deck (20 + 48 cycles), which runs
+at the same time as the transistors. Every other parameter keeps its
+near-ideal default. It prints ``model_mean`` and
+``model_error`` = |mean(transistors) - mean(model)|, which the specification
+limits to 0.015 at every corner. ``signoff sim signoff/jolcif.toml level
+--corner CORNER`` gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - mean (transistors)
+     - offset_fs
+     - model_mean
+     - model_error
+   * - typ
+     - 0.500
+     - -0.00019
+     - 0.495
+     - 0.005
+   * - slow_cold
+     - 0.500
+     - -0.00050
+     - 0.500
+     - 0.000
+   * - fast_hot
+     - 0.500
+     - -0.00030
+     - 0.500
+     - 0.000
+
+The typ run took 10.5 minutes of wall time.
+
+Sweeps
+------
+
+Two make targets run the model outside sign-off on the typ parameters of
+``signoff sim signoff/jolcif.toml model --corner typ --out build/model/typ``,
+which they run first when ``build/model/typ`` holds no parameters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Record
+     - Output
+   * - ``make model-amplitude``
+     - the specification's record, -60 to 0 dBFS in 3 dB steps
+     - ``build/model/amplitude.csv``
+   * - ``make model-sine``
+     - the sine bench's record (64 + 1024 cycles, -3 dBFS on bin 2 of 1024)
+       over noise seeds 1 to 20
+     - ``build/model/sine_seeds.csv`` and ``build/model/sine_bits_seed1.txt``
+
+``make model-sine`` also reads the sine bench's raw file from
+``build/plots/sine`` (made by ``signoff sim signoff/jolcif.toml sine --corner
+typ --out build/plots/sine``) and prints the transistor figure beside the
+model's.
+
+Both targets were run once at typ. The figures below come from the model,
+with the parameters of the typ run in the Results table.
+
+.. list-table:: ``make model-amplitude``, SNDR of the model against input amplitude
+   :header-rows: 1
+
+   * - Input
+     - SNDR
+   * - -60 dBFS
+     - 7.6 dB
+   * - -48 dBFS
+     - 20.7 dB
+   * - -36 dBFS
+     - 31.8 dB
+   * - -24 dBFS
+     - 44.9 dB
+   * - -12 dBFS
+     - 57.7 dB
+   * - -6 dBFS
+     - 63.1 dB
+   * - -3 dBFS
+     - 66.8 dB
+   * - 0 dBFS
+     - 40.3 dB
+
+The SNDR grows by about 3 dB per 3 dB of input up to -3 dBFS, and the loop
+overloads at full scale.
+
+On the sine bench's record the model read 63.63 to 74.13 dB over noise seeds
+1 to 20 (mean 67.65 dB, seed 1 66.48 dB). The transistor sine bench at typ
+(``build/plots/sine``, first integrator extracted, KLU) read 67.45 dB on the
+same record.
+
+Planted fault
+-------------
+
+``tests/faults/ota1_bias_starved.patch`` labels the gates of three of the
+four IB1 mirror units in ``xschem/bias.sch`` VSS, so the first OTA runs on
+1 uA instead of 4 uA. It reaches the model only through the block
+simulations. Run on a patched copy of the project at typ, the model bench
+printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - As designed
+     - With the fault
+   * - ota1_gain_db
+     - 79.18
+     - 75.56
+   * - ota1_ugf_hz
+     - 7.41e6
+     - 2.27e6
+   * - ota1_slew_v_per_us
+     - 2.46
+     - 1.70
+   * - ota2_ugf_hz
+     - 12.7e6
+     - 12.7e6
+   * - supply_rejection_db
+     - 71.70
+     - 47.50
+   * - sndr_db
+     - 66.80
+     - 43.47
+
+The first OTA's figures move and the second's do not, and resolution fails.
+With only two units off (2 uA) the model still read 59.28 dB at typ and
+60.08 dB at slow_cold, so that slip would not be caught.

@@ -1,0 +1,217 @@
+# Model measurement tests
+
+package require tcltest 2.5
+tcltest::configure {*}$argv
+namespace import tcltest::test tcltest::cleanupTests
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+lappend auto_path [file join $root meas]
+package require jolcif::meas
+namespace import jolcif::meas::*
+
+set pi [expr {acos(-1.0)}]
+
+proc close_to {expected actual tolerance} {
+    expr {abs($actual - $expected) <= $tolerance}
+}
+
+# Run a first-order loop with integrator gain a1 on an input with tones
+# {frequency amplitude phase}, returning {integrator bits} in volts
+proc first_order {a1 offset tones count} {
+    global pi
+    set state 0.0
+    set integrator {}
+    set bits {}
+    for {set n 0} {$n <= $count} {incr n} {
+        set input $offset
+        foreach {frequency amplitude phase} $tones {
+            set input [expr {$input + $amplitude * sin(2.0 * $pi * $frequency * $n / 2e6 + $phase)}]
+        }
+        set bit [expr {$state >= 0.0 ? 1 : -1}]
+        lappend integrator [expr {0.9 * $state}]
+        lappend bits $bit
+        set state [expr {$state + $a1 * ($input - $bit)}]
+    }
+    list $integrator $bits
+}
+
+puts "tone fit"
+
+test model-1.1 {tone fit finds gain, offset and two tones of a short record} -body {
+    lassign [first_order 0.3 0.01 {125e3 0.002 0.3 208333.3333 0.05 1.1} 48] integrator bits
+    set result [tone_fit $integrator $bits 0.9 {125e3 208333.3333} 2e6]
+    lassign [dict get $result tones 125e3] sine cosine
+    list [close_to 0.3 [dict get $result a1] 1e-9] \
+        [close_to 0.01 [dict get $result offset_fs] 1e-9] \
+        [close_to 0.002 [expr {hypot($sine, $cosine)}] 1e-9] \
+        [close_to 0.3 [expr {atan2($cosine, $sine)}] 1e-6]
+} -result {1 1 1 1}
+
+test model-1.2 {added tone cancels what both records share} -body {
+    lassign [first_order 0.3 0.004 {125e3 0.001 0.0 208333.3333 0.05 0.2} 48] integrator bits
+    set with [tone_fit $integrator $bits 0.9 {125e3 208333.3333} 2e6]
+    lassign [first_order 0.3 0.004 {125e3 0.0 0.0 208333.3333 0.0 0.2} 48] integrator bits
+    set without [tone_fit $integrator $bits 0.9 {125e3 208333.3333} 2e6]
+    list [close_to 0.001 [added_tones $with $without 125e3] 1e-9] \
+        [close_to 0.05 [added_tones $with $without 208333.3333] 1e-9]
+} -result {1 1}
+
+test model-1.3 {tone fit of a loop with its sign swapped fails} -body {
+    lassign [first_order 0.3 0.0 {125e3 0.01 0.0} 48] integrator bits
+    tone_fit $integrator [lmap bit $bits {expr {-$bit}}] 0.9 {125e3} 2e6
+} -returnCodes error -match glob -result {fitted integrator gain * is not positive}
+
+test model-1.4 {tone fit rejects a garbled sample} -body {
+    tone_fit {0 0.1 0.2 0.1x 0.1 0.0 0.1} {1 -1 1 -1 1 -1 1} 0.9 {125e3} 2e6
+} -returnCodes error -match glob -result {tone fit got "0.1x", not a number}
+
+test model-1.5 {tone fit rejects unequal lengths} -body {
+    tone_fit {0 0.1 0.2 0.3 0.1 0.0 0.1} {1 -1 1 -1 1 -1} 0.9 {125e3} 2e6
+} -returnCodes error -match glob -result {tone fit needs at least six integrator samples*}
+
+test model-1.6 {added tone at a frequency not fitted fails} -body {
+    lassign [first_order 0.3 0.0 {125e3 0.01 0.0} 48] integrator bits
+    set fit [tone_fit $integrator $bits 0.9 {125e3} 2e6]
+    added_tones $fit $fit 16e3
+} -returnCodes error -match glob -result {tone fit has no tone at 16e3 Hz}
+
+puts "steps"
+
+# Ramp from a value to another between two instants, with a kick the wrong way
+proc ramp {from to rise_start rise_stop kick} {
+    set time {}
+    set values {}
+    for {set n 0} {$n <= 500} {incr n} {
+        set t [expr {$n * 1e-9}]
+        lappend time $t
+        if {$t < $rise_start} {
+            set value $from
+        } elseif {$t < $rise_stop} {
+            set value [expr {$from + ($to - $from) * ($t - $rise_start) / ($rise_stop - $rise_start)}]
+        } else {
+            set value $to
+        }
+        if {$n >= 10 && $n < 13} {
+            set value [expr {$value - $kick * ($to - $from)}]
+        }
+        lappend values $value
+    }
+    list $time $values
+}
+
+test model-2.1 {slew of a linear ramp ignores the kick before it} -body {
+    lassign [ramp 0.0 0.5 20e-9 120e-9 0.3] time values
+    list [close_to 5e6 [step_slew $time $values 5e-9 490e-9] 1e3] \
+        [close_to 2.5e6 [step_slew {*}[ramp 0.1 -0.4 20e-9 220e-9 0.3] 5e-9 490e-9] 1e3]
+} -result {1 1}
+
+test model-2.2 {slew of a flat record fails} -body {
+    lassign [ramp 0.2 0.2 20e-9 120e-9 0.0] time values
+    step_slew $time $values 5e-9 490e-9
+} -returnCodes error -match glob -result {no step between*}
+
+test model-2.3 {slew window outside the record fails} -body {
+    lassign [ramp 0.0 0.5 20e-9 120e-9 0.0] time values
+    step_slew $time $values 5e-9 600e-9
+} -returnCodes error -match glob -result {step window * lies outside the record}
+
+test model-2.4 {swing is the largest magnitude in either order} -body {
+    list [plateau_swing {0 1 2 3} {0.1 -0.5 0.4 0.3} {1 2 3}] \
+        [plateau_swing {0 1 2 3} {0.1 0.5 -0.4 0.3} {1 2 3}]
+} -result {0.5 0.5}
+
+puts "spur and parameters"
+
+test model-3.1 {spur reads a -40 dBFS tone beside a large sine} -body {
+    set bits {}
+    for {set n 0} {$n < 8192} {incr n} {
+        lappend bits [expr {0.7 * sin(2.0 * $pi * 19 * $n / 8192) + 0.01 * sin(2.0 * $pi * 1000 * $n / 2e6 + 0.4)}]
+    }
+    close_to -40.0 [spur_dbfs $bits 2e6 1000] 0.2
+} -result 1
+
+test model-3.2 {spur of a half-size tone reads 6 dB lower} -body {
+    set bits {}
+    for {set n 0} {$n < 8192} {incr n} {
+        lappend bits [expr {0.005 * sin(2.0 * $pi * 1000 * $n / 2e6)}]
+    }
+    close_to -46.02 [spur_dbfs $bits 2e6 1000] 0.2
+} -result 1
+
+test model-3.3 {spur needs a power-of-two record} -body {
+    spur_dbfs [lrepeat 1000 1] 2e6 1000
+} -returnCodes error -match glob -result {spur needs a power-of-two record*}
+
+test model-3.4 {parameters round-trip through a file} -setup {
+    set path [tcltest::makeFile {} params.txt]
+} -body {
+    write_params $path {ota1_gain_db 78.3 offset_fs -0.0012}
+    read_params $path
+} -cleanup {
+    tcltest::removeFile params.txt
+} -result {ota1_gain_db 78.3 offset_fs -0.0012}
+
+test model-3.5 {garbled parameter line fails} -setup {
+    set path [tcltest::makeFile "ota1_gain_db 78.3\nota1_ugf_hz twelve\n" params.txt]
+} -body {
+    read_params $path
+} -cleanup {
+    tcltest::removeFile params.txt
+} -returnCodes error -match glob -result {*:2: "ota1_ugf_hz twelve" is not a name and a number}
+
+test model-3.6 {missing parameter file fails} -body {
+    read_params [file join $here cases no_such_params.txt]
+} -returnCodes error -match glob -result {couldn't open*}
+
+puts "model in Icarus"
+
+# Build a copy of the model, patched if asked, and return the mean of count
+# bits after settle cycles with the given parameter lines
+proc model_mean {patch params settle count} {
+    global root
+    set folder [file join [tcltest::temporaryDirectory] model_copy]
+    file delete -force $folder
+    file mkdir [file join $folder model]
+    foreach name {jolcif_model.sv model_tb.sv} {
+        file copy [file join $root model $name] [file join $folder model $name]
+    }
+    try {
+        if {$patch ne ""} {
+            exec patch -s -p1 -d $folder -i [file join $root tests cases $patch]
+        }
+        set chan [open [file join $folder params.txt] w]
+        puts $chan $params
+        close $chan
+        exec iverilog -g2012 -o [file join $folder sim] \
+            [file join $folder model jolcif_model.sv] [file join $folder model model_tb.sv]
+        exec vvp -n [file join $folder sim] +cycles=[expr {$settle + $count}] \
+            +params=[file join $folder params.txt] +bits=[file join $folder bits.txt]
+        set chan [open [file join $folder bits.txt] r]
+        set bits [lrange [split [string trim [read $chan]] \n] $settle end]
+        close $chan
+    } finally {
+        file delete -force $folder
+    }
+    expr {([llength [lsearch -all $bits 1]] - [llength [lsearch -all $bits 0]]) / double($count)}
+}
+
+set dc_params "input_amplitude_fs 0\ninput_dc_fs 0.5"
+
+test model-4.1 {ideal model reads half scale as a mean of 0.5} -body {
+    close_to 0.5 [model_mean "" $dc_params 50 400] 0.01
+} -result 1
+
+test model-4.2 {ideal model reads a negative quarter scale} -body {
+    close_to -0.25 [model_mean "" "input_amplitude_fs 0\ninput_dc_fs -0.25" 50 400] 0.01
+} -result 1
+
+test model-4.3 {swapped DAC polarity moves the mean} -body {
+    expr {abs([model_mean model_dac_polarity.patch $dc_params 50 400] - 0.5) > 0.1}
+} -result 1
+
+test model-4.4 {unknown parameter stops the model} -body {
+    model_mean "" "ota1_gian_db 40" 10 64
+} -returnCodes error -match glob -result {*unknown parameter ota1_gian_db*}
+
+cleanupTests
