@@ -261,3 +261,20 @@ otherwise it prints a note, and the phase-margin row stays unmeasured. The
 same copy then read ota2_gain 1.9 dB at slow_cold and 35.1 dB at typ, both
 missed (``signoff sim signoff/jolcif.toml loop2 --corner slow_cold,typ``,
 int2 from its schematic).
+
+Model supply record that reads high at fast_hot
+-----------------------------------------------
+
+The model bench takes the first integrator's supply coupling from a short
+record of the supply bench's loop, 8 + 32 cycles with a 125 kHz supply tone,
+because the bench's own 3 runs of 20 + 250 cycles at a 1 ns step cap do not
+fit the model bench's time. At typ and slow_cold it agrees with the supply
+bench within 0.15 and 0.85 dB, but at fast_hot it reads 70.58 dB against
+67.12 dB (``signoff sim signoff/jolcif.toml model --corner fast_hot``, int1
+extracted). The coupling there falls by about 2 dB between 15.6 and 125 kHz,
+and the differential gain is 0.92 at 125 kHz, so any record with a fast tone
+reads high. A record of one whole period at 15.625 kHz (8 + 128 cycles)
+agrees at typ and fast_hot, but at slow_cold the tone and quiet runs skip a
+decision at different cycles and it reads 54.35 dB. No fix is in place: the
+model keeps the 8 + 32 record, which overstates the rejection at fast_hot by
+3.5 dB, and the records tried are listed in ``doc/model.rst``.

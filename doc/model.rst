@@ -176,9 +176,12 @@ the supply bench's figures (default solver, CI) against this record, run by
      - 70.58 dB
      - +3.46 dB
 
-The record does not agree within 1 dB at fast_hot. Other records were run on
-copies of the same deck (scratch runs with the same header and netlist,
-rejection in dB):
+The record does not agree within 1 dB at fast_hot, and no other record run
+so far agreed at every corner. The other records were run on copies of the
+same deck (scratch runs with the same header and netlist) or, for 8 + 128
+cycles, by the command above with the record changed. Unless the row says
+otherwise, the tones are 50 mV and the differential tone is in the supply
+tone's run, fitted together against a quiet run. Rejection is in dB.
 
 .. list-table:: Other records tried
    :header-rows: 1
@@ -223,14 +226,80 @@ rejection in dB):
      - 68.46
      - 45.00
      -
+   * - 8 + 32, both tones 100 mV
+     - 125 kHz
+     - 71.69
+     - 57.28
+     - 70.64
+   * - 8 + 32, both tones 200 mV
+     - 125 kHz
+     - 70.24
+     - 58.13
+     - 68.17
+   * - 8 + 32, differential tone at 125 kHz in a run of its own
+     - 125 kHz
+     - 73.11
+     - 58.21
+     - 70.07
+   * - 8 + 64, differential tone at 31.25 kHz in a run of its own
+     - 31.25 kHz
+     -
+     -
+     - 66.10
+   * - 8 + 128, differential tone at 15.625 kHz in a run of its own, each
+       run in a deck of its own
+     - 15.625 kHz
+     - 71.71
+     - 54.35
+     - 67.15
+   * - 20 + 128, as above
+     - 15.625 kHz
+     -
+     - 54.16
+     -
+   * - 8 + 256, supply tone against a quiet run, differential gain taken as 1
+     - 15.625 kHz
+     -
+     -
+     - 67.19
+   * - 8 + 256, as above
+     - 125 kHz
+     -
+     -
+     - 69.46
 
-The figure moves by several dB with the record, while a 100 mV tone reads
-within 0.1 dB of a 50 mV one (70.52 against 70.58 dB at fast_hot, 8 + 32).
-The spread is not noise but depends on where the record falls after
-start-up, and the DC steps show that slow nodes set much of the coupling.
-The differential gain is also lower at 187.5 kHz (0.92 to 0.97) than the
-supply bench's 0.999 at 16 kHz. No record up to 72 cycles agreed at every
-corner.
+A larger tone does not help. The 100 and 200 mV tones move the figure by up
+to 3.2 dB at slow_cold and leave fast_hot over 1 dB high. A 100 mV supply
+tone alone read 70.52 dB at fast_hot, within 0.1 dB of the 50 mV record.
+
+The coupling depends on the tone's frequency at fast_hot. On the 8 + 256
+cycle runs at fast_hot, the coupling read 4.37e-4 at 15.625 kHz over every
+window of 128 or 256 cycles, against 3.3e-4 to 3.6e-4 at 125 kHz over
+windows of 32 to 256 cycles that started at cycle 12 or later. The 8 + 64
+run read 4.9e-4 at 31.25 kHz. With the lower differential gain at 125 and 187.5 kHz (0.92 at
+fast_hot, against 0.997 at 15.625 kHz), a 125 kHz record reads about 3 dB
+high there. A window shorter than one period of the tone does not fit.
+Windows of 32 to 96 cycles of the 15.625 kHz run read 46.1 to 74.7 dB with
+the differential gain taken as 1.
+
+The 8 + 128 record at 15.625 kHz agrees at typ (+0.16 dB) and fast_hot
+(+0.03 dB) but reads 5.3 dB low at slow_cold, and a 20-cycle settle does not
+change that (54.16 dB). At slow_cold the quiet run's offset is larger
+(-0.0012 FS), and the idle pattern of the supply and quiet runs slips by one
+decision at different cycles (after cycle 108 in the quiet run and after
+cycle 112 in the supply run), so the difference of the two runs is no longer
+the tone alone. At typ and fast_hot the decisions
+of the two runs were identical. This record needs three decks of 137 cycles
+at once beside the loop and step decks. It took 165 to 174 s of wall time and
+539 to 581 s of CPU per corner, against about 100 s and 157 s for the 8 + 32
+record.
+
+On the short 125 kHz records the figure also moved by several dB with the
+record, although the decisions of the tone and quiet runs were identical in
+the runs checked. The first 16 cycles still carry start-up drift. At
+fast_hot the quiet run's offset reads -0.0029 FS over 8 + 32 cycles and
+-0.0002 FS after cycle 40, and the DC steps show that slow nodes set much of
+the coupling.
 
 Results
 -------
@@ -319,7 +388,7 @@ The mean depends on the first integrator's offset alone, so the bench takes
 only that, from the quiet run of the supply deck (20 + 48 cycles), which runs
 at the same time as the transistors. Every other parameter keeps its
 near-ideal default. It prints ``model_mean`` and
-``model_error`` = |mean(transistors) - mean(model)|, which the specification
+``model_error`` = ``|mean(transistors) - mean(model)|``, which the specification
 limits to 0.015 at every corner. ``signoff sim signoff/jolcif.toml level
 --corner CORNER`` gave:
 
