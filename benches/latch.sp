@@ -58,6 +58,10 @@ cwp2b p2b 0 20f
 cwp2d p2d 0 25f
 cwp2db p2db 0 20f
 
+* With KLU this deck ran for over 90 minutes at slow_cold without finishing,
+* so it selects ngspice's default sparse solver again.
+.option sparse
+
 * 32 cycles after the first half phase, ending just past the next CLK rise
 .control
 set num_threads=1

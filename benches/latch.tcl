@@ -7,6 +7,15 @@ namespace import jolcif::meas::*
 set small 2e-3
 set threshold [expr {$env(SIGNOFF_VDD) / 2.0}]
 
+# check the solver that the deck selects
+set log [open [file join $env(SIGNOFF_DIR) run.log]]
+set text [read $log]
+close $log
+if {![string match "*Using SPARSE 1.3*" $text]} {
+    puts stderr "run.log does not show the sparse solver that latch.sp selects"
+    exit 1
+}
+
 puts "reading latch.raw"
 set vectors [raw_vectors [file join $env(SIGNOFF_DIR) latch.raw]]
 

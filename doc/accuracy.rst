@@ -248,6 +248,10 @@ is in the README. A few changed decisions move a 1024-point spectrum of this
 loop by about 2 dB, so ``doc/model.rst`` gives the model's spread over noise
 seeds on the same record beside the transistor figure.
 
+The latch bench is the exception. With KLU it did not finish at slow_cold
+within its time-out and counted one wrong decision at typ, so its deck
+selects the default sparse solver (``doc/failures.rst``).
+
 KLU stops a ``.noise`` analysis in ngspice 45. The model bench's noise deck
 therefore puts ``.option sparse`` after the configuration's header, and the
 bench fails unless that run's log reports the sparse solver in use.

@@ -278,3 +278,17 @@ agrees at typ and fast_hot, but at slow_cold the tone and quiet runs skip a
 decision at different cycles and it reads 54.35 dB. No fix is in place: the
 model keeps the 8 + 32 record, which overstates the rejection at fast_hot by
 3.5 dB, and the records tried are listed in ``doc/model.rst``.
+
+Latch bench stalled with the KLU solver
+---------------------------------------
+
+With KLU in the configuration's options, the clean-clone CI of commit 43c8c4d
+stopped the latch bench at slow_cold after its time-out (ngspice had not
+finished), and at typ the bench counted one wrong decision, which the default
+solver's runs never showed. Every other bench finished with KLU and gave the
+figures of the default solver within the spread in ``doc/accuracy.rst``.
+The latch deck now selects ngspice's default sparse solver with
+``.option sparse`` after the header, and its script fails unless the run's
+log reads "Using SPARSE 1.3". ``signoff sim signoff/jolcif.toml latch
+--corner slow_cold`` and ``--corner typ`` then read 0 changes and 0 wrong
+decisions, with margins of 19.23 and 10.46 ns, as before KLU.
