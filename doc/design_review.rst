@@ -51,14 +51,16 @@ and no limit of the specification was eased.
        must finish within the p1-to-p2d gap.
      - block benches outside CI at the three corners: the comparator decides
        1 mV in 1.22 ns at slow_cold, and the p1-to-p2d gap is 8.1 ns at
-       fast_hot (schematic); no project bench keeps this yet
+       fast_hot (schematic); the latch bench now keeps it at three corners
+       (latch_changes and latch_deadline, project rows)
    * - The plan claimed 65 to 67 dB of ideal SQNR. At bin 19, -3.00 dBFS and
        zero start phase the ideal loop gives 63.6 dB.
      - minor
      - The margin to the 56 dB row is 7.5 dB. The 64 dB stretch row lies at
        or above the ideal loop, so it is out of reach for this NTF and record
        and gates nothing.
-     - model bench (not built yet)
+     - model bench at three corners: resolution_stretch reads 66.80, 61.86
+       and 64.24 dB (CI, see README), missed at slow_cold
    * - A sine fit with free phase and DC over 0.66 of an input period spans
        0.956 to 1.038 on the ideal loop, and a free phase hides a swapped
        polarity.

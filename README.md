@@ -81,7 +81,7 @@ with the KLU solver. The latch deck now selects the default solver
 One item stays open in `signoff/pending`. The model bench takes the first
 integrator's supply coupling from a record of 8 + 32 cycles, which agrees
 with the supply bench within 0.15 dB at typ and 0.85 dB at slow_cold but
-reads 70.58 dB against 67.11 dB at fast_hot in this run. Ten other records were run, and
+reads 70.58 dB against 67.11 dB at fast_hot in this run. Fifteen other records were run, and
 none agrees within 1 dB at all three corners (`doc/model.rst`,
 `doc/failures.rst`).
 
