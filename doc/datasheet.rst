@@ -82,7 +82,7 @@ Specification
 -------------
 
 Every figure comes from the ``signoff run signoff/jolcif.toml`` of
-``.ci/run`` in a clean clone of commit 43c8c4d (2026-12-24). "Transistors"
+``.ci/run`` in a clean clone of commit 9b38a82 (2026-12-24). "Transistors"
 means int1 from its extracted layout and every other block from its
 schematic with estimated wire loads. Model rows use block parameters that
 the model bench simulates at the same corner. An empty cell is a corner that
@@ -383,6 +383,10 @@ Not verified, and known limits
   Every row still passes on that extraction.
 - The mismatch run covers the supply row at typ (8 seeded samples). No other
   row is run over mismatch.
+- The model's supply coupling comes from a record of 8 + 32 cycles that
+  agrees with the supply bench within 1 dB at typ only (70.58 against
+  67.11 dB at fast_hot, 60.46 against 59.21 dB at slow_cold). The
+  supply_spur_stretch figures carry that error (``doc/model.rst``).
 - The decimator is timed with the kit's ss_100C_1v60 and ff_n40C_1v95
   libraries. The slow one lies beyond the specification's 85 C and below its
   1.62 V, and the fast one is at 1.95 V against the specification's 1.98 V.

@@ -301,6 +301,43 @@ fast_hot the quiet run's offset reads -0.0029 FS over 8 + 32 cycles and
 -0.0002 FS after cycle 40, and the DC steps show that slow nodes set much of
 the coupling.
 
+Two later checks (2026-12-24, scratch decks and a scratch script outside the
+project, not committed) show why no short record agrees at slow_cold.
+
+- A forced-decision record. A closed-loop quiet run of 8 + 128 cycles gave
+  the decisions. Three more runs of the same length then drove V and VB from
+  those decisions (scaled by each run's own supply, with the comparator kept
+  as a load): one quiet, one with the 50 mV supply tone and one with a 5 mV
+  differential tone, both at 15.625 kHz. The three runs have identical DAC
+  sequences, so their differences are the tones alone. A fit of sine,
+  cosine, offset, ramp and the DAC-state-modulated terms reads 72.04, 54.00
+  and 66.30 dB at typ, slow_cold and fast_hot, against the supply bench's
+  71.58, 59.21 and 67.11 dB. It misses at slow_cold as the closed-loop
+  records do, so the slips of the idle pattern are not the cause. Each run
+  took 217 to 278 s of wall time, with three to nine runs on the 8-core
+  machine at once, so the two stages take over 7 minutes and would not fit
+  the bench's budget either.
+- Windows of the supply bench's own record. The three raw files of the
+  clean-clone CI's supply run (commit 9b38a82) were refitted over windows of
+  its 250 cycles, with the input estimated from the decisions and the
+  difference of the first-integrator samples of each run and the quiet run.
+  This estimate reads 71.58, 59.01 and 67.11 dB on the whole record, against
+  the bench's 71.58, 59.21 and 67.11 dB. Windows of 128 cycles, started every
+  4 cycles, read 70.3 to 72.7 dB at typ, 42.4 to 67.1 dB at slow_cold and
+  66.9 to 67.3 dB at fast_hot. Windows of 224 cycles still read 59.2 to
+  63.2 dB at slow_cold. Windows that are not whole periods of the tone
+  leak, so these spans are upper bounds of the spread, but at slow_cold the
+  supply bench's own figure moves by several dB with its window.
+
+At slow_cold the supply error of this loop is not a steady tone over a few
+hundred cycles, and the bench's 59.21 dB is the figure of its 250-cycle
+window. Only a record as long as the supply bench's, three runs of 271
+cycles at once, can be expected to agree there within 1 dB. The supply bench
+runs them one after another, and took 25 minutes at typ under CI's load.
+Scaled from the 137-cycle runs above, three such runs at once would take
+about 7 to 9 minutes, beyond the model bench's 6 minutes per corner. The row
+model_supply_record stays in ``signoff/pending``.
+
 Results
 -------
 

@@ -30,7 +30,7 @@ parameters the model bench simulates at each corner. Every figure below
 comes from one run:
 
 - CI: the `signoff run signoff/jolcif.toml` of `.ci/run` in a clean clone of
-  commit 43c8c4d (2026-12-24, from 07:29), with the KLU solver.
+  commit 9b38a82 (2026-12-24, from 09:38), with the KLU solver.
 
 | Row | Limit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -72,18 +72,23 @@ bench's record at typ the model reads 63.6 to 74.1 dB over 20 noise seeds
 decisions of that record, and its figure moved from 69.62 dB (default
 solver, CI of bd86ce5) to 67.45 dB.
 
-The clean-clone CI of commit 43c8c4d took 64 minutes (349 CPU minutes) on
-8 cores, with int1.toml at SIGNOFF PASS and all three planted faults of
-jolcif.toml caught in 193 s, but the latch bench at slow_cold did not finish
-with the KLU solver. The latch deck now selects the default solver
+The clean-clone CI of commit 9b38a82 took 69 minutes (445 CPU minutes,
+the shell's `time` around `.ci/run`) on 8 cores with an empty HOME. int1.toml
+read SIGNOFF PASS, and jolcif.toml SIGNOFF PASS with 21 of 21 rows met and
+all three of its planted faults caught in 296 s. The model bench took about
+3 minutes of wall time and 246 s of CPU per corner in that run. The CI of
+43c8c4d before it had failed: with KLU the latch bench did not finish at
+slow_cold, and the latch deck now selects the default solver
 (`doc/failures.rst`).
 
-One item stays open in `signoff/pending`. The model bench takes the first
-integrator's supply coupling from a record of 8 + 32 cycles, which agrees
-with the supply bench within 0.15 dB at typ and 0.85 dB at slow_cold but
-reads 70.58 dB against 67.11 dB at fast_hot in this run. Fifteen other records were run, and
-none agrees within 1 dB at all three corners (`doc/model.rst`,
-`doc/failures.rst`).
+One item stays open in `signoff/pending`: the model bench's supply record.
+It reads 71.70, 60.46 and 70.58 dB against the supply bench's 71.58, 59.21
+and 67.11 dB in the same run, within 1 dB at typ only. Sixteen other records
+were run, and none was shown to agree within 1 dB at all three corners. At
+slow_cold the supply bench's own figure moves by several dB with its window,
+so only a record as long as the supply bench's can agree there, and that
+does not fit the model bench's 6 minutes per corner (`doc/model.rst`,
+Supply record).
 
 The corner crossings outside CI are in `doc/crossings.rst`, with the run
 that made each figure. The one-page datasheet is `doc/datasheet.rst`.
