@@ -386,7 +386,7 @@ Not verified, and known limits
 - The model's supply coupling comes from a record of 8 + 32 cycles that
   agrees with the supply bench within 1 dB at typ only (70.58 against
   67.11 dB at fast_hot, 60.46 against 59.21 dB at slow_cold). The
-  supply_spur_stretch figures carry that error (``doc/model.rst``).
+  model's supply_spur_stretch run uses that coupling (``doc/model.rst``).
 - The decimator is timed with the kit's ss_100C_1v60 and ff_n40C_1v95
   libraries. The slow one lies beyond the specification's 85 C and below its
   1.62 V, and the fast one is at 1.95 V against the specification's 1.98 V.
