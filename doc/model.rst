@@ -316,7 +316,8 @@ project, not committed) show why no short record agrees at slow_cold.
   records do, so the slips of the idle pattern are not the cause. Each run
   took 217 to 278 s of wall time, with three to nine runs on the 8-core
   machine at once, so the two stages take over 7 minutes and would not fit
-  the bench's budget either.
+  the bench's budget either. These runs used the configuration's 1 ns step
+  cap and were not repeated with a smaller cap.
 - Windows of the supply bench's own record. The three raw files of the
   clean-clone CI's supply run (commit 9b38a82) were refitted over windows of
   its 250 cycles, with the input estimated from the decisions and the
