@@ -74,19 +74,31 @@ write ${name}_$run.raw v(dout) v(i1p) v(i1n)"
     close $chan
 }
 
+# Ends of the phases 2 of cycles first to last, 1 ns before each cycle ends
+proc characterise::phase_ends {first last} {
+    variable period
+    variable start
+    set ends {}
+    for {set n $first} {$n <= $last} {incr n} {
+        lappend ends [expr {$start + $n * $period - 1e-9}]
+    }
+    return $ends
+}
+
+# Differential output of OTA 1 or 2 from the vectors of a raw file
+proc characterise::differential {vectors ota} {
+    lmap p [dict get $vectors v(i${ota}p)] n [dict get $vectors v(i${ota}n)] {expr {$p - $n}}
+}
+
 # Tone fit of one supply run
 proc characterise::supply_fit {path settle count frequencies} {
     global env
     variable period
-    variable start
     variable fullscale
     variable rate
     set vectors [jolcif::meas::raw_vectors $path]
     set time [dict get $vectors time]
-    set instants {}
-    for {set n $settle} {$n <= $settle + $count} {incr n} {
-        lappend instants [expr {$start + $n * $period - 1e-9}]
-    }
+    set instants [phase_ends $settle [expr {$settle + $count}]]
     set integrator [lmap p [jolcif::meas::sample_waveform $time [dict get $vectors v(i1p)] $instants] \
                          n [jolcif::meas::sample_waveform $time [dict get $vectors v(i1n)] $instants] \
                          {expr {$p - $n}}]
@@ -220,18 +232,13 @@ write $name.raw v(i1p) v(i1n) v(i2p) v(i2n)
 
 # Swing in FS as the largest value at the ends of the phases 2
 proc characterise::swings {path cycles} {
-    variable period
-    variable start
     variable fullscale
     set vectors [jolcif::meas::raw_vectors $path]
     set time [dict get $vectors time]
-    set ends {}
-    for {set n 0} {$n < $cycles - 1} {incr n} {
-        lappend ends [expr {$start + ($n + 1) * $period - 1e-9}]
-    }
+    set ends [phase_ends 1 [expr {$cycles - 1}]]
     set result {}
     foreach ota {1 2} {
-        set output [lmap p [dict get $vectors v(i${ota}p)] n [dict get $vectors v(i${ota}n)] {expr {$p - $n}}]
+        set output [differential $vectors $ota]
         dict set result ota${ota}_swing_fs [expr {[jolcif::meas::plateau_swing $time $output $ends] / $fullscale}]
     }
     return $result
@@ -248,7 +255,7 @@ proc characterise::slews {path cycles least} {
     set time [dict get $vectors time]
     set result {}
     foreach ota {1 2} smallest $least {
-        set output [lmap p [dict get $vectors v(i${ota}p)] n [dict get $vectors v(i${ota}n)] {expr {$p - $n}}]
+        set output [differential $vectors $ota]
         set slew 0.0
         for {set n 1} {$n < $cycles} {incr n} {
             set begin [expr {$start + $n * $period - $period / 2 + 2e-9}]
