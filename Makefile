@@ -52,7 +52,7 @@ run: deps netlist layout
 
 # CPU seconds per clock cycle of the whole modulator at typical
 cpu: netlist layout
-	signoff sim signoff/jolcif.toml cpu --corner typ
+	signoff sim records/jolcif.toml cpu --corner typ
 
 clean:
 	rm -rf $(BUILD)

@@ -292,3 +292,21 @@ The latch deck now selects ngspice's default sparse solver with
 log reads "Using SPARSE 1.3". ``signoff sim signoff/jolcif.toml latch
 --corner slow_cold`` and ``--corner typ`` then read 0 changes and 0 wrong
 decisions, with margins of 19.23 and 10.46 ns, as before KLU.
+
+Bench time-outs on a slower machine
+-----------------------------------
+
+A clean-clone CI of f9d6898 on another machine of the same kind stopped its
+swing runs at their 40-minute limit and its level runs at their 45-minute
+limit, with no raw file written. The ``cpu`` bench of that commit read
+4.41 s of CPU per cycle there alone and about 7 s with eight simulations
+sharing the machine, against 1.55 s alone on the machine where this note was
+written (``signoff sim signoff/jolcif.toml cpu --corner typ``, 2026-12-24).
+The benches' minutes had been set from runs on a machine of about 2 s a
+cycle. Machines of this kind differ by up to a factor of 2.85 in CPU per
+cycle, and a machine may have only two cores.
+
+Each bench's minutes now hold on the slowest machine with eight simulations
+sharing it, from the CPU that its log reports here times 4.5. The ``cpu``
+bench left the CI configuration for ``records/jolcif.toml`` because no row
+reads it.
