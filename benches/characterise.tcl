@@ -137,14 +137,29 @@ proc characterise::loop_fixture {} {
     string map [list {$ROOT} $root] $text
 }
 
+# First integrator of the run's netlist: its elements and the branches around
+# its summing nodes
+proc characterise::int1_network {} {
+    global env
+    set chan [open $env(SIGNOFF_NETLIST) r]
+    set text [read $chan]
+    close $chan
+    set elements [jolcif::meas::flat_elements [jolcif::meas::netlist_subckts $text] int1]
+    list $elements [jolcif::meas::int1_network $elements]
+}
+
 # Sampled noise and loop gain of both OTAs from one settle. KLU stops .noise,
 # so this deck selects the sparse solver after the header.
-proc characterise::loop_deck {name} {
+proc characterise::loop_deck {name network} {
     global env
     variable root
+    set plates [dict get $network plates]
     set chan [open [file join $env(SIGNOFF_DIR) $name.sp] w]
     puts $chan [head "JOLCIF model characterisation: loop gains and noise" ".option sparse"]
     puts $chan [loop_fixture]
+    puts $chan "* voltage across each Cs, for the noise sampled in phase 1
+ecsp csp 0 xint1.[dict get $plates tpp] xint1.[dict get $plates bpp] 1
+ecsn csn 0 xint1.[dict get $plates tpn] xint1.[dict get $plates bpn] 1"
     puts $chan "* poly resistor of the DAC alone, for its noise
 ipoly 0 rpoly dc 1u ac 1
 xrpoly rpoly 0 0 sky130_fd_pr__res_high_po_0p35 l=50
@@ -154,16 +169,36 @@ set num_threads=1
 source $root/benches/loopsettle.ngs
 write settle.raw v(i1p) v(i1n) v(i2p) v(i2n)
 
-* sampled noise of the first integrator in phase 2, ahead of the AC runs
-* because a noise run after them did not converge
+* capacitors and input devices around the summing nodes
 reset
-noise v(i1p,i1n) vpr1p dec 20 10k 1g
+op"
+    foreach path [dict get $network units] {
+        puts $chan "print @c.xint1.$path.c1\[capacitance\]"
+    }
+    dict for {path model} [dict get $network gates] {
+        puts $chan "print @m.xint1.$path.m$model\[cgg\]"
+    }
+    puts $chan "
+* sampled noise of the first integrator in phase 2 with each device's share,
+* ahead of the AC runs because a noise run after them did not converge
+noise v(i1p,i1n) vpr1p dec 20 10k 1g 100000
 setplot noise2
 let int1_noise = onoise_total
-echo \"int1_noise_v = \$&int1_noise\""
+echo \"int1_noise_v = \$&int1_noise\"
+print all > noise_contributions.txt
+
+* noise sampled across Cs in phase 1, with CLK held high
+alterparam clk_start_level = 1
+reset
+noise v(csp,csn) vpr1p dec 20 10k 10g
+setplot noise4
+let int1_sampled = onoise_total
+echo \"int1_sampled_noise_v = \$&int1_sampled\"
+alterparam clk_start_level = 0"
     # ngspice numbers the plots by a counter that the noise plots share, so
-    # the voltage runs land in ac2 and ac4 and the poly spectrum in noise5
-    foreach ota {1 2} ac_voltage {2 4} {
+    # after the two noise runs the voltage runs land in ac4 and ac6 and the
+    # poly spectrum in noise7
+    foreach ota {1 2} ac_voltage {4 6} {
         puts $chan "
 * OTA $ota, voltage and current injection with CLK held low
 alterparam vinj$ota = 0.5
@@ -197,7 +232,7 @@ op
 let poly_ohm = v(rpoly)/1u
 echo \"poly_ohm = \$&poly_ohm\"
 noise v(rpoly) ipoly dec 10 1k 10k
-setplot noise5
+setplot noise7
 let poly_density = onoise_spectrum\[0\]
 echo \"poly_noise_v_per_rthz = \$&poly_density\"
 .endc

@@ -17,7 +17,8 @@ set input_frequency [expr {3 * 2e6 / $supply_count}]
 if {[catch {
 
     # write and run the block decks
-    characterise::loop_deck loop
+    lassign [characterise::int1_network] int1_elements int1_network
+    characterise::loop_deck loop $int1_network
     characterise::step_deck step 7
     characterise::supply_deck supply $supply_settle $supply_count $supply_frequency $input_frequency 0.05
     set logs [characterise::run_all {loop step supply}]
@@ -41,11 +42,37 @@ if {[catch {
     set params [dict merge $params [characterise::supply supply $supply_settle $supply_count \
         $supply_frequency $input_frequency 0.05]]
 
-    # Take the sampled noise of phase 2 from .noise and count phase 1 the
-    # same, referred to the input through a1 and FS.
+    # Refer the noise of phase 2 by source: the switches and DAC resistor of
+    # sc1 in series with Cs through a1, every other device through the
+    # summing node. Add the noise sampled across Cs in phase 1.
     set noise_v [characterise::figure $loop_log int1_noise_v loop.sp]
+    set sampled_v [characterise::figure $loop_log int1_sampled_noise_v loop.sp]
+    set chan [open [file join $folder noise_contributions.txt] r]
+    set listing [read $chan]
+    close $chan
+    set contributions [jolcif::meas::noise_contributions $listing]
+    if {abs([dict get $contributions total] - $noise_v) > 1e-3 * $noise_v} {
+        error "the noise contributions add up to [dict get $contributions total] V, not $noise_v V"
+    }
+    set blocks [jolcif::meas::noise_blocks [dict get $contributions devices] $int1_elements xint1]
+    set values [dict merge [jolcif::meas::instance_values $loop_log xint1 capacitance] \
+        [jolcif::meas::instance_values $loop_log xint1 cgg]]
+    set capacitance [jolcif::meas::int1_capacitance $int1_network $values]
+    set referred [jolcif::meas::refer_noise $blocks sc1 $sampled_v $capacitance 0.9]
     dict set params noise_estimate_int1_v_rms $noise_v
-    dict set params noise_estimate_fs_rms [expr {sqrt(2.0) * $noise_v / (0.3 * 0.9)}]
+    dict for {block power} $blocks {
+        dict set params noise_estimate_${block}_output_v_rms [expr {sqrt($power)}]
+    }
+    foreach name {a1 beta} {
+        dict set params int1_$name [dict get $capacitance $name]
+    }
+    foreach name {sampling integrating summing top} {
+        dict set params int1_${name}_ff [expr {1e15 * [dict get $capacitance $name]}]
+    }
+    foreach name {series_ratio loop_ratio series_input_v loop_input_v sampling_input_v} {
+        dict set params noise_estimate_$name [dict get $referred $name]
+    }
+    dict set params noise_estimate_fs_rms [dict get $referred noise_fs_rms]
 
     # check that the poly resistor makes its thermal noise
     set poly_ohm [characterise::figure $loop_log poly_ohm loop.sp]

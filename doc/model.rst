@@ -124,14 +124,39 @@ three decks at once:
 
 The sampled noise is an estimate from ``.noise``, because ngspice has no
 periodic noise analysis and its devices are silent in transient. With the
-operating point of the settle held and CLK low, the differential output noise
-of the first integrator is integrated from 10 kHz to 1 GHz. Phase 1 is
-counted as equal to phase 2, so the model takes
-noise_fs_rms = sqrt(2) v_n / (a1 FS). The same deck checks that the poly
-resistor makes noise: one res_high_po_0p35 segment of the DAC resistor
-(l = 50 um, two in series make the 93 kohm) reads 29.0 nV/rtHz at 1 kHz at
-typ against 29.0 nV/rtHz for 4kTR of its 50.7 kohm, and the bench fails if
-it reads below half of 4kTR.
+operating point of the settle held and CLK low (phase 2), the differential
+output noise of the first integrator is integrated from 10 kHz to 1 GHz, with
+each device's share (``noise_contributions.txt``). The bench sorts the devices
+by block, from the subcircuit or, in the extracted netlist, from the prefix of
+the inner nets (``xsc_``, ``xota_``, ``xcmfb_``), and refers each group
+through its own ratio:
+
+- Sources in series with Cs (the switches, DAC switches and DAC resistor of
+  sc1) leave a1 times their value at the output, and all of it stays in I1.
+  Their input-referred share is the output noise divided by a1 = Cs / Ci.
+- Every other source (the OTA, CMFB, bias and the loads of I1) moves the
+  summing node by beta times the output, beta = Ci / (Ci + Cs + Cp). When
+  phase 2 ends, only the charge of the top-plate side, Ctop times the summing
+  node voltage, leaves with Cs and stays in I1. Their input-referred share is
+  the output noise times beta Ctop / Cs.
+
+Cs, Ci, Cp and Ctop are the differential capacitances of the positive half,
+taken from the run's netlist: the kit MIM units on the plates of Cs and Ci
+(values printed by the run), the extracted wiring capacitors on the summing
+node and top plate, and the gate capacitance (cgg) of the OTA's input devices
+at the operating point. A capacitor to the other half counts twice, or with
+the sign of the other half's voltage. Ctop holds Cs and the top plate's
+parasitics, so it exceeds Cs by about 40%.
+
+The noise sampled in phase 1 comes from its own ``.noise`` run with CLK held
+high, on the differential voltage across both Cs (10 kHz to 10 GHz). That
+voltage is sampled onto Cs with the input, so it refers to the input one to
+one. The model takes noise_fs_rms = sqrt(n1^2 + n2^2) / FS, where n1 is the
+phase-1 figure and n2 the referred phase-2 figure. The same deck checks that
+the poly resistor makes noise: one res_high_po_0p35 segment of the DAC
+resistor (l = 50 um, two in series make the 93 kohm) reads 29.0 nV/rtHz at
+1 kHz at typ against 29.0 nV/rtHz for 4kTR of its 50.7 kohm, and the bench
+fails if it reads below half of 4kTR.
 
 The bench prints each parameter, then runs the model on the specification's
 record (512 cycles of settling, then 8192 points with a Hann window, -3 dBFS

@@ -17,3 +17,10 @@ model-amplitude: $(MODEL_TYP_PARAMS)
 model-sine: $(MODEL_TYP_PARAMS)
 	tclsh benches/model_sweep.tcl sine $(MODEL_TYP_PARAMS) $(MODEL_OUT) \
 	  $(BUILD)/plots/sine/spec/sine/typ/sine.raw
+
+# transient check of the noise referral at typ, outside CI
+# (make model-noise-check NOISE_CAP=0.33n cuts the step cap)
+NOISE_CAP ?= 1n
+.PHONY: model-noise-check
+model-noise-check: $(MODEL_TYP_PARAMS)
+	tclsh benches/noise_check.tcl $(dir $(MODEL_TYP_PARAMS)) $(MODEL_OUT)/noise_check_$(NOISE_CAP) $(NOISE_CAP)

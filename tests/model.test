@@ -214,4 +214,139 @@ test model-4.4 {unknown parameter stops the model} -body {
     model_mean "" "ota1_gian_db 40" 10 64
 } -returnCodes error -match glob -result {*unknown parameter ota1_gian_db*}
 
+
+puts "noise referral"
+
+proc read_case {name} {
+    global here
+    set chan [open [file join $here cases $name] r]
+    set text [read $chan]
+    close $chan
+    return $text
+}
+
+proc case_elements {name} {
+    flat_elements [netlist_subckts [read_case $name]] int1
+}
+
+# Cs 50f, Ci 50f less 5f to the other output, gates 20f, wiring as in the case
+proc case_values {} {
+    dict create x0 50e-15 x1 50e-15 x2 50e-15 x3 50e-15 x4 20e-15 x5 20e-15
+}
+
+test model-5.1 {SPICE numbers take their scale suffix} -body {
+    list [close_to 2.5e-15 [spice_number 2.5f] 1e-27] [spice_number 1meg] [spice_number 3e-3] [spice_number 4K]
+} -result {1 1000000.0 0.003 4000.0}
+
+test model-5.2 {a garbled SPICE number fails} -body {
+    spice_number 2.5x
+} -returnCodes error -match glob -result {*not a SPICE number*}
+
+test model-5.3 {flat int1 elements fall in the block of their inner nets} -body {
+    lmap element [case_elements int1_noise_flat.spice] {
+        string cat [lindex $element 0] : [lindex $element 4]
+    }
+} -result {x0:sc1 x1:sc1 x2:int1 x3:int1 x4:ota x5:ota x6:sc1 x7:cmfb x8:sc1 x9:int1 cw0:int1 cw1:sc1 cw2:int1 cw3:int1 cw4:sc1 cw5:sc1}
+
+test model-5.4 {schematic int1 elements take the block of their subcircuit} -body {
+    set elements [case_elements int1_noise_hier.spice]
+    list [lmap element $elements {string cat [lindex $element 0] : [lindex $element 4]}] \
+        [dict get [int1_network $elements] plates]
+} -result {{xsc.xcsp0:sc1 xsc.xcsn0:sc1 xsc.xcip0:sc1 xsc.xcin0:sc1 xsc.xmnsump:sc1 xota.xminp:ota xota.xminn:ota} {tpp xsc.tpp bpp xsc.bpp tpn xsc.tpn bpn xsc.bpn}}
+
+test model-5.5 {capacitances of the positive half with wiring to both halves} -body {
+    set network [int1_network [case_elements int1_noise_flat.spice]]
+    set result [int1_capacitance $network [case_values]]
+    list [close_to 50e-15 [dict get $result sampling] 1e-20] \
+        [close_to 45e-15 [dict get $result integrating] 1e-20] \
+        [close_to 160e-15 [dict get $result summing] 1e-20] \
+        [close_to [expr {45.0 / 160.0}] [dict get $result beta] 1e-9] \
+        [close_to 70e-15 [dict get $result top] 1e-20]
+} -result {1 1 1 1 1}
+
+test model-5.6 {a wiring capacitor to the other output raises Ci by nothing and beta less} -body {
+    set network [int1_network [case_elements int1_noise_flat.spice]]
+    set branches [lmap branch [dict get $network branches] {
+        if {[lrange $branch 1 2] eq {sp outn}} {lset branch 2 outp}
+        set branch
+    }]
+    dict set network branches $branches
+    set result [int1_capacitance $network [case_values]]
+    list [close_to 55e-15 [dict get $result integrating] 1e-20] \
+        [close_to [expr {55.0 / 160.0}] [dict get $result beta] 1e-9]
+} -result {1 1}
+
+test model-5.7 {a missing MIM value fails} -body {
+    set network [int1_network [case_elements int1_noise_flat.spice]]
+    int1_capacitance $network [dict remove [case_values] x2]
+} -returnCodes error -match glob -result {*no capacitance for x2*}
+
+test model-5.8 {an int1 without Cs plates fails} -body {
+    int1_network [lmap element [case_elements int1_noise_flat.spice] {
+        lset element 1 [lmap net [lindex $element 1] {string map {xsc_ other_} $net}]
+    }]
+} -returnCodes error -match glob -result {*no net for the plate*}
+
+set contribution_lines {onoise_total = 5.0000e-04
+onoise_total.m.xint1.x4.msky130_fd_pr__nfet_01v8 = 4.0000e-04
+onoise_total.m.xint1.x4.msky130_fd_pr__nfet_01v8.id = 3.9000e-04
+onoise_total.m.xint1.x4.msky130_fd_pr__nfet_01v8.1overf = 0.8888e-04
+onoise_total_r.xint1.x8.x0.rbody = 2.0000e-04
+onoise_total_r.xint1.x8.x0.rbody_thermal = 2.0000e-04
+onoise_total_rclk = 1.0000e-04
+onoise_total_rclk_thermal = 1.0000e-04
+onoise_total.m.xint1.x6.msky130_fd_pr__nfet_01v8_lvt = 2.0000e-04}
+
+test model-5.9 {noise contributions keep device totals and drop their generators} -body {
+    set result [noise_contributions $contribution_lines]
+    list [dict get $result total] [lsort [dict keys [dict get $result devices]]]
+} -result {5.0000e-04 {m.xint1.x4.msky130_fd_pr__nfet_01v8 m.xint1.x6.msky130_fd_pr__nfet_01v8_lvt r.xint1.x8.x0.rbody rclk}}
+
+test model-5.10 {noise contributions that miss a device fail} -body {
+    noise_contributions [regsub -all -line {^onoise_total_r\.xint1\.x8\.x0\.rbody.*$} $contribution_lines {}]
+} -returnCodes error -match glob -result {*not the total*}
+
+test model-5.11 {a garbled noise line fails} -body {
+    noise_contributions [string map {"rclk = 1.0000e-04" "rclk =Note: gmin"} $contribution_lines]
+} -returnCodes error -match glob -result {*unreadable noise line*}
+
+test model-5.12 {noise lines without a total fail} -body {
+    noise_contributions [regsub -line {^onoise_total = .*$} $contribution_lines {}]
+} -returnCodes error -match glob -result {*no onoise_total*}
+
+test model-5.13 {noise powers add up by block} -body {
+    set devices [dict get [noise_contributions $contribution_lines] devices]
+    set blocks [noise_blocks $devices [case_elements int1_noise_flat.spice] xint1]
+    lmap block {sc1 ota outside cmfb} {format %.3g [expr {sqrt([dict get $blocks $block])}]}
+} -result {0.000283 0.0004 0.0001 0}
+
+test model-5.14 {a noise device that int1 lacks fails} -body {
+    noise_blocks {m.xint1.x99.msky130_fd_pr__nfet_01v8 1e-4} [case_elements int1_noise_flat.spice] xint1
+} -returnCodes error -match glob -result {*not an element of xint1*}
+
+test model-5.15 {series and loop sources refer through their own ratios} -body {
+    set capacitance {a1 0.3 beta 0.5 top 200e-15 sampling 150e-15}
+    set result [refer_noise {sc1 9e-8 ota 16e-8 outside 0.0} sc1 4e-4 $capacitance 0.9]
+    list [close_to [expr {3e-4 / 0.3}] [dict get $result series_input_v] 1e-12] \
+        [close_to [expr {4e-4 * 0.5 * 200.0 / 150.0}] [dict get $result loop_input_v] 1e-12] \
+        [close_to [expr {sqrt(1e-3 ** 2 + (4e-4 / 1.5) ** 2 + 4e-4 ** 2) / 0.9}] [dict get $result noise_fs_rms] 1e-12]
+} -result {1 1 1}
+
+test model-5.16 {noise referral without the series block fails} -body {
+    refer_noise {ota 16e-8} sc1 4e-4 {a1 0.3 beta 0.5 top 200e-15 sampling 150e-15} 0.9
+} -returnCodes error -match glob -result {*no noise of the block sc1*}
+
+test model-5.17 {noise referral with a zero beta fails} -body {
+    refer_noise {sc1 9e-8} sc1 4e-4 {a1 0.3 beta 0.0 top 200e-15 sampling 150e-15} 0.9
+} -returnCodes error -match glob -result {*positive beta*}
+
+test model-5.18 {printed capacitances and gate capacitances by element} -body {
+    set text "@c.xint1.x17.c1\[capacitance\] = 5.3e-14\n@m.xint1.x6.msky130_fd_pr__nfet_01v8\[cgg\] = 2.25e-14\nother"
+    list [instance_values $text xint1 capacitance] [instance_values $text xint1 cgg]
+} -result {{x17 5.3e-14} {x6 2.25e-14}}
+
+test model-5.19 {a garbled printed capacitance fails} -body {
+    instance_values "@c.xint1.x17.c1\[capacitance\] = nan" xint1 capacitance
+} -returnCodes error -match glob -result {*unreadable value*}
+
 cleanupTests
