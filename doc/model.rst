@@ -431,6 +431,58 @@ KLU):
      - 154.3
      - 161.9
 
+The noise referral by source changed the noise and SNDR rows. With it,
+``signoff sim signoff/jolcif.toml model --corner CORNER -j 1`` (worktree of
+commit aba7aa1, first integrator extracted, KLU except for the noise deck)
+gave:
+
+.. list-table:: Sampled noise by source, estimate from .noise
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow_cold
+     - fast_hot
+   * - a1, beta
+     - 0.316, 0.547
+     - 0.314, 0.568
+     - 0.319, 0.524
+   * - Cs, Ci, Ctop (fF, positive half)
+     - 176, 557, 245
+     - 201, 640, 270
+     - 154, 482, 222
+   * - phase 2 output noise, sc1 / OTA (mV rms)
+     - 0.050 / 0.323
+     - 0.047 / 0.268
+     - 0.052 / 0.379
+   * - referred to the input, series / rest / phase 1 (mV rms)
+     - 0.158 / 0.246 / 0.169
+     - 0.150 / 0.204 / 0.132
+     - 0.163 / 0.288 / 0.197
+   * - noise_estimate_fs_rms
+     - 0.00037
+     - 0.00032
+     - 0.00043
+   * - sndr_db
+     - 67.72
+     - 61.78
+     - 65.18
+   * - resolution_stretch (64 dB)
+     - met
+     - missed
+     - met
+   * - cpu_s
+     - 150.6
+     - 178.7
+     - 188.5
+
+The old figure (sqrt(2) v_n / (a1 FS)) read 0.0017, 0.0014 and 0.0020 FS,
+so the estimate is 12.5 to 13.4 dB lower in power. The SNDR moved by
++0.9, -0.1 and +0.9 dB only, so the noise does not set the modelled SNDR.
+The slow_cold and fast_hot runs ran side by side. The other rows of the
+table above moved by less than 0.3% in these runs, except the second OTA's
+slew (12.15 V/us at typ).
+
 Each run took about 100 s of wall time with the three decks at once on a
 lightly loaded machine (98 s at typ). The second OTA's slew is the least
 steady figure: a run whose deck differed only by an unconnected source read
@@ -575,5 +627,8 @@ printed:
      - 43.47
 
 The first OTA's figures move and the second's do not, and resolution fails.
+With the noise referral by source (commit aba7aa1 on a patched copy, model
+bench at typ) the fault read 43.39 dB, ota1_ugf_hz 2.27e6 and
+noise_estimate_fs_rms 0.00035, and resolution failed.
 With only two units off (2 uA) the model still read 59.28 dB at typ and
 60.08 dB at slow_cold, so that slip would not be caught.
