@@ -2,9 +2,13 @@
 #
 # tclsh benches/noise_check.tcl RUN_FOLDER OUT_FOLDER ?TMAX?
 #
-# RUN_FOLDER is a model bench run folder (its header.spice sets the corner).
-# The first integrator is simulated from its schematic, with a copy of sc1
-# whose positive Cs units reach their bottom plate through a source.
+# RUN_FOLDER is a model bench run folder: its header.spice sets the corner,
+# its cells.spice holds the extracted first integrator and its command.log
+# the capacitances that the referral used. Four decks run the supply
+# bench's first-order loop (comparator on I1), once quiet and once each with
+# a seeded sequence in series with the gates of the OTA input devices on GP,
+# as a current across those devices, and between the positive Cs bottom
+# plate and its switches.
 lappend auto_path [file join [pwd] meas]
 package require jolcif::meas
 
@@ -17,149 +21,269 @@ if {$step_cap eq ""} {
     set step_cap 1n
 }
 set root [pwd]
-set header [file join $run_folder header.spice]
-set params_path [file join $run_folder model_params.txt]
-foreach path [list $header [file join $root build xschem sc1.spice]] {
-    if {![file exists $path]} {
-        puts stderr "noise check: no $path"
+set run_folder [file normalize $run_folder]
+set out_folder [file normalize $out_folder]
+foreach name {header.spice cells.spice command.log} {
+    if {![file exists [file join $run_folder $name]]} {
+        puts stderr "noise check: no $name in $run_folder"
         exit 1
     }
 }
 file mkdir $out_folder
+
+proc slurp {path} {
+    set chan [open $path r]
+    set text [read $chan]
+    close $chan
+    return $text
+}
+
+proc fail {message} {
+    puts stderr "noise check: $message"
+    exit 1
+}
+
+# Take the referral's capacitances from the model run
+set log [slurp [file join $run_folder command.log]]
+foreach name {int1_a1 int1_beta int1_sampling_ff int1_top_ff} {
+    if {![regexp -line "^$name = (\\S+)\$" $log - value] || ![string is double -strict $value]} {
+        fail "the model run printed no $name"
+    }
+    set capacitance($name) $value
+}
+set header [slurp [file join $run_folder header.spice]]
+if {![regexp -line {^\.param vdd=(\S+)$} $header - vdd]} {
+    fail "the header sets no vdd"
+}
 
 # Run ngspice in the mode that signoff sets for the kit's models
 set chan [open [file join $out_folder .spiceinit] w]
 puts $chan "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
 close $chan
 
-set period 500e-9
-set settle 20
-set count 64
-set amplitude 2e-3
-
 # Seed the sequence, one value a cycle
+set period 500e-9
+set start 100e-9
+set settle 16
+set count 48
+set amplitude 2e-3
 expr {srand(7)}
 set sequence {}
-for {set n 0} {$n < $settle + $count} {incr n} {
-    lappend sequence [expr {$n < $settle ? 0.0 : $amplitude * (2.0 * rand() - 1.0)}]
+for {set k 0} {$k < $count} {incr k} {
+    lappend sequence [expr {$amplitude * (2.0 * rand() - 1.0)}]
 }
 
-# Apply each value from 2 ns into phase 2 to 10 ns into the next phase 1
-proc pwl {sequence period} {
-    set points {0 0}
-    set n 0
-    foreach value $sequence {
-        set on [expr {100e-9 + $n * $period + 250e-9 + 2e-9}]
-        set off [expr {100e-9 + ($n + 1) * $period + 10e-9}]
-        lappend points [format %.4e $on] 0 [format %.4e [expr {$on + 1e-9}]] $value \
-            [format %.4e $off] $value [format %.4e [expr {$off + 1e-9}]] 0
-        incr n
+# Hold each value from 20 ns into phase 2 to 20 ns into the next phase 1.
+# Phase 1 of cycle n runs from start + n period for half a period. Both
+# nodes are sampled at the end of phase 2 only, each edge comes after the
+# switches of the last phase have opened, and it has 230 ns, about ten
+# time constants of the OTA's loop, to settle before the next end of a phase.
+set points {0 0}
+set n $settle
+foreach value $sequence {
+    set on [expr {$start + $n * $period + 0.5 * $period + 20e-9}]
+    set off [expr {$on + 0.5 * $period}]
+    foreach {time level} [list $on 0 [expr {$on + 5e-9}] $value $off $value [expr {$off + 5e-9}] 0] {
+        lappend points [format %.6e $time] [format %.6e $level]
     }
-    return "pwl([join $points])"
+    incr n
 }
+set source "pwl([join $points])"
 
-# Copy sc1 with a source in series with the positive Cs bottom plates
-set chan [open [file join $root build xschem sc1.spice] r]
-set sc1 [read $chan]
-close $chan
-set probe [regsub -all -line {^(XCSP[0-9]+ TPP) BPP } $sc1 {\1 BPPS }]
-if {[regexp -all -line {^XCSP[0-9]+ TPP BPPS } $probe] != 3} {
-    puts stderr "noise check: sc1 has no three XCSP units on TPP and BPP"
-    exit 1
+# Copy the extracted int1 with three sources where device noise sits: one
+# between the positive Cs bottom plate net and the devices that drive it
+# (input switches and DAC resistor), one between GP and the gates of the
+# OTA input devices on it, and a current across those devices as their
+# channel noise. The plate and GP keep their wiring capacitance, which the
+# referral counts on the plate and the summing node.
+set cells [slurp [file join $run_folder cells.spice]]
+if {![regexp -line -indices {^\.subckt int1 .*$} $cells header_range]} {
+    fail "cells.spice has no int1"
 }
-set probe [string map [list ".ends" "ebottom BPPS BPP bottom_source 0 1\n.ends"] $probe]
-set chan [open [file join $out_folder sc1_probe.spice] w]
-puts $chan $probe
+set first [lindex $header_range 0]
+set last [string first "\n.ends" $cells $first]
+set int1 [string range $cells $first [expr {$last + 5}]]
+if {[regexp -line {^\+} $int1]} {
+    fail "int1 has continued lines"
+}
+set probe {}
+set drivers 0
+set gates 0
+foreach line [split $int1 \n] {
+    if {[regexp {^X\S+ .*\mxsc_bpp\M} $line] && ![string match *cap_mim* $line]} {
+        set line [regsub -all {\mxsc_bpp\M} $line xsc_bpp_probe]
+        incr drivers
+    }
+    if {[regexp {^(X\S+ xota_tail) GP (.*fet.*)$} $line - head tail]} {
+        set line "$head xota_gate_probe $tail"
+        incr gates
+    }
+    lappend probe $line
+}
+set probe [join $probe \n]
+if {$drivers < 2 || ![regexp -line {^X\S+ .*\mxsc_bpp_probe\M.*res_} $probe]} {
+    fail "the extracted int1 shows $drivers devices on the positive Cs bottom plate, not the switches and DAC resistor"
+}
+if {$gates == 0} {
+    fail "the extracted int1 shows no OTA input device on GP"
+}
+if {![regexp -line {^X\S+ xota_tail xota_gate_probe xota_fold_p } $probe]} {
+    fail "the OTA input devices on GP do not run from xota_tail to xota_fold_p"
+}
+set probe [regsub -line {^\.subckt int1 (.*)$} $probe {.subckt int1_probe \1 SEQUENCE}]
+set probe [string map [list "\n.ends" "
+ebottom xsc_bpp xsc_bpp_probe SEQUENCE VSS {bottom_gain}
+egate xota_gate_probe GP SEQUENCE VSS {gate_gain}
+gchannel xota_fold_p xota_tail SEQUENCE VSS {channel_gain}
+.ends"] $probe]
+set chan [open [file join $out_folder int1_probe.spice] w]
+puts $chan "* first integrator with sources at the positive Cs bottom plate and input devices\n$probe"
 close $chan
 
-# Write and run one deck per injection
-set stop [expr {100e-9 + ($settle + $count + 1) * $period}]
-set results {}
-foreach injection {gate bottom} {
-    set gate_source [expr {$injection eq "gate" ? [pwl $sequence $period] : 0}]
-    set bottom_source [expr {$injection eq "bottom" ? [pwl $sequence $period] : 0}]
-    set deck [file join $out_folder $injection.sp]
-    set chan [open $deck w]
-    puts $chan "JOLCIF noise referral check: $injection
-.include $header
-.global bottom_source
-.include $root/build/xschem/ota.spice
-.include $root/build/xschem/cmfb.spice
-.include [file join $out_folder sc1_probe.spice]
-.include $root/spice/int1.spice
-.include $root/build/xschem/bias.spice
-.include $root/build/xschem/clkgen.spice
-.include $root/build/xschem/comparator.spice
-.param amplitude=0 level=0 fin=1000 phase=0 tclk=100n
+# Write one deck per run
+set stop [expr {$start + ($settle + $count + 1) * $period + 100e-9}]
+set runs {quiet {0 0 0} gate {1 0 0} bottom {0 1 0} channel {0 0 1e-4}}
+dict for {run gains} $runs {
+    lassign $gains gate_gain bottom_gain channel_gain
+    set chan [open [file join $out_folder $run.sp] w]
+    puts $chan "JOLCIF noise referral check: $run
+.include [file join $run_folder header.spice]
+.include [file join $run_folder cells.spice]
+.include [file join $out_folder int1_probe.spice]
+
+.param amplitude=0 level=0 fin=16k phase=0 tclk=100n
+.param gate_gain=$gate_gain bottom_gain=$bottom_gain channel_gain=$channel_gain
 .include $root/benches/fixture.inc
 vdd vdd 0 {vdd}
 
+* first-order loop: the comparator decides on the integrator output
 xbias ibias ib1 ib2 vdd 0 bias
 xclk clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 clkgen
-xint1 inp inn vrefp vrefn vcm i1p i1n s1p s1n g1p s1n cmc1 ib1 v vb
-+ p1 p1b p1d p1db p2 p2b p2d vdd 0 int1
+xint1 inp inn vrefp vrefn vcm i1p i1n s1p s1n s1p s1n cmc1 ib1 v vb
++ p1 p1b p1d p1db p2 p2b p2d vdd 0 sequence int1_probe
 xcmp i1p i1n p1b v vb dout vdd 0 comparator
 cload1p i1p 0 250f
 cload1n i1n 0 250f
 cwi1p i1p 0 15f
 cwi1n i1n 0 15f
 
-* sources under test
-vgate g1p s1p $gate_source
-vbottom bottom_source 0 $bottom_source
+* injected sequence
+vsequence sequence 0 $source
 
 .control
 set num_threads=1
-save v(dout) v(i1p) v(i1n)
-tran 10n [format %.4e $stop] 0 $step_cap
-write $injection.raw v(dout) v(i1p) v(i1n)
+save v(dout) v(i1p) v(i1n) v(p1) v(p2)
+tran 10n [format %.6e $stop] 0 $step_cap
+write $run.raw v(dout) v(i1p) v(i1n) v(p1) v(p2)
 .endc
 .end"
     close $chan
-    puts "running $injection.sp"
-    flush stdout
-    if {[catch {exec sh -c {cd "$1" && ngspice -b "$2.sp" > "$2.log" 2>&1} run $out_folder $injection} message]} {
-        puts stderr "noise check: ngspice failed on $injection.sp: $message"
-        exit 1
-    }
-    set chan [open [file join $out_folder $injection.log] r]
-    set log [read $chan]
-    close $chan
-    if {[regexp -line {(?i)^.*(error|singular matrix|timestep too small).*$} $log line]} {
-        puts stderr "noise check: ngspice reported \"$line\" in $injection.sp"
-        exit 1
-    }
-
-    # Sample I1 at the ends of phase 1, after the source is off again
-    set vectors [jolcif::meas::raw_vectors [file join $out_folder $injection.raw]]
-    set time [dict get $vectors time]
-    set instants {}
-    set decisions {}
-    for {set n $settle} {$n <= $settle + $count} {incr n} {
-        lappend instants [expr {100e-9 + $n * $period + 250e-9 - 1e-9}]
-        lappend decisions [expr {100e-9 + $n * $period + $period - 1e-9}]
-    }
-    set integrator [lmap p [jolcif::meas::sample_waveform $time [dict get $vectors v(i1p)] $instants] \
-                         n [jolcif::meas::sample_waveform $time [dict get $vectors v(i1n)] $instants] \
-                         {expr {$p - $n}}]
-    set vdd [lindex [regexp -inline {\.param vdd=(\S+)} [read [open $header r]]] 1]
-    set bits [jolcif::meas::sample_bitstream $time [dict get $vectors v(dout)] $decisions [expr {$vdd / 2.0}]]
-
-    # Fit each step of I1 to the decision, a constant and the sequence
-    set steps {}
-    for {set n 0} {$n < $count} {incr n} {
-        lappend steps [expr {[lindex $integrator $n+1] - [lindex $integrator $n]}]
-    }
-    set columns [list [lrange $bits 0 end-1] [lrepeat $count 1.0] [lrange $sequence $settle end]]
-    set solution [jolcif::meas::LeastSquares $columns $steps]
-    set gain [lindex $solution 2]
-    set residual 0.0
-    foreach step $steps bit [lrange $bits 0 end-1] value [lrange $sequence $settle end] {
-        set residual [expr {$residual + ($step - [lindex $solution 0] * $bit - [lindex $solution 1] - $gain * $value) ** 2}]
-    }
-    puts "${injection}_gain = [format %.4f $gain]"
-    puts "${injection}_dac_step_v = [format %.4f [lindex $solution 0]]"
-    puts "${injection}_residual_v_rms = [format %.3g [expr {sqrt($residual / $count)}]]"
-    dict set results $injection $gain
 }
-puts "step_cap = $step_cap"
+
+# Run two decks at a time
+puts "running [join [dict keys $runs] {, }] with the step cap at $step_cap"
+flush stdout
+set script {cd "$0" && /usr/bin/time -o "$1.cpu" -f %U ngspice -b "$1.sp" > "$1.log" 2>&1}
+if {[catch {exec printf {%s\n} {*}[dict keys $runs] | xargs -P 2 -n 1 sh -c $script $out_folder} message]} {
+    fail "ngspice failed: $message"
+}
+set vectors [dict create]
+dict for {run gains} $runs {
+    set text [slurp [file join $out_folder $run.log]]
+    if {[regexp -line {(?i)^.*(error|singular matrix|timestep too small|true gmin stepping failed|source stepping failed).*$} $text line]} {
+        fail "ngspice reported \"[string trim $line]\" in $run.sp"
+    }
+    set cpu($run) [string trim [slurp [file join $out_folder $run.cpu]]]
+    dict set vectors $run [jolcif::meas::raw_vectors [file join $out_folder $run.raw]]
+}
+
+# Sample I1 at the ends of phase 1 and of phase 2, with the clock checked there
+set ends1 {}
+set ends2 {}
+for {set n $settle} {$n <= $settle + $count} {incr n} {
+    lappend ends1 [expr {$start + $n * $period + 0.5 * $period - 1e-9}]
+    lappend ends2 [expr {$start + ($n + 1) * $period - 1e-9}]
+}
+set quiet [dict get $vectors quiet]
+foreach phase {1 2} instants [list $ends1 $ends2] {
+    foreach level [jolcif::meas::sample_waveform [dict get $quiet time] [dict get $quiet v(p$phase)] $instants] {
+        if {$level < 0.5 * $vdd} {
+            fail "P$phase is low at an instant taken as the end of phase $phase"
+        }
+    }
+}
+dict for {run gains} $runs {
+    set data [dict get $vectors $run]
+    set time [dict get $data time]
+    foreach phase {1 2} instants [list $ends1 $ends2] {
+        set integrator($run,$phase) [lmap p [jolcif::meas::sample_waveform $time [dict get $data v(i1p)] $instants] \
+                                          n [jolcif::meas::sample_waveform $time [dict get $data v(i1n)] $instants] \
+                                          {expr {$p - $n}}]
+    }
+    set bits($run) [jolcif::meas::sample_bitstream $time [dict get $data v(dout)] \
+        $ends2 [expr {$vdd / 2.0}]]
+}
+
+# Fit the gain in I1 and the jump at the end of phase 2 against the quiet run
+set results {}
+foreach run {gate bottom channel} {
+    if {$bits($run) ne $bits(quiet)} {
+        fail "the $run run made other decisions than the quiet run"
+    }
+    set kept [jolcif::meas::injected_gain [lrange $integrator($run,1) 0 end-1] [lrange $integrator(quiet,1) 0 end-1] \
+        [lrange $integrator($run,1) 1 end] [lrange $integrator(quiet,1) 1 end] $sequence]
+    set jump [jolcif::meas::injected_gain [lrange $integrator($run,1) 0 end-1] [lrange $integrator(quiet,1) 0 end-1] \
+        [lrange $integrator($run,2) 0 end-1] [lrange $integrator(quiet,2) 0 end-1] $sequence]
+    dict set results ${run}_gain [dict get $kept gain]
+    dict set results ${run}_residual_v_rms [dict get $kept residual_v_rms]
+    dict set results ${run}_phase2_gain [dict get $jump gain]
+}
+
+# Expect the formulas' gains: minus a1 for the bottom plate, and for the
+# gate a1 beta times its phase-2 output times Ctop / Cs or 1
+set a1 $capacitance(int1_a1)
+set beta $capacitance(int1_beta)
+set top_ratio [expr {$capacitance(int1_top_ff) / $capacitance(int1_sampling_ff)}]
+set phase2 [dict get $results gate_phase2_gain]
+dict set results bottom_expected [expr {-$a1}]
+dict set results gate_expected_cs [expr {$a1 * $beta * $phase2}]
+dict set results gate_expected_top [expr {$a1 * $beta * $phase2 * $top_ratio}]
+dict set results gate_phase2_expected [expr {-1.0 / $beta}]
+
+# Expect the channel current's gain likewise from its phase-2 output
+set phase2 [dict get $results channel_phase2_gain]
+dict set results channel_expected_cs [expr {$a1 * $beta * $phase2}]
+dict set results channel_expected_top [expr {$a1 * $beta * $phase2 * $top_ratio}]
+
+# Expect the same from the summing node, which the gate source moves by
+# minus its value, to check the charge that leaves with Cs on its own
+dict set results gate_summing_expected_cs [expr {-$a1}]
+dict set results gate_summing_expected_top [expr {-$a1 * $top_ratio}]
+
+# Report
+set chan [open [file join $out_folder noise_check.txt] w]
+foreach {name value} [concat $results [list a1 $a1 beta $beta top_ratio $top_ratio \
+        step_cap $step_cap \
+        {*}[concat {*}[lmap run [dict keys $runs] {list cpu_${run}_s $cpu($run)}]]]] {
+    set line "$name = [expr {[string is double -strict $value] && ![string is integer -strict $value] ? [format %.5g $value] : $value}]"
+    puts $line
+    puts $chan $line
+}
+close $chan
+
+# Judge each source against the formulas with Ctop, within 10%
+set failed {}
+set chan [open [file join $out_folder noise_check.txt] a]
+foreach {run expected} {bottom bottom_expected gate gate_expected_top channel channel_expected_top} {
+    set ratio [expr {[dict get $results ${run}_gain] / [dict get $results $expected]}]
+    puts "${run}_ratio = [format %.4f $ratio]"
+    puts $chan "${run}_ratio = [format %.4f $ratio]"
+    if {abs($ratio - 1.0) > 0.1} {
+        lappend failed $run
+    }
+}
+close $chan
+if {[llength $failed]} {
+    fail "the referral misses the transient by more than 10% for [join $failed {, }]"
+}
+puts "the referral holds within 10% for the bottom plate, the gate and the channel"

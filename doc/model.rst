@@ -169,6 +169,92 @@ figure reads the noise. The bench writes ``model_bits.txt`` (the main
 record, +1 or -1 a line) and ``model_params.txt`` to its run folder, and
 prints its CPU time (``cpu_s``) with that of every simulation it ran.
 
+The referral is checked in transient, outside CI, by ``make
+model-noise-check`` (``benches/noise_check.tcl``). It runs the supply bench's
+first-order loop (comparator on I1) around the extracted first integrator of
+a model run, once quiet and once each with a seeded sequence of 48 values,
+uniform within +-2 mV and one a cycle after 16 cycles of settle. A copy of the
+extracted netlist carries the sequence at one of three places where device
+noise sits:
+
+- between the positive Cs bottom-plate net and the devices that drive it
+  (input switches and DAC resistor), so the plate keeps its wiring,
+- in series with the gates of the two OTA input devices on GP,
+- as a current of 0.1 mA per volt of the sequence across those two devices,
+  as their channel noise is.
+
+Each value is on from 20 ns into phase 2 to 20 ns into the next phase 1. The
+nodes it drives are sampled at the end of phase 2 only, and each edge comes
+after the last phase's switches have opened and has 230 ns, about ten time
+constants of the integrating-phase loop (22 ns at typ), to settle before the
+next end of a phase. The bench takes I1 at the ends of phase 1, subtracts the
+quiet run's I1 (the decisions are the same, and the bench fails if they are
+not) and fits the sequence's gain in the steps by least squares. The jump
+from the end of phase 1 to the end of phase 2, fitted the same way, is the
+phase-2 output that the ``.noise`` run sees. The formulas expect minus a1 for the bottom plate and
+a1 beta Ctop / Cs times the phase-2 output for the others (a1 beta times it
+with Cs in place of Ctop). The bench fails unless all three sources come
+within 10% of the Ctop form.
+
+The check ran with NOISE_CAP=1n and 0.33n on the folder of a model run
+``signoff sim signoff/jolcif.toml model --corner typ -j 1`` at commit e4978d3
+(first integrator extracted, a1 = 0.3165, beta = 0.5474, Ctop / Cs = 1.389).
+The table gives the gain in I1 per volt of the sequence.
+
+.. list-table:: Referral check, extracted first integrator at typ, transient
+   :header-rows: 1
+
+   * - Source
+     - Expected with Ctop
+     - Expected with Cs
+     - Measured, 1 ns cap
+     - Measured, 0.33 ns cap
+   * - bottom plate
+     - -0.316
+     - -0.316
+     - -0.305
+     - -0.305
+   * - input gates
+     - -0.414
+     - -0.298
+     - -0.452
+     - -0.452
+   * - channel current
+     - -0.658
+     - -0.474
+     - -0.688
+     - -0.688
+   * - CPU per deck (s)
+     -
+     -
+     - 78 to 80
+     - 110 to 126
+
+The two caps agree to three digits. The four decks, two at a time, took 2.7
+minutes of wall time at the 1 ns cap and 4.0 minutes at 0.33 ns. The quiet
+loop made alternate decisions and I1 stayed within -0.23 to +0.51 V.
+
+The bottom plate reads within 4% of minus a1. The channel current and the
+gates read 5% and 9% above the Ctop form and 45% and 52% above the Cs form,
+so Ctop is the right factor and the referral keeps it. The gate source reads
+highest. The gate capacitance of its two devices (45 fF, which the referral
+counts on the summing node) sits behind it, and its phase-2 output was -1.721
+against -1.827 for -1/beta and -1.746 with that capacitance left out. A
+device's own noise is a drain current, which the channel row checks.
+Taken from the summing node that the gate source moves by its value, the
+charge that stays in I1 reads 1.027 times a1 Ctop / Cs. A first version of
+the check put the bottom source at the terminals of the MIM units only, which
+leaves out the plate's wiring to the top plate (24 fF, which Cs counts), and
+read -0.265. The check was not run at the other corners or on the schematic
+first integrator. Since the referral did not change, the noise figures below
+stand.
+
+An earlier form of the check, on the schematic first integrator, took its
+source's control from a ``.global`` node and ran 0.22 us of simulated time in
+about a minute of CPU time. The same deck with that source controlled from
+ground ran 1 us in 2.5 s, so the sequence now enters the copy of int1 as a
+port.
+
 Supply record
 -------------
 

@@ -2,7 +2,7 @@
 
 namespace eval jolcif::meas {
     namespace export spice_number netlist_subckts flat_elements int1_network int1_capacitance \
-        noise_contributions noise_blocks refer_noise instance_values
+        noise_contributions noise_blocks refer_noise instance_values injected_gain
     variable spice_scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 }
 
@@ -404,4 +404,35 @@ proc jolcif::meas::instance_values {text instance parameter} {
         dict set values $path $value
     }
     return $values
+}
+
+# Gain of a sequence injected once a cycle, from samples of a run with it
+# and the same run without it (same decisions): the change from the samples
+# before to those after, less the change without the sequence, fitted to the
+# sequence by least squares. Returns the gain and the rms residual.
+proc jolcif::meas::injected_gain {before_with before_without after_with after_without sequence} {
+    set count [llength $sequence]
+    if {$count < 2} {
+        error "injected gain needs a sequence of at least two values"
+    }
+    foreach name {before_with before_without after_with after_without} {
+        if {[llength [set $name]] != $count} {
+            error "injected gain needs $count samples in $name, not [llength [set $name]]"
+        }
+    }
+    set changes {}
+    foreach a $before_with b $before_without c $after_with d $after_without value $sequence {
+        foreach number [list $a $b $c $d $value] {
+            if {![string is double -strict $number] || [string match -nocase *nan* $number]} {
+                error "injected gain got \"$number\", not a number"
+            }
+        }
+        lappend changes [expr {($c - $a) - ($d - $b)}]
+    }
+    set gain [lindex [LeastSquares [list $sequence] $changes] 0]
+    set residual 0.0
+    foreach change $changes value $sequence {
+        set residual [expr {$residual + ($change - $gain * $value) ** 2}]
+    }
+    dict create gain $gain residual_v_rms [expr {sqrt($residual / $count)}]
 }

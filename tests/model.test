@@ -349,4 +349,40 @@ test model-5.19 {a garbled printed capacitance fails} -body {
     instance_values "@c.xint1.x17.c1\[capacitance\] = nan" xint1 capacitance
 } -returnCodes error -match glob -result {*unreadable value*}
 
+puts "injected gain"
+
+# Samples of I1 a cycle apart, quiet and with a sequence that adds gain
+# times each value, on top of steps of a loop
+proc injected_runs {gain sequence} {
+    set quiet {0.1}
+    foreach step {0.27 -0.27 -0.27 0.27 0.27} {
+        lappend quiet [expr {[lindex $quiet end] + $step}]
+    }
+    set with [lindex $quiet 0]
+    foreach before [lrange $quiet 0 end-1] after [lrange $quiet 1 end] value $sequence {
+        lappend with [expr {[lindex $with end] + ($after - $before) + $gain * $value}]
+    }
+    list [lrange $with 0 end-1] [lrange $quiet 0 end-1] [lrange $with 1 end] [lrange $quiet 1 end]
+}
+set injected {1e-3 -2e-3 0.5e-3 1.5e-3 -1e-3}
+
+test model-6.1 {an injected sequence's gain keeps its size and sign} -body {
+    set result [injected_gain {*}[injected_runs -0.316 $injected] $injected]
+    list [close_to -0.316 [dict get $result gain] 1e-9] [close_to 0.0 [dict get $result residual_v_rms] 1e-12]
+} -result {1 1}
+
+test model-6.2 {an injected gain with a missing sample fails} -body {
+    lassign [injected_runs 0.5 $injected] a b c d
+    injected_gain $a $b [lrange $c 0 end-1] $d $injected
+} -returnCodes error -match glob -result {*5 samples in after_with, not 4*}
+
+test model-6.3 {an injected gain with a garbled sample fails} -body {
+    lassign [injected_runs 0.5 $injected] a b c d
+    injected_gain $a [lreplace $b 2 2 nan] $c $d $injected
+} -returnCodes error -match glob -result {*not a number*}
+
+test model-6.4 {an injected gain without a sequence fails} -body {
+    injected_gain {*}[injected_runs 0.5 $injected] {0 0 0 0 0}
+} -returnCodes error -match glob -result {*singular*}
+
 cleanupTests
