@@ -124,14 +124,39 @@ three decks at once:
 
 The sampled noise is an estimate from ``.noise``, because ngspice has no
 periodic noise analysis and its devices are silent in transient. With the
-operating point of the settle held and CLK low, the differential output noise
-of the first integrator is integrated from 10 kHz to 1 GHz. Phase 1 is
-counted as equal to phase 2, so the model takes
-noise_fs_rms = sqrt(2) v_n / (a1 FS). The same deck checks that the poly
-resistor makes noise: one res_high_po_0p35 segment of the DAC resistor
-(l = 50 um, two in series make the 93 kohm) reads 29.0 nV/rtHz at 1 kHz at
-typ against 29.0 nV/rtHz for 4kTR of its 50.7 kohm, and the bench fails if
-it reads below half of 4kTR.
+operating point of the settle held and CLK low (phase 2), the differential
+output noise of the first integrator is integrated from 10 kHz to 1 GHz, with
+each device's share (``noise_contributions.txt``). The bench sorts the devices
+by block, from the subcircuit or, in the extracted netlist, from the prefix of
+the inner nets (``xsc_``, ``xota_``, ``xcmfb_``), and refers each group
+through its own ratio:
+
+- Sources in series with Cs (the switches, DAC switches and DAC resistor of
+  sc1) leave a1 times their value at the output, and all of it stays in I1.
+  Their input-referred share is the output noise divided by a1 = Cs / Ci.
+- Every other source (the OTA, CMFB, bias and the loads of I1) moves the
+  summing node by beta times the output, beta = Ci / (Ci + Cs + Cp). When
+  phase 2 ends, only the charge of the top-plate side, Ctop times the summing
+  node voltage, leaves with Cs and stays in I1. Their input-referred share is
+  the output noise times beta Ctop / Cs.
+
+Cs, Ci, Cp and Ctop are the differential capacitances of the positive half,
+taken from the run's netlist: the kit MIM units on the plates of Cs and Ci
+(values printed by the run), the extracted wiring capacitors on the summing
+node and top plate, and the gate capacitance (cgg) of the OTA's input devices
+at the operating point. A capacitor to the other half counts twice, or with
+the sign of the other half's voltage. Ctop holds Cs and the top plate's
+parasitics, so it exceeds Cs by about 40%.
+
+The noise sampled in phase 1 comes from its own ``.noise`` run with CLK held
+high, on the differential voltage across both Cs (10 kHz to 10 GHz). That
+voltage is sampled onto Cs with the input, so it refers to the input one to
+one. The model takes noise_fs_rms = sqrt(n1^2 + n2^2) / FS, where n1 is the
+phase-1 figure and n2 the referred phase-2 figure. The same deck checks that
+the poly resistor makes noise: one res_high_po_0p35 segment of the DAC
+resistor (l = 50 um, two in series make the 93 kohm) reads 29.0 nV/rtHz at
+1 kHz at typ against 29.0 nV/rtHz for 4kTR of its 50.7 kohm, and the bench
+fails if it reads below half of 4kTR.
 
 The bench prints each parameter, then runs the model on the specification's
 record (512 cycles of settling, then 8192 points with a Hann window, -3 dBFS
@@ -143,6 +168,92 @@ the +1/-1 scale). When the spur lies below the noise in those bins, this
 figure reads the noise. The bench writes ``model_bits.txt`` (the main
 record, +1 or -1 a line) and ``model_params.txt`` to its run folder, and
 prints its CPU time (``cpu_s``) with that of every simulation it ran.
+
+The referral is checked in transient, outside CI, by ``make
+model-noise-check`` (``benches/noise_check.tcl``). It runs the supply bench's
+first-order loop (comparator on I1) around the extracted first integrator of
+a model run, once quiet and once each with a seeded sequence of 48 values,
+uniform within +-2 mV and one a cycle after 16 cycles of settle. A copy of the
+extracted netlist carries the sequence at one of three places where device
+noise sits:
+
+- between the positive Cs bottom-plate net and the devices that drive it
+  (input switches and DAC resistor), so the plate keeps its wiring,
+- in series with the gates of the two OTA input devices on GP,
+- as a current of 0.1 mA per volt of the sequence across those two devices,
+  as their channel noise is.
+
+Each value is on from 20 ns into phase 2 to 20 ns into the next phase 1. The
+nodes it drives are sampled at the end of phase 2 only, and each edge comes
+after the last phase's switches have opened and has 230 ns, about ten time
+constants of the integrating-phase loop (22 ns at typ), to settle before the
+next end of a phase. The bench takes I1 at the ends of phase 1, subtracts the
+quiet run's I1 (the decisions are the same, and the bench fails if they are
+not) and fits the sequence's gain in the steps by least squares. The jump
+from the end of phase 1 to the end of phase 2, fitted the same way, is the
+phase-2 output that the ``.noise`` run sees. The formulas expect minus a1 for the bottom plate and
+a1 beta Ctop / Cs times the phase-2 output for the others (a1 beta times it
+with Cs in place of Ctop). The bench fails unless all three sources come
+within 10% of the Ctop form.
+
+The check ran with NOISE_CAP=1n and 0.33n on the folder of a model run
+``signoff sim signoff/jolcif.toml model --corner typ -j 1`` at commit e4978d3
+(first integrator extracted, a1 = 0.3165, beta = 0.5474, Ctop / Cs = 1.389).
+The table gives the gain in I1 per volt of the sequence.
+
+.. list-table:: Referral check, extracted first integrator at typ, transient
+   :header-rows: 1
+
+   * - Source
+     - Expected with Ctop
+     - Expected with Cs
+     - Measured, 1 ns cap
+     - Measured, 0.33 ns cap
+   * - bottom plate
+     - -0.316
+     - -0.316
+     - -0.305
+     - -0.305
+   * - input gates
+     - -0.414
+     - -0.298
+     - -0.452
+     - -0.452
+   * - channel current
+     - -0.658
+     - -0.474
+     - -0.688
+     - -0.688
+   * - CPU per deck (s)
+     -
+     -
+     - 78 to 80
+     - 110 to 126
+
+The two caps agree to three digits. The four decks, two at a time, took 2.7
+minutes of wall time at the 1 ns cap and 4.0 minutes at 0.33 ns. The quiet
+loop made alternate decisions and I1 stayed within -0.23 to +0.51 V.
+
+The bottom plate reads within 4% of minus a1. The channel current and the
+gates read 5% and 9% above the Ctop form and 45% and 52% above the Cs form,
+so Ctop is the right factor and the referral keeps it. The gate source reads
+highest. The gate capacitance of its two devices (45 fF, which the referral
+counts on the summing node) sits behind it, and its phase-2 output was -1.721
+against -1.827 for -1/beta and -1.746 with that capacitance left out. A
+device's own noise is a drain current, which the channel row checks.
+Taken from the summing node that the gate source moves by its value, the
+charge that stays in I1 reads 1.027 times a1 Ctop / Cs. A first version of
+the check put the bottom source at the terminals of the MIM units only, which
+leaves out the plate's wiring to the top plate (24 fF, which Cs counts), and
+read -0.265. The check was not run at the other corners or on the schematic
+first integrator. Since the referral did not change, the noise figures below
+stand.
+
+An earlier form of the check, on the schematic first integrator, took its
+source's control from a ``.global`` node and ran 0.22 us of simulated time in
+about a minute of CPU time. The same deck with that source controlled from
+ground ran 1 us in 2.5 s, so the sequence now enters the copy of int1 as a
+port.
 
 Supply record
 -------------
@@ -406,6 +517,58 @@ KLU):
      - 154.3
      - 161.9
 
+The noise referral by source changed the noise and SNDR rows. With it,
+``signoff sim signoff/jolcif.toml model --corner CORNER -j 1`` (worktree of
+commit aba7aa1, first integrator extracted, KLU except for the noise deck)
+gave:
+
+.. list-table:: Sampled noise by source, estimate from .noise
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow_cold
+     - fast_hot
+   * - a1, beta
+     - 0.316, 0.547
+     - 0.314, 0.568
+     - 0.319, 0.524
+   * - Cs, Ci, Ctop (fF, positive half)
+     - 176, 557, 245
+     - 201, 640, 270
+     - 154, 482, 222
+   * - phase 2 output noise, sc1 / OTA (mV rms)
+     - 0.050 / 0.323
+     - 0.047 / 0.268
+     - 0.052 / 0.379
+   * - referred to the input, series / rest / phase 1 (mV rms)
+     - 0.158 / 0.246 / 0.169
+     - 0.150 / 0.204 / 0.132
+     - 0.163 / 0.288 / 0.197
+   * - noise_estimate_fs_rms
+     - 0.00037
+     - 0.00032
+     - 0.00043
+   * - sndr_db
+     - 67.72
+     - 61.78
+     - 65.18
+   * - resolution_stretch (64 dB)
+     - met
+     - missed
+     - met
+   * - cpu_s
+     - 150.6
+     - 178.7
+     - 188.5
+
+The old figure (sqrt(2) v_n / (a1 FS)) read 0.0017, 0.0014 and 0.0020 FS,
+so the estimate is 12.5 to 13.4 dB lower in power. The SNDR moved by
++0.9, -0.1 and +0.9 dB only, so the noise does not set the modelled SNDR.
+The slow_cold and fast_hot runs ran side by side. The other rows of the
+table above moved by less than 0.3% in these runs, except the second OTA's
+slew (12.15 V/us at typ).
+
 Each run took about 100 s of wall time with the three decks at once on a
 lightly loaded machine (98 s at typ). The second OTA's slew is the least
 steady figure: a run whose deck differed only by an unconnected source read
@@ -550,5 +713,8 @@ printed:
      - 43.47
 
 The first OTA's figures move and the second's do not, and resolution fails.
+With the noise referral by source (commit aba7aa1 on a patched copy, model
+bench at typ) the fault read 43.39 dB, ota1_ugf_hz 2.27e6 and
+noise_estimate_fs_rms 0.00035, and resolution failed.
 With only two units off (2 uA) the model still read 59.28 dB at typ and
 60.08 dB at slow_cold, so that slip would not be caught.
