@@ -1,47 +1,207 @@
-# Supply rejection from the reconstructed input
-lappend auto_path [file join [pwd] meas]
-package require jolcif::meas
+# Supply bench: first integrator with forced decisions
+source [file join [pwd] benches characterise.tcl]
 namespace import jolcif::meas::*
 
+set root [pwd]
+set folder $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
 set period 500e-9
 set start 100e-9
-set first 20
-set count 250
 set fullscale 0.9
-set tone 0.05
 set frequency 16e3
+set supply_tone 0.05
 
-# 16 kHz fit of the integrator input for one run
-proc input_tone {path} {
-    global period start first count fullscale frequency env
-    set vectors [raw_vectors $path]
-    set time [dict get $vectors time]
-    set instants {}
-    for {set n $first} {$n <= $first + $count} {incr n} {
-        lappend instants [expr {$start + $n * $period - 1e-9}]
+# The record, the step cap and the differential tone may be given on the
+# command line, for the accuracy checks of doc/accuracy.rst.
+lassign {20 24 1n 0.005} settle count cap input_tone
+if {[llength $argv] > 4} {
+    puts stderr "usage: tclsh benches/supply.tcl ?settle? ?count? ?cap? ?input_tone?"
+    exit 1
+}
+lassign [concat $argv [lrange [list $settle $count $cap $input_tone] [llength $argv] end]] \
+    settle count cap input_tone
+foreach {name value} [list settle $settle count $count input_tone $input_tone] {
+    if {![string is double -strict $value] || $value <= 0} {
+        puts stderr "bad $name \"$value\""
+        exit 1
     }
-    set integrator [lmap p [sample_waveform $time [dict get $vectors v(i1p)] $instants] \
-                         n [sample_waveform $time [dict get $vectors v(i1n)] $instants] {expr {$p - $n}}]
-    set bits [sample_bitstream $time [dict get $vectors v(dout)] \
-        [lmap t $instants {expr {$t + $period}}] [expr {$env(SIGNOFF_VDD) / 2.0}]]
-    set result [fitted_tone $integrator $bits $fullscale $frequency 2e6]
-    puts "note: [file rootname [file tail $path]] integrator gain [format %.4f [dict get $result a1]]"
-    return $result
+}
+set stop [expr {$start + ($settle + $count) * $period + 5e-9}]
+puts "record: $settle + $count cycles, step cap $cap, differential tone $input_tone V"
+
+# The DAC drivers stand in for the comparator's SR latch: 1 ns edges through
+# 2 kohm, at the instants where V and VB crossed VDD/2 in the closed loop.
+set ramp 1e-9
+set drive 2k
+
+# Write the circuit shared by both decks
+proc circuit {title v vb} {
+    global root vdd supply_tone frequency
+    set text [characterise::head $title]
+    append text ".param vdd=$vdd
+.param amplitude=0 level=0 fin=$frequency phase=0 tclk=100n supply_tone=0
+.include $root/benches/fixture.inc
+vdd vdd 0 sin({vdd} {supply_tone} {fin} {tclk})
+
+xbias ibias ib1 ib2 vdd 0 bias
+xclk clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 clkgen
+xint1 inp inn vrefp vrefn vcm i1p i1n s1p s1n s1p s1n cmc1 ib1 v vb
++ p1 p1b p1d p1db p2 p2b p2d vdd 0 int1
+xcmp i1p i1n p1b $v $vb dout vdd 0 comparator
+
+* summer and second integrator on I1
+cload1p i1p 0 250f
+cload1n i1n 0 250f
+cwi1p i1p 0 15f
+cwi1n i1n 0 15f
+"
 }
 
-# Compare the tone and quiet runs, which differ only in the supply, so that
-# the loop's own content near 16 kHz (an idle tone set by the offset) cancels
-set tone_run [input_tone [file join $env(SIGNOFF_DIR) supply_tone.raw]]
-set quiet_run [input_tone [file join $env(SIGNOFF_DIR) supply_quiet.raw]]
-set input_run [input_tone [file join $env(SIGNOFF_DIR) supply_input.raw]]
-set supply [expr {$fullscale * [added_tone $tone_run $quiet_run]}]
-set quiet [expr {$fullscale * [dict get $quiet_run amplitude_fs]}]
-set input [expr {$fullscale * [dict get $input_run amplitude_fs]}]
+# Return the PWL points of a driver that repeats a logic waveform, high at
+# the supply of the run and low at ground
+proc driver_pwl {time values} {
+    global vdd ramp stop start period
+    set threshold [expr {$vdd / 2.0}]
 
-# differential gain against supply gain
-set gain [expr {$input / $tone}]
-set supply_gain [expr {$supply / $tone}]
-puts "input_gain = [format %.4f $gain]"
-puts "supply_gain = [format %.3e $supply_gain]"
-puts "quiet_tone_v = [format %.3e $quiet]"
-puts "rejection_db = [format %.2f [expr {20 * log10($gain / $supply_gain)}]]"
+    # Find the crossings of VDD/2
+    set high [expr {[lindex $values 0] > $threshold}]
+    set state $high
+    set edges {}
+    for {set i 1} {$i < [llength $time]} {incr i} {
+        set value [lindex $values $i]
+        if {($value > $threshold) != $state} {
+            set previous [lindex $values $i-1]
+            set t0 [lindex $time $i-1]
+            set t1 [lindex $time $i]
+            set crossing [expr {$t0 + ($t1 - $t0) * ($threshold - $previous) / ($value - $previous)}]
+            if {[llength $edges] && $crossing - [lindex $edges end 0] < 2 * $ramp} {
+                error "V crossed VDD/2 twice within [expr {2 * $ramp}] s near $crossing s"
+            }
+            lappend edges [list $crossing [expr {!$state}]]
+            set state [expr {!$state}]
+        }
+    }
+
+    # Follow the run's supply at every half cycle between the edges. The
+    # corners fall on the ends of phase 2, so that the solver steps onto the
+    # instants where I1 is read, where it is still settling.
+    set points [list [list 0.0 [Level $high 0.0]]]
+    set grid [expr {$start - 1e-9}]
+    set level $high
+    foreach edge [concat $edges [list [list [expr {$stop + 2 * $ramp}] $state]]] {
+        lassign $edge crossing next
+        while {$grid < min($crossing - $ramp, $stop)} {
+            lappend points [list $grid [Level $level $grid]]
+            set grid [expr {$grid + $period / 2}]
+        }
+        if {$crossing > $stop} break
+        set before [expr {$crossing - $ramp / 2}]
+        set after [expr {$crossing + $ramp / 2}]
+        lappend points [list $before [Level $level $before]] [list $after [Level $next $after]]
+        set level $next
+        while {$grid < $after + $ramp} {
+            set grid [expr {$grid + $period / 2}]
+        }
+    }
+    lappend points [list [expr {$stop + $ramp}] [Level $level [expr {$stop + $ramp}]]]
+    join [lmap point $points {format "%.6e %s" {*}$point}] "\n+ "
+}
+
+proc Level {high instant} {
+    if {!$high} {
+        return 0
+    }
+    if {$instant <= 100e-9} {
+        return {{vdd}}
+    }
+    format {{vdd + supply_tone*sin(6.283185307179586*fin*(%.6e - tclk))}} $instant
+}
+
+# Ends of phase 2 and the decisions between them
+proc record {path} {
+    global settle count vdd
+    integrator_record $path [characterise::phase_ends $settle [expr {$settle + $count}]] \
+        [expr {$vdd / 2.0}]
+}
+
+if {[catch {
+
+    # run the closed loop with a quiet supply
+    set chan [open [file join $folder loop.sp] w]
+    puts $chan [circuit "JOLCIF supply bench: closed loop" v vb]
+    puts $chan ".control
+set num_threads=1
+save v(i1p) v(i1n) v(v) v(vb)
+tran 10n $stop 0 $cap
+write loop.raw v(i1p) v(i1n) v(v) v(vb)
+.endc
+.end"
+    close $chan
+    characterise::run_all loop
+    set loop_raw [file join $folder loop.raw]
+    set loop [record $loop_raw]
+
+    # force its decisions on the DAC, quiet, with the supply tone and with the
+    # differential tone
+    set vectors [raw_vectors $loop_raw]
+    set chan [open [file join $folder forced.sp] w]
+    puts $chan [circuit "JOLCIF supply bench: forced decisions" v_latch vb_latch]
+    puts $chan "* DAC drivers
+vforcev v_source 0 pwl([driver_pwl [dict get $vectors time] [dict get $vectors v(v)]])
+rforcev v_source v $drive
+vforcevb vb_source 0 pwl([driver_pwl [dict get $vectors time] [dict get $vectors v(vb)]])
+rforcevb vb_source vb $drive
+
+.control
+set num_threads=1
+save v(i1p) v(i1n) v(v)
+tran 10n $stop 0 $cap
+write forced_quiet.raw v(i1p) v(i1n) v(v)
+
+alterparam supply_tone = $supply_tone
+reset
+save v(i1p) v(i1n) v(v)
+tran 10n $stop 0 $cap
+write forced_supply.raw v(i1p) v(i1n) v(v)
+
+alterparam supply_tone = 0
+alterparam amplitude = $input_tone
+reset
+save v(i1p) v(i1n) v(v)
+tran 10n $stop 0 $cap
+write forced_input.raw v(i1p) v(i1n) v(v)
+.endc
+.end"
+    close $chan
+    characterise::run_all forced
+    foreach run {quiet supply input} {
+        set forced($run) [record [file join $folder forced_$run.raw]]
+    }
+
+    # The forced quiet run must repeat the closed loop, which shows that both
+    # decks drew the same mismatch and that the drivers act as the latch did.
+    if {[dict get $loop decisions] ne [dict get $forced(quiet) decisions]} {
+        error "the forced quiet run's decisions differ from the closed loop's"
+    }
+    set departure 0.0
+    foreach a [dict get $loop integrator] b [dict get $forced(quiet) integrator] {
+        set departure [expr {max($departure, abs($a - $b))}]
+    }
+    puts "forced_departure_mv = [format %.4f [expr {1e3 * $departure}]]"
+    if {$departure > 1e-3} {
+        error "the forced quiet run departs from the closed loop by [format %.3g $departure] V"
+    }
+
+    set result [supply_rejection $forced(quiet) $forced(supply) $forced(input) \
+        $supply_tone $input_tone $fullscale $frequency 2e6]
+} message]} {
+    puts stderr "supply bench failed: $message"
+    exit 1
+}
+
+puts "note: integrator gain a1 [format %.4f [dict get $result a1]]"
+puts "input_gain = [format %.4f [dict get $result input_gain]]"
+puts "supply_gain = [format %.3e [dict get $result supply_gain]]"
+puts "supply_dac_gain = [format %.3e [dict get $result supply_dac_gain]]"
+puts "rejection_db = [format %.2f [dict get $result rejection_db]]"
+puts "cpu_s = [format %.1f [characterise::cpu_seconds]]"

@@ -292,3 +292,19 @@ The latch deck now selects ngspice's default sparse solver with
 log reads "Using SPARSE 1.3". ``signoff sim signoff/jolcif.toml latch
 --corner slow_cold`` and ``--corner typ`` then read 0 changes and 0 wrong
 decisions, with margins of 19.23 and 10.46 ns, as before KLU.
+
+Supply bench that read the loop's own pattern
+---------------------------------------------
+
+The supply bench took the supply's share as the difference of the 16 kHz
+parts of a closed-loop run with the supply tone and one without it. That
+cancels the loop's own 16 kHz content only while both runs make the same
+decisions. At slow_cold they parted after cycles 108 and 112, and 128-cycle
+windows of the same record read 42.4 to 67.1 dB, so the 59.21 dB it gave
+there was one draw of that spread. The bench now forces the closed loop's
+decisions on the DAC in the quiet, supply-tone and differential-tone runs,
+so that their differences hold the tones alone (``doc/accuracy.rst``, The
+supply bench record). It reads 52.55 dB at slow_cold, 2.55 dB above the
+row, and its record check is not met there: a node that follows the supply
+is still settling after 44 cycles, and the 12 + 96 cycle record reads
+56.73 dB.

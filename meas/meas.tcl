@@ -4,7 +4,8 @@ package require math::fourier
 
 namespace eval jolcif::meas {
     namespace export sample_waveform sample_bitstream inband_sndr \
-        fit_known_sine settled_peak raw_peak pick_worst fitted_tone added_tone
+        fit_known_sine settled_peak raw_peak pick_worst \
+        integrator_record step_tone supply_rejection
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -175,55 +176,124 @@ proc jolcif::meas::pick_worst {mode named} {
     return [list $worst_name $worst]
 }
 
-# Return a dict with amplitude_fs, the amplitude of the first integrator's
-# input at one frequency in units of full scale, and a1, its gain fitted from
-# the record. The steps (I1[n+1] - I1[n]) / FS are regressed on V[n], a DC term
-# and a sine and cosine at the frequency. Fitting a1 keeps the bits out of the
-# result, where u[n] = (I1[n+1] - I1[n]) / (a1 FS) + V[n] with the nominal a1
-# passes the loop's own tones on in proportion to the gain error.
-proc jolcif::meas::fitted_tone {integrator bits fullscale frequency sample_rate} {
-    variable pi
-    set count [llength $integrator]
-    if {[llength $bits] != $count || $count < 6} {
-        error "tone needs at least six integrator samples, one per bit"
+# Return a dict of integrator, the first integrator's differential output at
+# each instant, and decisions, V as +1/-1 at every instant after the first,
+# from a raw file with v(i1p), v(i1n) and v(v)
+proc jolcif::meas::integrator_record {path instants threshold} {
+    set vectors [raw_vectors $path]
+    foreach name {v(i1p) v(i1n) v(v)} {
+        if {![dict exists $vectors $name]} {
+            error "raw file \"$path\" has no $name"
+        }
     }
-
-    # Collect the steps and the regressors
-    set steps {}
-    set sine {}
-    set cosine {}
-    for {set n 0} {$n < $count - 1} {incr n} {
-        lappend steps [expr {([lindex $integrator $n+1] - [lindex $integrator $n]) / double($fullscale)}]
-        set angle [expr {2.0 * $pi * $frequency * $n / $sample_rate}]
-        lappend sine [expr {sin($angle)}]
-        lappend cosine [expr {cos($angle)}]
-    }
-    set ones [lrepeat [expr {$count - 1}] 1.0]
-
-    # Fit steps = a1 (c + s sin + k cos - V)
-    lassign [LeastSquares [list [lrange $bits 0 end-1] $ones $sine $cosine] $steps] \
-        bit_term - in_phase quadrature
-    set gain [expr {-$bit_term}]
-    if {$gain <= 0.0} {
-        error "fitted integrator gain $gain is not positive"
-    }
-    return [dict create amplitude_fs [expr {hypot($in_phase, $quadrature) / $gain}] a1 $gain \
-        sine_fs [expr {$in_phase / $gain}] cosine_fs [expr {$quadrature / $gain}]]
+    set time [dict get $vectors time]
+    set integrator [lmap p [sample_waveform $time [dict get $vectors v(i1p)] $instants] \
+                         n [sample_waveform $time [dict get $vectors v(i1n)] $instants] {expr {$p - $n}}]
+    set decisions [sample_bitstream $time [dict get $vectors v(v)] [lrange $instants 1 end] $threshold]
+    dict create integrator $integrator decisions $decisions
 }
 
-# Return the amplitude in FS of the tone that one record adds to another of
-# the same loop, from the sine and cosine parts that fitted_tone gives. Content
-# that both records share, such as the loop's own tones, cancels.
-proc jolcif::meas::added_tone {with without} {
-    foreach result [list $with $without] {
-        foreach key {sine_fs cosine_fs} {
-            if {![dict exists $result $key] || ![string is double -strict [dict get $result $key]]} {
-                error "tone fit has no number for $key"
+# Return a dict with the part at one frequency of the steps of an integrator
+# record less a reference record, in the unit of the records: sine and cosine
+# alone, and dac_sine and dac_cosine in proportion to V (+1/-1). Only records
+# driven by the same DAC sequence may be compared, because their steps then
+# differ by the added input alone.
+#
+# A supply tone moves the DAC's charge with the state of V, and that part
+# alternates with the idle pattern, so it is fitted apart, with a constant of
+# its own. No plain constant is fitted: over a record much shorter than the
+# tone's period it can hardly be told from the cosine, and a tone adds none.
+proc jolcif::meas::step_tone {integrator reference decisions frequency sample_rate} {
+    variable pi
+    set count [llength $decisions]
+    if {[llength $integrator] != $count + 1 || [llength $reference] != $count + 1 || $count < 8} {
+        error "step tone needs two records one sample longer than the decisions, at least eight"
+    }
+
+    # Collect the steps of the difference and the regressors
+    set steps {}
+    set columns [lrepeat 5 {}]
+    for {set n 0} {$n < $count} {incr n} {
+        lappend steps [expr {[lindex $integrator $n+1] - [lindex $reference $n+1]
+            - [lindex $integrator $n] + [lindex $reference $n]}]
+        set angle [expr {2.0 * $pi * $frequency * $n / $sample_rate}]
+        set v [lindex $decisions $n]
+        set row [list [expr {sin($angle)}] [expr {cos($angle)}] \
+            [expr {$v * sin($angle)}] [expr {$v * cos($angle)}] $v]
+        for {set k 0} {$k < 5} {incr k} {
+            lset columns $k [concat [lindex $columns $k] [lindex $row $k]]
+        }
+    }
+
+    lassign [LeastSquares $columns $steps] in_phase quadrature dac_in_phase dac_quadrature
+    dict create sine $in_phase cosine $quadrature dac_sine $dac_in_phase dac_cosine $dac_quadrature
+}
+
+# Return a dict with rejection_db, supply_gain, input_gain, supply_dac_gain
+# and a1 from three runs that share one DAC sequence: quiet, supply
+# tone and differential tone. Each run is a dict of integrator (the first
+# integrator's output at the ends of phase 2) and decisions (V in each phase 2
+# between them, as +1/-1). The input of each run is
+# u[n] = (I1[n+1] - I1[n]) / (a1 FS) + V[n], so with equal V only the steps of
+# I1 remain in the differences, and a1, fitted on the quiet run, cancels from
+# the rejection. The part that follows V is left out: it enters the band
+# only through the mean of V, which the loop holds at the offset.
+proc jolcif::meas::supply_rejection {quiet supply input supply_amplitude input_amplitude
+                                     fullscale frequency sample_rate} {
+    set runs [dict create quiet $quiet supply $supply input $input]
+    dict for {name run} $runs {
+        foreach key {integrator decisions} {
+            if {![dict exists $run $key]} {
+                error "the $name run has no $key"
+            }
+        }
+        set count [llength [dict get $run decisions]]
+        if {$count < 8 || [llength [dict get $run integrator]] != $count + 1} {
+            error "the $name run needs one more integrator sample than its $count decisions, at least eight"
+        }
+    }
+
+    # Require one DAC sequence
+    set reference [dict get $quiet decisions]
+    foreach name {supply input} {
+        set decisions [dict get $runs $name decisions]
+        if {[llength $decisions] != [llength $reference]} {
+            error "the $name run has [llength $decisions] decisions, the quiet run [llength $reference]"
+        }
+        for {set n 0} {$n < [llength $reference]} {incr n} {
+            if {[lindex $reference $n] != [lindex $decisions $n]} {
+                error "the $name run's DAC sequence differs from the quiet run's at decision $n"
             }
         }
     }
-    expr {hypot([dict get $with sine_fs] - [dict get $without sine_fs],
-        [dict get $with cosine_fs] - [dict get $without cosine_fs])}
+
+    # Fit a1 on the quiet run
+    set integrator [dict get $quiet integrator]
+    set steps {}
+    for {set n 0} {$n < [llength $reference]} {incr n} {
+        lappend steps [expr {([lindex $integrator $n+1] - [lindex $integrator $n]) / double($fullscale)}]
+    }
+    set ones [lrepeat [llength $reference] 1.0]
+    set a1 [expr {-[lindex [LeastSquares [list $reference $ones] $steps] 0]}]
+    if {$a1 <= 0.0} {
+        error "fitted integrator gain $a1 is not positive"
+    }
+
+    # Shares of the two tones at the integrator input
+    foreach name {supply input} {
+        set fit [step_tone [dict get $runs $name integrator] $integrator $reference \
+            $frequency $sample_rate]
+        set share($name) [expr {hypot([dict get $fit sine], [dict get $fit cosine]) / $a1}]
+        set dac_share($name) [expr {hypot([dict get $fit dac_sine], [dict get $fit dac_cosine]) / $a1}]
+    }
+    if {$share(supply) <= 0.0 || $share(input) <= 0.0} {
+        error "a tone run added no tone to the quiet run"
+    }
+    set supply_gain [expr {$share(supply) / $supply_amplitude}]
+    set input_gain [expr {$share(input) / $input_amplitude}]
+    dict create rejection_db [expr {20.0 * log10($input_gain / $supply_gain)}] \
+        supply_gain $supply_gain input_gain $input_gain \
+        supply_dac_gain [expr {$dac_share(supply) / $supply_amplitude}] a1 $a1
 }
 
 # Solve the least-squares fit of values to a sum of basis columns

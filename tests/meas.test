@@ -251,134 +251,130 @@ test meas-4.12 {nothing to pick fails} -body {
     pick_worst largest {}
 } -returnCodes error -result {no values to pick from}
 
-puts "reconstructed input"
+puts "forced-decision supply runs"
 
-# Integrate u - V into the first integrator, in volts
-proc integrate {inputs bits a1 fullscale} {
-    set state 0.0
-    set integrator {}
-    foreach input $inputs bit $bits {
-        lappend integrator $state
-        set state [expr {$state + $a1 * $fullscale * ($input - $bit)}]
-    }
-    return $integrator
+# Forced-decision supply runs: quiet, supply tone and differential tone
+proc idle_decisions {count} {
+    # alternate, with a repeat every 11 decisions as the offset makes
+    lmap n [indices $count] {expr {($n + $n / 11) % 2 ? -1 : 1}}
 }
 
-# Run a first-order loop in volts with a given true integrator gain
-proc first_order {inputs a1 fullscale} {
-    set state 0.0
-    set integrator {}
-    set bits {}
-    foreach input $inputs {
-        set bit [expr {$state >= 0.0 ? 1 : -1}]
+proc forced_run {decisions common dac input phase} {
+    global pi
+    set state 0.05
+    set integrator [list $state]
+    foreach v $decisions n [indices [llength $decisions]] {
+        set angle [expr {2.0 * $pi * 16e3 * $n / 2e6}]
+        set added [expr {$common * sin($angle + $phase) + $v * $dac * sin($angle + 0.4)
+            + $input * sin($angle + $phase + 0.7)}]
+        set state [expr {$state + 0.33 * (0.9 * (0.002 - $v) + $added)}]
         lappend integrator $state
-        lappend bits $bit
-        set state [expr {$state + $a1 * $fullscale * ($input - $bit)}]
     }
-    list $integrator $bits
+    dict create integrator $integrator decisions $decisions
 }
 
-test meas-5.1 {tone of a first-order loop comes back within 1%} -body {
-    set inputs [lmap n [indices 251] {expr {0.3 + 0.05 * sin(2.0 * $pi * 16e3 * $n / 2e6 + 0.3)}}]
-    lassign [first_order $inputs 0.3 0.9] integrator bits
-    set result [fitted_tone $integrator $bits 0.9 16e3 2e6]
-    list [close_to 0.05 [dict get $result amplitude_fs] 0.0005] \
-        [close_to 0.3 [dict get $result a1] 0.0015]
-} -result {1 1}
+proc forced_runs {supply_gain {count 40}} {
+    set decisions [idle_decisions $count]
+    list [forced_run $decisions 0 0 0 0] \
+        [forced_run $decisions [expr {$supply_gain * 0.05}] [expr {0.018 * 0.05}] 0 1.1] \
+        [forced_run $decisions 0 0 [expr {0.95 * 0.005}] 0.2]
+}
 
-test meas-5.2 {a gain error of the integrator keeps the bits out} -body {
-    # A DC input of 0.0123 FS puts an idle tone of the loop near 12 kHz. With
-    # a1 11% low, the nominal rebuild u = dI1/(0.3 FS) + V reads that tone at
-    # 16 kHz; the fit reads nothing there.
-    set inputs [lrepeat 251 0.0123]
-    lassign [first_order $inputs 0.267 0.9] integrator bits
-    set result [fitted_tone $integrator $bits 0.9 16e3 2e6]
-    set nominal [lmap this [lrange $integrator 0 end-1] next [lrange $integrator 1 end] bit [lrange $bits 0 end-1] {
-        expr {($next - $this) / (0.3 * 0.9) + $bit}
-    }]
-    set leak [expr {hypot([fit_known_sine $nominal [instants 250 2e6] 16e3 0.0 1.0],
-        [fit_known_sine $nominal [instants 250 2e6] 16e3 [expr {$pi / 2}] 1.0])}]
-    list [expr {[dict get $result amplitude_fs] < 1e-6}] [expr {$leak > 5e-4}] \
-        [close_to 0.267 [dict get $result a1] 0.0005]
+test meas-9.1 {a known supply share gives its rejection within 0.1 dB} -body {
+    lassign [forced_runs 3e-4] quiet supply input
+    set result [supply_rejection $quiet $supply $input 0.05 0.005 0.9 16e3 2e6]
+    list [close_to [expr {20 * log10(0.95 / 3e-4)}] [dict get $result rejection_db] 0.1] \
+        [close_to 0.33 [dict get $result a1] 1e-6] [close_to 0.018 [dict get $result supply_dac_gain] 1e-5]
 } -result {1 1 1}
 
-test meas-5.3 {bits with their own tone leave the input tone alone} -body {
-    # Square-wave bits at 16 kHz carry far more tone than the input, so a
-    # reversed difference or a dropped bit term reads far off.
-    set bits [lmap n [indices 251] {expr {$n % 125 < 62 ? 1 : -1}}]
-    set inputs [lmap n [indices 251] {expr {0.05 * sin(2.0 * $pi * 16e3 * $n / 2e6 + 1.0)}}]
-    set integrator [integrate $inputs $bits 0.3 0.9]
-    close_to 0.05 [dict get [fitted_tone $integrator $bits 0.9 16e3 2e6] amplitude_fs] 0.0005
+test meas-9.2 {a supply tone of twice the size reads 6.02 dB less} -body {
+    lassign [forced_runs 3e-4] quiet supply input
+    set single [dict get [supply_rejection $quiet $supply $input 0.05 0.005 0.9 16e3 2e6] rejection_db]
+    lassign [forced_runs 6e-4] quiet supply input
+    set double [dict get [supply_rejection $quiet $supply $input 0.05 0.005 0.9 16e3 2e6] rejection_db]
+    close_to 6.02 [expr {$single - $double}] 0.01
 } -result 1
 
-test meas-5.4 {a doubled tone reads double} -body {
-    set bits [lmap n [indices 251] {expr {$n % 125 < 62 ? 1 : -1}}]
-    set inputs [lmap n [indices 251] {expr {0.1 * sin(2.0 * $pi * 16e3 * $n / 2e6 + 1.0)}}]
-    set integrator [integrate $inputs $bits 0.3 0.9]
-    close_to 0.1 [dict get [fitted_tone $integrator $bits 0.9 16e3 2e6] amplitude_fs] 0.001
+test meas-9.3 {the part that follows V stays out of the share} -body {
+    lassign [forced_runs 1e-5] quiet supply input
+    close_to [expr {20 * log10(0.95 / 1e-5)}] \
+        [dict get [supply_rejection $quiet $supply $input 0.05 0.005 0.9 16e3 2e6] rejection_db] 0.1
 } -result 1
 
-test meas-5.5 {swapped integrator outputs fail} -body {
-    set bits [lmap n [indices 251] {expr {$n % 125 < 62 ? 1 : -1}}]
-    set integrator [integrate [lrepeat 251 0.0] $bits 0.3 0.9]
-    fitted_tone [lmap value $integrator {expr {-$value}}] $bits 0.9 16e3 2e6
-} -returnCodes error -match glob -result {fitted integrator gain * is not positive}
+test meas-9.4 {the supply and quiet runs in either order read alike} -body {
+    lassign [forced_runs 3e-4] quiet supply input
+    set forward [dict get [supply_rejection $quiet $supply $input 0.05 0.005 0.9 16e3 2e6] rejection_db]
+    set reverse [dict get [supply_rejection $supply $quiet $input 0.05 0.005 0.9 16e3 2e6] rejection_db]
+    close_to $forward $reverse 0.1
+} -result 1
 
-test meas-5.6 {unequal record lengths fail} -body {
-    fitted_tone {0 0.1 0.2 0.1 0 0.1} {1 -1 1 -1 1} 0.9 16e3 2e6
-} -returnCodes error -match glob -result {tone needs*one per bit}
+test meas-9.5 {runs with another DAC sequence fail} -body {
+    lassign [forced_runs 3e-4] quiet supply input
+    dict set supply decisions [lreplace [dict get $supply decisions] 17 17 \
+        [expr {-[lindex [dict get $supply decisions] 17]}]]
+    supply_rejection $quiet $supply $input 0.05 0.005 0.9 16e3 2e6
+} -returnCodes error -result {the supply run's DAC sequence differs from the quiet run's at decision 17}
 
-proc square_record {inputs} {
-    set bits [lmap n [indices 251] {expr {$n % 125 < 62 ? 1 : -1}}]
-    set integrator [integrate $inputs $bits 0.3 0.9]
-    fitted_tone $integrator $bits 0.9 16e3 2e6
+test meas-9.6 {a run without its last integrator sample fails} -body {
+    lassign [forced_runs 3e-4] quiet supply input
+    dict set input integrator [lrange [dict get $input integrator] 0 end-1]
+    supply_rejection $quiet $supply $input 0.05 0.005 0.9 16e3 2e6
+} -returnCodes error -match glob -result {the input run needs one more integrator sample*}
+
+test meas-9.7 {a tone run equal to the quiet run fails} -body {
+    lassign [forced_runs 3e-4] quiet supply input
+    supply_rejection $quiet $quiet $input 0.05 0.005 0.9 16e3 2e6
+} -returnCodes error -result {a tone run added no tone to the quiet run}
+
+# Write an ascii raw file of the first integrator and V
+proc write_record {path points} {
+    set chan [open $path w]
+    puts $chan "Title: supply record\nDate: none\nPlotname: Transient Analysis\nFlags: real"
+    puts $chan "No. Variables: 4\nNo. Points: [llength $points]\nVariables:"
+    puts $chan "\t0\ttime\ttime\n\t1\tv(i1p)\tvoltage\n\t2\tv(i1n)\tvoltage\n\t3\tv(v)\tvoltage"
+    puts $chan "Values:"
+    set index 0
+    foreach point $points {
+        puts $chan " $index\t[lindex $point 0]"
+        foreach value [lrange $point 1 end] {
+            puts $chan "\t$value"
+        }
+        puts $chan ""
+        incr index
+    }
+    close $chan
 }
 
-proc tone {amplitude phase} {
-    global pi
-    lmap n [indices 251] {expr {$amplitude * sin(2.0 * $pi * 16e3 * $n / 2e6 + $phase)}}
+close [file tempfile record_folder jolcif_record]
+file delete $record_folder
+file mkdir $record_folder
+set record_points {}
+foreach n [indices 9] {
+    lappend record_points [list [expr {$n * 1e-7}] [expr {0.9 + 0.01 * $n}] [expr {0.9 - 0.01 * $n}] \
+        [expr {$n % 2 ? 1.8 : 0.0}]]
 }
+write_record [file join $record_folder good.raw] $record_points
+write_record [file join $record_folder short.raw] $record_points
+set chan [open [file join $record_folder short.raw] r]
+set text [read $chan]
+close $chan
+set chan [open [file join $record_folder short.raw] w]
+puts -nonewline $chan [string range $text 0 end-60]
+close $chan
 
-proc sum_of {first second} {
-    lmap a $first b $second {expr {$a + $b}}
-}
+test meas-9.8 {a record reads I1 and V at the instants} -body {
+    set result [integrator_record [file join $record_folder good.raw] {1e-7 3e-7 6e-7} 0.9]
+    list [lmap value [dict get $result integrator] {format %.3f $value}] [dict get $result decisions]
+} -result {{0.020 0.060 0.120} {1 -1}}
 
-test meas-5.7 {a sine input reads as sine, a cosine input as cosine} -body {
-    global pi
-    set sine [square_record [tone 0.05 0.0]]
-    set cosine [square_record [tone -0.03 [expr {$pi / 2}]]]
-    list [close_to 0.05 [dict get $sine sine_fs] 0.0005] [close_to 0.0 [dict get $sine cosine_fs] 0.0005] \
-        [close_to 0.0 [dict get $cosine sine_fs] 0.0005] [close_to -0.03 [dict get $cosine cosine_fs] 0.0005]
-} -result {1 1 1 1}
+test meas-9.9 {a missing raw file fails} -body {
+    integrator_record [file join $record_folder missing.raw] {1e-7 3e-7} 0.9
+} -returnCodes error -match glob -result {raw file *missing.raw*}
 
-test meas-5.8 {the added tone leaves out what both records share} -body {
-    set shared [tone 0.03 1.1]
-    set with [square_record [sum_of $shared [tone 0.02 0.4]]]
-    set without [square_record $shared]
-    close_to 0.02 [added_tone $with $without] 0.0002
-} -result 1
+test meas-9.10 {a truncated raw file fails} -body {
+    integrator_record [file join $record_folder short.raw] {1e-7 3e-7} 0.9
+} -returnCodes error -match glob -result {raw file *truncated data*}
 
-test meas-5.9 {a tone of the same size and opposite sign adds twice} -body {
-    global pi
-    set with [square_record [tone 0.05 0.7]]
-    set without [square_record [tone 0.05 [expr {0.7 + $pi}]]]
-    close_to 0.1 [added_tone $with $without] 0.001
-} -result 1
-
-test meas-5.10 {the added tone is the same in both orders} -body {
-    set first [square_record [tone 0.04 0.2]]
-    set second [square_record [tone 0.01 2.5]]
-    expr {abs([added_tone $first $second] - [added_tone $second $first]) < 1e-12
-        && [added_tone $first $second] > 0.03}
-} -result 1
-
-test meas-5.11 {a fit without its parts fails} -body {
-    added_tone {amplitude_fs 0.05 a1 0.3} [square_record [tone 0.01 0.0]]
-} -returnCodes error -match glob -result {tone fit has no number for sine_fs}
-
-test meas-5.12 {a garbled part fails} -body {
-    set good [square_record [tone 0.01 0.0]]
-    added_tone $good [dict replace $good cosine_fs abc]
-} -returnCodes error -match glob -result {tone fit has no number for cosine_fs}
+file delete -force $record_folder
 
 cleanupTests
