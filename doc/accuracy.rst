@@ -114,7 +114,10 @@ fall on the ends of phase 2, where I1 is read, so that the solver steps onto
 those instants. The forced quiet run must repeat the closed loop's
 decisions, and its I1 must stay within 1 mV of the closed loop's
 (``forced_departure_mv``), which shows that both processes drew the same
-mismatch.
+mismatch. Most of that departure arises in the first two cycles and then
+stays. It read 0.10 to 0.54 mV in the bench's runs, but 0.94 mV at fast_hot
+over 116 cycles, so a longer record would need a check on its drift rather
+than its size.
 
 The supply tone moves the DAC's charge by an amount that follows V (about
 2% of the tone's share per state at typ and 10% at slow_cold, printed as
@@ -132,8 +135,8 @@ The bench's record is 20 + 24 cycles at a 1 ns step cap. The figures below
 are ``rejection_db`` with the fit above, int1 extracted, ``method=gear
 trtol=1 klu``. The 20 + 24 figures come from ``signoff sim
 signoff/jolcif.toml supply --corner CORNER --samples 0 -j 1`` on the
-worktree as committed. The 12 + 96 figures come from the bench run by hand
-as ``tclsh benches/supply.tcl 12 96 1n`` in a folder with the header and
+worktree as committed. The longer records come from the bench run by hand
+(``tclsh benches/supply.tcl 12 96 1n``, and ``20 96 1n`` at fast_hot) in a folder with the header and
 netlist that signoff wrote for the same corner, refitted with the committed
 fit.
 
@@ -152,6 +155,10 @@ fit.
      - 69.68
      - 56.73
      -
+   * - 20 + 96, 1 ns
+     -
+     -
+     - 65.70
    * - windows of the 12 + 96 runs, 24 to 48 cycles, starting at 12 to 24
      - 69.1 to 71.0
      - 50.8 to 53.3
@@ -171,12 +178,16 @@ settle of 20 cycles instead of 12 moved the 24-cycle figure by 1.8 dB at
 slow_cold. A ramp added to the fit did not help (31.0 to 56.3 dB over the
 same windows at slow_cold). Starting the tone at its peak with the operating
 point made the start transient at typ about ten times larger, so the tone
-starts at zero after 100 ns as before. The record check was not run at
-fast_hot or on the mismatch samples.
+starts at zero after 100 ns as before. At fast_hot the bench reads 0.29 dB
+below the 20 + 96 record, within the check. The record check was not run on
+the mismatch samples.
 
-The step cap passes its check. Copies of the bench's runs with the cap cut
-to 0.333 ns (``tclsh benches/supply.tcl 20 24 0.333n`` with the header and
-netlist of the same signoff run) read:
+The step cap passes its check at slow_cold, fast_hot and in sample 4. It
+misses it at typ (0.69 dB) and in sample 7 (0.97 dB), where the supply's
+share is only about 4 uV a step. Copies
+of the bench's runs with the cap cut to 0.333 ns (``tclsh
+benches/supply.tcl 20 24 0.333n`` with the header and netlist of the same
+signoff run) read:
 
 .. list-table:: Supply rejection against the step cap, 20 + 24 cycles (dB)
    :header-rows: 1
@@ -186,19 +197,19 @@ netlist of the same signoff run) read:
      - 0.333 ns
    * - typ
      - 71.02
-     - CAPTYP
+     - 70.33
    * - slow_cold
      - 52.55
      - 52.46
    * - fast_hot
      - 65.41
-     - CAPFAST
+     - 65.37
    * - typ, sample 4
      - 68.86
-     - CAPS4
+     - 68.60
    * - typ, sample 7
      - 70.16
-     - CAPS7
+     - 71.13
 
 Samples 4 and 7 are the two lowest of ``signoff sim signoff/jolcif.toml
 supply --corner typ --samples 8 -j 1`` (seeds as signoff sets them).
