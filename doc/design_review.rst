@@ -184,3 +184,72 @@ and no limit of the specification was eased.
      - figures read from the extracted int1 netlist of ``signoff sim
        signoff/jolcif.toml swing --corner typ`` (build/signoff netlists,
        2026-12-24) and from the GDS with KLayout
+   * - The supply bench subtracts a closed-loop quiet run from a
+       closed-loop run with the supply tone. At slow_cold the two runs part
+       after cycles 108 and 112, so the loop's own 16 kHz content no longer
+       cancels, 128-cycle windows of one record read 42.4 to 67.1 dB, and
+       the row's 59.21 dB is one draw of that spread.
+     - serious
+     - The supply bench forces the decisions of a closed-loop quiet run on
+       the DAC in a quiet run, a supply-tone run and a 5 mV
+       differential-tone run of one ngspice process, so the differences hold
+       the tones alone. It fails unless the forced quiet run repeats the
+       closed loop's decisions within 1 mV of I1. slow_cold now reads about
+       52.5 dB. Its record check is not met (``doc/accuracy.rst``).
+     - supply and supply_mismatch rows, ``doc/accuracy.rst`` (The supply
+       bench record)
+   * - A cheaper integration setting judged by its figures alone. The loop
+       parts on microvolts, so a setting can change many decisions and
+       still read within the spread of a 1024-point spectrum, and a coarse
+       step can cross the StrongARM reset and move V outside its window.
+     - serious
+     - A setting is judged against a run of the same swing record with the
+       cap cut three times: first-integrator samples at every edge up to
+       the first changed decision, that decision no earlier than the former
+       setting's, zero changes of V outside the window at three corners and
+       no wrong decision on the latch bench at three corners. The adopted
+       setting (Gear, ``trtol=2``, breakpoints every 2 ns after each CLK
+       edge, 5 ns cap) changed no decision of the reference.
+     - ``doc/accuracy.rst`` (Breakpoints and the truncation control), latch
+       bench at three corners
+   * - The model refers the first integrator's whole ``.noise`` total to the
+       input through a1, as if every source were in series with Cs. The
+       first OTA's own noise leaves only a1 beta Ctop / Cs of its output in
+       I1, so the estimate was 10 to 12 dB too high in power and set the
+       modelled SNDR.
+     - minor
+     - The model bench splits the ``.noise`` total by device, refers sc1's
+       switches and DAC resistor through a1 and every other device through
+       beta Ctop / Cs from the run's netlist, and takes phase 1 from its own
+       ``.noise`` run. A transient check injects a known sequence at three
+       points and reads each within 10% of the formula at typ.
+     - resolution rows at three corners, ``make model-noise-check``
+       (``doc/model.rst``)
+   * - CI on a machine with two cores, 2.85 times slower per cycle than the
+       machine of the last landings. The records that the specification
+       fixes alone take about 214 CPU minutes there.
+     - serious
+     - Each bench's minutes hold on that machine with eight simulations
+       sharing it. The supply bench costs about a fifth of the closed-loop
+       bench, and the integration setting about 0.87 of the former one. The
+       run still does not fit 110 minutes on two cores (README, CPU time).
+     - the clean-clone CI under ``taskset -c 0,1`` named in the README
+   * - Plus and minus 50 mV DC steps of the supply read 45.00 dB at
+       slow_cold, and the supply row's slow_cold margin is the smallest of
+       the transistor rows. Which node carries the coupling was not known.
+     - minor
+     - None in the circuit, since the supply row holds. In copies of the
+       forced-decision supply decks at slow_cold (20 + 24 cycles, 1 ns cap,
+       int1 extracted) the tone on the clock generator's supply alone reads
+       51.62 dB, on int1's own supply alone 64.39 dB and on every supply
+       52.51 dB, so the coupling enters through the swing of the clock
+       phases that drive int1's switches. The 46 extracted capacitors that
+       end on VDD carry little of it (79.07 dB alone), and the bias tree
+       and the CMFB reference read 83 to 98 dB each on the schematic
+       integrator. The drawn int1 turns the clock swing into input charge
+       about 40 dB more strongly than its schematic (92.70 dB). Its clock
+       wiring to the summing nodes, plates and outputs is symmetric within
+       0.05 fF. A supply-dependent shift of the clock edges against the
+       first OTA's unfinished settling fits what was seen, but it was not
+       run.
+     - supply row at slow_cold, scratch copies of its decks
