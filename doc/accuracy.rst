@@ -1,15 +1,19 @@
 Integration accuracy
 ====================
 
-Every bench runs with Gear integration and ``trtol=1`` (``[spice] options``
-in ``signoff/jolcif.toml``), and with a 10 ns time-step cap, except the
-supply bench, which caps the step at 1 ns (see the last sections). Edges
-made inside the circuit, such as the StrongARM reset and the DAC gate, are not
-breakpoints. With ngspice's default truncation-error control (``trtol=7``) a
-10 ns cap let steps cross the reset, and the latch then moved V and DOUT about
-6 ns after the rising edge of CLK, outside the decision window. Tightening the
-truncation-error control removes these changes at a lower cost than cutting
-the cap.
+Every bench runs with Gear integration, ngspice's default truncation-error
+control and a 3.333 ns time-step cap (``[spice] options`` in
+``signoff/jolcif.toml`` and ``signoff/int1.toml``, and the ``tran`` line of
+each deck), except the supply bench, which caps the step at 1 ns (see the
+last sections). Edges made inside the circuit, such as the StrongARM reset
+and the DAC gate, are not breakpoints, so the bench fixture
+(``benches/fixture.inc``) adds its own: every 0.1 ns up to 2 ns after each
+edge of CLK and every 2 ns from there to 26 ns, and the same after the first
+falling edge. Without them the default
+truncation-error control let steps cross the reset, and the latch then moved V
+and DOUT about 6 ns after the rising edge of CLK, outside the decision window.
+Until the breakpoints were added the benches ran with ``trtol=1`` and a 10 ns
+cap. The sections below record both choices, the older one first.
 
 How the setting was chosen
 --------------------------
@@ -95,8 +99,9 @@ In a shorter record of 80 cycles (same deck, four runs together)
 ``trtol=2`` and ``trtol=3`` also kept V inside its window, at 0.85 and 0.80
 times the CPU of ``trtol=1``, and ``trtol=2`` did so over the whole 350-cycle
 swing record as well. Neither was compared against a run with a ten times
-smaller cap on the supply and sine benches, so the project keeps ``trtol=1``,
-the cheapest setting checked on all of them.
+smaller cap on the supply and sine benches, so the project kept ``trtol=1``,
+the cheapest setting checked on all of them, until the breakpoints of the
+last section.
 
 The supply bench at 1 ns
 ------------------------
@@ -179,8 +184,8 @@ separately.
 The loop benches' settle at 1 ns
 --------------------------------
 
-The loop benches settle 20 cycles in the modulator's loop at the 10 ns cap
-before their AC analyses (benches/loopsettle.ngs). Copies of the loop2 decks
+The loop benches settle 20 cycles in the modulator's loop before their AC
+analyses (benches/loopsettle.ngs), at a 10 ns cap when this check was made. Copies of the loop2 decks
 of ``signoff sim signoff/jolcif.toml loop1 loop2 --corner typ`` and of
 ``signoff sim crossings/jolcif.toml loop1 loop2 --corner
 fast_hot_low_vdd`` (int1 extracted, int2 schematic), with only the settle's
@@ -191,8 +196,8 @@ and 76.0946 deg, and 72.8518 dB and 76.7041 deg at the crossing against
 The KLU solver
 --------------
 
-Both configurations run with ``.options klu`` beside ``method=gear
-trtol=1``. Before the change, the swing and supply benches at typ were run
+Both configurations run with ``.options klu``, which was added beside
+``method=gear trtol=1``. Before the change, the swing and supply benches at typ were run
 twice side by side on the 8-core machine, once with the configuration as it
 stood (ngspice's default sparse solver) and once with KLU added, with int1
 extracted (``signoff sim CONFIG swing supply --corner typ --samples 0`` on
@@ -255,3 +260,371 @@ selects the default sparse solver (``doc/failures.rst``).
 KLU stops a ``.noise`` analysis in ngspice 45. The model bench's noise deck
 therefore puts ``.option sparse`` after the configuration's header, and the
 bench fails unless that run's log reports the sparse solver in use.
+
+Breakpoints and the default truncation control
+----------------------------------------------
+
+Where the time steps go
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A copy of the cpu deck that ``signoff sim signoff/jolcif.toml cpu --corner
+typ`` wrote at f9d6898 (int1 extracted, ``method=gear trtol=1 klu``, 10 ns
+cap), with the clock phases, V and the integrator outputs saved, took 486
+accepted time points a cycle and 199 rejected ones. Of the accepted points,
+428 lie within 20 ns after an edge of CLK, with median steps of 30 to 50 ps.
+The other 460 ns of the cycle take about one 10 ns step each. The table
+gives the accepted points a cycle in each 1 ns after the two edges of CLK and
+what switches there at typ. The same edges come about 1.7 times later at
+slow_cold and 0.7 times as late at fast_hot (p1d rises 22.4 ns and 8.8 ns
+after the rising edge, p2d 22.4 ns and 8.8 ns after the falling edge).
+
+.. list-table:: Accepted points a cycle after each edge of CLK, typ
+   :header-rows: 1
+
+   * - Time after the edge
+     - After the rising edge
+     - After the falling edge
+     - What switches
+   * - 0 to 3 ns
+     - 64
+     - 80
+     - CLK, then p2 falls (rising edge) or p1 falls and the StrongARM
+       decides (falling edge)
+   * - 6 to 8 ns
+     - 53
+     - 46
+     - p1 rises and the StrongARM resets, p2d falls (rising edge), or p2
+       rises and p1d falls (falling edge)
+   * - 10 to 12 ns
+     - 22
+     - 23
+     - none of the saved nodes (the clock generator's inner delay nodes
+       were not saved)
+   * - 12 to 14 ns
+     - 34
+     - 39
+     - p1d rises (rising edge), or p2d rises and gates the DAC onto Cs1
+       (falling edge)
+   * - the rest of the 20 ns
+     - 35
+     - 32
+     - settling after those edges
+
+Every small step is therefore spent on an edge of the clock generator or the
+latch, and a cycle costs what those edges cost. With ``trtol=1`` the
+truncation-error control rejects 29 % of all the points it tries. With the
+default control and no breakpoints the same deck took 236 accepted points a
+cycle and 38.9 s of CPU against 60.2 s (each run beside the same other run),
+but V changed outside its window in 13 of the 40 cycles, about 6.7 ns after
+the rising edge of CLK (p1 rising).
+
+How the setting was judged
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each setting ran the swing record (350 cycles) at typ in copies of the decks
+that ``signoff sim`` wrote at f9d6898 (int1 extracted), run alone with their
+cells.spice and a start-up file in HSPICE compatibility mode. Only the
+options line, the cap of the ``tran`` line and the breakpoint sources (placed
+after the fixture) differ between them, and every run saves V, CLK and the
+integrator outputs. The reference is the former setting (``method=gear trtol=1
+klu``) with the cap cut three times, to 3.333 ns. The first-integrator output
+v(xdut.i1p) - v(xdut.i1n) and DOUT were sampled at every rising edge of CLK
+and compared with the reference up to the first edge whose DOUT differs. A
+change of V counts as outside the decision window when it falls more than
+40 ns after the falling edge of CLK, up to the next falling edge.
+
+The CPU time is ngspice's total analysis time over the 350 cycles. Each run
+shared the machine with one other run of this table and with up to four
+simulations of other work, so compare CPU figures within a pair only. The
+pairs were (reference, former setting), (1 ns breakpoints at slow_cold, at
+fast_hot), (2 ns breakpoints at 10 ns, at 5 ns), (the same with the first
+falling edge at 5 ns, at 10 ns), (at 3.333 ns, with trtol=2 at 5 ns), (0.25 ns
+breakpoints at typ, at slow_cold) and (adopted at typ, at slow_cold). The 1 ns
+breakpoint run at typ ran partly beside the run of the former setting, and
+the adopted setting's fast_hot run beside the latch bench.
+
+.. list-table:: Swing record at typ, 350 cycles, int1 extracted
+   :header-rows: 1
+
+   * - Setting
+     - Cap
+     - CPU per cycle
+     - Points (rejected)
+     - First changed DOUT
+     - DOUT changed (of 351)
+     - Largest i1 difference before it
+     - V outside the window
+     - Waveform peak, fit_gain
+   * - reference: gear trtol=1
+     - 3.333 ns
+     - 1.49 s
+     - 265,815 (67,721)
+     -
+     -
+     -
+     - 0
+     - 0.4068 FS, 1.0324
+   * - former: gear trtol=1
+     - 10 ns
+     - 1.37 s
+     - 235,924 (67,726)
+     - edge 203
+     - 16
+     - 0.548 mV
+     - 0
+     - 0.4068 FS, 1.0324
+   * - gear, breakpoints every 1 ns from 2 to 26 ns
+     - 10 ns
+     - 0.97 s
+     - 168,293 (21,623)
+     - edge 203
+     - 40
+     - 0.847 mV
+     - 0
+     - 0.4210 FS, 1.0324
+   * - gear, breakpoints every 2 ns from 2 to 26 ns
+     - 10 ns
+     - 0.87 s
+     - 136,475 (22,825)
+     - edge 203
+     - 44
+     - 0.860 mV
+     - 0
+     - 0.4528 FS, 1.0324
+   * - the same
+     - 5 ns
+     - 0.89 s
+     - 150,883 (22,586)
+     - edge 80
+     - 28
+     - 0.415 mV
+     - 0
+     - 0.4208 FS, 1.0324
+   * - the same, and after the first falling edge
+     - 5 ns
+     - 0.90 s
+     - 150,755 (22,504)
+     - edge 80
+     - 28
+     - 0.368 mV
+     - 0
+     - 0.4208 FS, 1.0324
+   * - the same
+     - 10 ns
+     - 0.87 s
+     - 136,668 (22,805)
+     - edge 275
+     - 16
+     - 0.956 mV
+     - 0
+     - 0.4211 FS, 1.0324
+   * - the same
+     - 3.333 ns
+     - 0.94 s
+     - 166,527 (22,670)
+     - edge 203
+     - 32
+     - 0.414 mV
+     - 0
+     - 0.4209 FS, 1.0324
+   * - the same with trtol=2
+     - 5 ns
+     - 1.20 s
+     - 220,093 (46,372)
+     - none
+     - 0
+     - 0.273 mV
+     - 0
+     - 0.4067 FS, 1.0324
+   * - the 3.333 ns setting above, with breakpoints every 0.25 ns up to
+       2 ns
+     - 3.333 ns
+     - 0.96 s
+     - 177,413 (18,986)
+     - edge 80
+     - 4
+     - 0.270 mV
+     - 0
+     - 0.4068 FS, 1.0324
+   * - the same with breakpoints every 0.1 ns up to 2 ns (adopted)
+     - 3.333 ns
+     - 1.11 s
+     - 210,345 (17,807)
+     - edge 80
+     - 32
+     - 0.268 mV
+     - 0
+     - 0.4070 FS, 1.0325
+
+The former setting itself lies up to 0.55 mV from its reference, so no setting
+here holds the first-integrator samples within 0.1 mV of the reference. The
+difference builds up during the slow settling of phase 2 under the 10 ns cap
+and decays through the loop. It is 0.06 mV at the first edge. The settings
+with the default truncation control start 0.14 to 0.7 mV away at the first
+edge, from the first half phase and the first phase 2, which start from the
+operating point.
+
+The loop parts from the reference at one of a few decisions where the
+comparator input is smallest. An estimate of the summer output from the
+sampled integrators and the input (U + 2.5 I1 + 1.25 I2 at each falling edge
+of CLK) puts decisions 79, 121, 202 and 274 of the reference among its five
+smallest, and every run above that parts does so at edge 80, 203 or 275,
+just after one of them. Which of them a run parts at depends on the sign of a difference of a
+few tenths of a millivolt. The first changed decision is therefore read
+together with the number of decisions changed over the record and the size of
+the difference before the first change.
+
+The adopted setting parts at edge 80, earlier than the former setting's 203,
+so it fails the test of parting no earlier. Before edge 80 it stays within
+0.27 mV of the reference against the former setting's 0.55 mV, and its
+whole-record figures lie within 0.0002 FS and 0.0001 of the reference's. The
+same setting with breakpoints every 0.25 ns parted at the same edge, changed
+decisions 80 to 83 only and then followed the reference for the remaining
+267 edges within 0.41 mV, but made wrong latch decisions at fast_hot (below).
+The breakpoints every 2 ns alone parted at edge 203 but changed 32 decisions
+and made wrong latch decisions at typ and slow_cold. ``trtol=2`` with a 5 ns
+cap and the 2 ns breakpoints kept every decision of the reference, at 1.27
+times the CPU of the 3.333 ns setting beside it, but was not run at the other
+corners or on the latch bench. The whole-record figures of the runs that part
+differ by up to 0.046 FS in waveform peak, which is the spread that the
+choice of cycles gives this record, and not at all in fit_gain.
+
+The latch bench
+~~~~~~~~~~~~~~~
+
+The latch bench also counts the windows whose latched output disagrees with
+the sign of the comparator input at the open, which no row judges. It ran
+with each setting (``signoff sim signoff/jolcif.toml latch``, schematic, the
+former setting on a copy of f9d6898 beside the new one), and on copies of the
+written decks with other breakpoints or options (marked).
+
+.. list-table:: Latch bench, wrong decisions and margin before p2d
+   :header-rows: 1
+
+   * - Setting
+     - typ
+     - slow_cold
+     - fast_hot
+   * - former: gear trtol=1, 10 ns
+     - 0, 10.458 ns
+     - 0, 19.231 ns
+     - 0, 7.154 ns
+   * - gear, 2 ns breakpoints, 3.333 ns
+     - 4, 10.401 ns
+     - 10, 18.942 ns
+     -
+   * - the same with 0.25 ns breakpoints up to 2 ns
+     - 0, 10.419 ns
+     - 0, 19.090 ns
+     - 16, 6.991 ns
+   * - the 0.25 ns setting with 0.1 ns breakpoints added (copy)
+     -
+     -
+     - 0, 7.100 ns
+   * - gear trtol=2, 2 ns breakpoints (copy of the slow_cold deck), or 0.25 ns
+       breakpoints (copy of the fast_hot deck)
+     -
+     - 0, 19.241 ns
+     - 0, 7.162 ns
+   * - adopted: gear, 0.1 ns breakpoints up to 2 ns, 3.333 ns
+     - 0, 10.389 ns
+     - 0, 19.062 ns
+     - 0, 7.091 ns
+
+Every run counted 0 changes of V outside its window.
+
+The adopted setting at the other corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same copies of the swing deck, with the adopted setting and its
+breakpoints, ran at slow_cold and fast_hot. V stayed inside its window in all
+350 cycles at both corners, as at typ. No reference run was made at these
+corners, so their figures are compared only with the clean-clone CI of
+9b38a82 in the README (``trtol=1``, 10 ns cap), whose records part from
+these within the spread above.
+
+.. list-table:: Swing record with the adopted setting, 350 cycles
+   :header-rows: 1
+
+   * - Corner
+     - CPU per cycle
+     - Points (rejected)
+     - V outside the window
+     - Waveform peak, fit_gain
+     - CI of 9b38a82
+   * - typ
+     - 1.11 s
+     - 210,345 (17,807)
+     - 0
+     - 0.4070 FS, 1.0325
+     - 0.407 FS, 1.032
+   * - slow_cold
+     - 1.17 s
+     - 214,460 (20,482)
+     - 0
+     - 0.3956 FS, 0.9914
+     - 0.399 FS, 0.991
+   * - fast_hot
+     - 1.13 s
+     - 211,091 (18,247)
+     - 0
+     - 0.4164 FS, 1.0318
+     - 0.441 FS, 1.032
+
+The other settings also kept V inside its window wherever they ran at these
+corners: the 1 ns breakpoints at 10 ns (0.4051 FS and 1.0303 at slow_cold,
+0.4832 FS and 0.9928 at fast_hot), the 2 ns breakpoints at 3.333 ns (0.4207 FS
+and 1.0302, 0.4322 FS and 1.0317) and the 0.25 ns breakpoints at slow_cold
+(0.4252 FS and 0.9917).
+
+The adopted setting
+~~~~~~~~~~~~~~~~~~~
+
+Both configurations run ``method=gear klu``, the fixture carries the
+breakpoint sources, and every deck that set a 10 ns cap now caps the step at
+3.333 ns: the sine, swing, cpu, power, power_blocks, startup and latch decks,
+the level bench's deck, the loop benches' settle (``benches/loopsettle.ngs``)
+and the model bench's swing run. The supply bench and the model bench's
+supply runs keep their 1 ns cap, and the latch deck and the model bench's
+``.noise`` deck still select the default sparse solver.
+
+The cpu bench ran twice side by side on the same circuit, once as f9d6898
+stood and once with the adopted setting (``signoff sim signoff/jolcif.toml
+cpu --corner typ``, int1 extracted, 40 cycles). The 2 ns breakpoints alone
+had read 0.887 s against 1.345 s in the same way.
+
+.. list-table:: cpu bench at typ, side by side
+   :header-rows: 1
+
+   * - Setting
+     - CPU per cycle
+     - Points (rejected)
+     - Newton iterations
+   * - gear trtol=1, 10 ns cap
+     - 1.769 s
+     - 27,694 (7,965)
+     - 101,738
+   * - gear with breakpoints, 3.333 ns cap
+     - 1.476 s
+     - 24,316 (2,064)
+     - 78,242
+
+The cycle costs 0.83 of what it cost, far from half. The breakpoints cut the rejected points by more than half, but
+the edges still need their short steps, the 0.1 ns breakpoints over the
+decision add about 120 points a cycle, and the 3.333 ns cap adds about 130
+steps a cycle away from the edges, which the loop's settling needs to stay as
+close to the reference as the former setting.
+
+The loop benches with the adopted setting (``signoff sim signoff/jolcif.toml
+loop1 loop2 --corner typ`` and ``signoff sim signoff/int1.toml loop1 --corner
+typ``, int1 extracted) read 79.1099 dB and 86.9018 deg for the first OTA in
+both configurations, against 79.1096 dB and 86.9018 deg with the former
+setting, and 75.2964 dB and 76.0924 deg for the second OTA, against
+75.2551 dB and 76.0946 deg in the check above.
+
+The records that the specification fixes add up to about 3,500 cycles (the
+sine's 1,088 at typ, and the swing's 350 and the level's 450 at each corner).
+The cpu bench read 1.55 s per cycle alone on this machine with the former
+setting, so at 0.83 of that the records take about 23 CPU minutes for the
+sine, 23 for the swing and 29 for the level, 75 minutes in all against about
+90 before. A machine 2.85 times slower takes 2.85 times as long.

@@ -133,9 +133,11 @@ and DOUT changed about 6 ns after the rising edge of CLK, when the StrongARM
 resets, in 271 of 350 cycles of the swing record at typ. Steps of up to 10 ns
 crossed the reset edge, which no breakpoint marks, and the SR latch landed in
 its other state for a moment. Cutting the cap to 1 ns or tightening the
-truncation-error control removes every such change. The benches now run with
-``trtol=1`` (doc/accuracy.rst), and the latch bench counts any change of V
-outside its decision window at every corner.
+truncation-error control removes every such change. The benches first ran
+with ``trtol=1``. They now run with the default control, a 3.333 ns cap and
+breakpoints over the 26 ns after each CLK edge, which keep the steps short
+across the reset at less CPU (doc/accuracy.rst). The latch bench
+counts any change of V outside its decision window at every corner.
 
 First OTA gain lost to coupling onto CMC in the first drawing
 -------------------------------------------------------------
@@ -292,3 +294,20 @@ The latch deck now selects ngspice's default sparse solver with
 log reads "Using SPARSE 1.3". ``signoff sim signoff/jolcif.toml latch
 --corner slow_cold`` and ``--corner typ`` then read 0 changes and 0 wrong
 decisions, with margins of 19.23 and 10.46 ns, as before KLU.
+
+Wrong latch decisions with coarse breakpoints
+---------------------------------------------
+
+With the default truncation-error control, a 3.333 ns cap and fixture
+breakpoints only every 2 ns from 2 to 26 ns after each CLK edge, the swing
+record kept V inside its window at all three corners, but the latch bench
+(``signoff sim signoff/jolcif.toml latch``, schematic) counted 4 wrong
+decisions at typ and 10 at slow_cold, against none with ``trtol=1`` and the
+10 ns cap run beside it. The StrongARM decides within 2 ns of the falling
+edge of CLK, before the first breakpoint, and steps there were long enough to
+lose a 1 mV input. Breakpoints every 0.25 ns up to 2 ns after each edge
+brought the count back to 0 at both corners, but fast_hot, where the
+StrongARM decides within 0.9 ns, then counted 16 wrong decisions against
+none before. Breakpoints every 0.1 ns up to 2 ns read 0 on a copy of the
+fast_hot deck, as did ``trtol=2``, and the fixture now carries the 0.1 ns
+breakpoints.
