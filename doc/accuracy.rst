@@ -620,7 +620,11 @@ loop1 loop2 --corner typ`` and ``signoff sim signoff/int1.toml loop1 --corner
 typ``, int1 extracted) read 79.1099 dB and 86.9018 deg for the first OTA in
 both configurations, against 79.1096 dB and 86.9018 deg with the former
 setting, and 75.2964 dB and 76.0924 deg for the second OTA, against
-75.2551 dB and 76.0946 deg in the check above.
+75.2551 dB and 76.0946 deg in the check above. The power and startup benches
+at typ (``signoff sim signoff/jolcif.toml power`` and ``startup``, schematic)
+read 65.42 uW and 5.47 mV, as the README's CI of 9b38a82 does (65.4 uW and
+5.5 mV). The sine, level and supply benches and the model bench were not run
+with the adopted setting.
 
 The records that the specification fixes add up to about 3,500 cycles (the
 sine's 1,088 at typ, and the swing's 350 and the level's 450 at each corner).
