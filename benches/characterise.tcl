@@ -223,7 +223,7 @@ alterparam r_cmp = 1e12
 alterparam r_hold = 1
 reset
 save v(i1p) v(i1n) v(i2p) v(i2n)
-tran 10n $stop 0 3.333n
+tran 10n $stop 0 5n
 write $name.raw v(i1p) v(i1n) v(i2p) v(i2n)
 .endc
 .end"

@@ -17,7 +17,7 @@ xload clk dout 0 0 vdd vdd dload sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 save v(dout)
-tran 10n 20.1u 0 3.333n
+tran 10n 20.1u 0 5n
 rusage all
 .endc
 .end

@@ -66,7 +66,7 @@ cwp2db p2db 0 20f
 .control
 set num_threads=1
 save v(p1) v(p2d) v(yp) v(yn) v(v) v(vb) v(dout)
-tran 10n 16.2u 0 3.333n
+tran 10n 16.2u 0 5n
 write latch.raw v(p1) v(p2d) v(yp) v(yn) v(v) v(vb) v(dout)
 .endc
 .end

@@ -26,7 +26,7 @@ xload clk dout 0 0 vdd vdd dload sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 save v(dout)
-tran 10n [expr {$start + ($settle + $count + 1) * $period + 100e-9}] 0 3.333n
+tran 10n [expr {$start + ($settle + $count + 1) * $period + 100e-9}] 0 5n
 write level.raw v(dout)
 .endc
 .end"

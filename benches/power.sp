@@ -19,7 +19,7 @@ xload clk dout 0 0 vdd vdd dload sky130_fd_sc_hd__dfxtp_1
 set num_threads=1
 save vdd#branch vrefp#branch vrefn#branch vcm#branch vinp#branch vinn#branch vclk#branch
 + v(vdd) v(vrefp) v(vrefn) v(vcm) v(inp) v(inn) v(clk)
-tran 10n 30.1u 0 3.333n
+tran 10n 30.1u 0 5n
 let pvdd = -v(vdd)*vdd#branch
 let pref = -(v(vrefp)*vrefp#branch + v(vrefn)*vrefn#branch + v(vcm)*vcm#branch)
 let pin = -(v(inp)*vinp#branch + v(inn)*vinn#branch)

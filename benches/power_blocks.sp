@@ -53,7 +53,7 @@ set num_threads=1
 save vdd#branch vbias#branch vclkgen#branch vint1#branch vint2#branch vsum#branch
 + vcmp#branch vload#branch vrefp#branch vrefn#branch vcm#branch vinp#branch vinn#branch
 + vclk#branch v(vdd) v(vrefp) v(vrefn) v(vcm) v(inp) v(inn) v(clk)
-tran 10n 30.1u 0 3.333n
+tran 10n 30.1u 0 5n
 
 * power of each source
 let p_ibias = -v(vdd)*vdd#branch

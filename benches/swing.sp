@@ -18,7 +18,7 @@ xload clk dout 0 0 vdd vdd dload sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 save v(dout) v(xdut.i1p) v(xdut.i1n) v(xdut.i2p) v(xdut.i2n)
-tran 10n 175.2u 0 3.333n
+tran 10n 175.2u 0 5n
 write swing.raw v(dout) v(xdut.i1p) v(xdut.i1n) v(xdut.i2p) v(xdut.i2n)
 .endc
 .end

@@ -1,19 +1,19 @@
 Integration accuracy
 ====================
 
-Every bench runs with Gear integration, ngspice's default truncation-error
-control and a 3.333 ns time-step cap (``[spice] options`` in
-``signoff/jolcif.toml`` and ``signoff/int1.toml``, and the ``tran`` line of
-each deck), except the supply bench, which caps the step at 1 ns (see the
-last sections). Edges made inside the circuit, such as the StrongARM reset
-and the DAC gate, are not breakpoints, so the bench fixture
-(``benches/fixture.inc``) adds its own: every 0.1 ns up to 2 ns after each
-edge of CLK and every 2 ns from there to 26 ns, and the same after the first
-falling edge. Without them the default
-truncation-error control let steps cross the reset, and the latch then moved V
-and DOUT about 6 ns after the rising edge of CLK, outside the decision window.
-Until the breakpoints were added the benches ran with ``trtol=1`` and a 10 ns
-cap. The sections below record both choices, the older one first.
+Every bench runs with Gear integration, ``trtol=2`` and a 5 ns time-step
+cap (``[spice] options`` in ``signoff/jolcif.toml`` and ``signoff/int1.toml``,
+and the ``tran`` line of each deck), except the supply bench, which keeps
+``trtol=1`` and caps the step at 1 ns (see the last sections). Edges made
+inside the circuit, such as the StrongARM reset and the DAC gate, are not
+breakpoints, so the bench fixture (``benches/fixture.inc``) adds its own
+every 2 ns from 2 to 26 ns after each edge of CLK, and the same after the
+first falling edge. With ngspice's default truncation-error control
+(``trtol=7``) and no breakpoints a 10 ns cap let steps cross the reset, and
+the latch then moved V and DOUT about 6 ns after the rising edge of CLK,
+outside the decision window. Until the breakpoints were added the benches ran
+with ``trtol=1`` and a 10 ns cap. The sections below record both choices, the
+older one first.
 
 How the setting was chosen
 --------------------------
@@ -261,8 +261,8 @@ KLU stops a ``.noise`` analysis in ngspice 45. The model bench's noise deck
 therefore puts ``.option sparse`` after the configuration's header, and the
 bench fails unless that run's log reports the sparse solver in use.
 
-Breakpoints and the default truncation control
-----------------------------------------------
+Breakpoints and the truncation control
+--------------------------------------
 
 Where the time steps go
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -474,20 +474,27 @@ few tenths of a millivolt. The first changed decision is therefore read
 together with the number of decisions changed over the record and the size of
 the difference before the first change.
 
-The adopted setting parts at edge 80, earlier than the former setting's 203,
-so it fails the test of parting no earlier. Before edge 80 it stays within
-0.27 mV of the reference against the former setting's 0.55 mV, and its
-whole-record figures lie within 0.0002 FS and 0.0001 of the reference's. The
-same setting with breakpoints every 0.25 ns parted at the same edge, changed
-decisions 80 to 83 only and then followed the reference for the remaining
-267 edges within 0.41 mV, but made wrong latch decisions at fast_hot (below).
-The breakpoints every 2 ns alone parted at edge 203 but changed 32 decisions
-and made wrong latch decisions at typ and slow_cold. ``trtol=2`` with a 5 ns
-cap and the 2 ns breakpoints kept every decision of the reference, at 1.27
-times the CPU of the 3.333 ns setting beside it, but was not run at the other
-corners or on the latch bench. The whole-record figures of the runs that part
-differ by up to 0.046 FS in waveform peak, which is the spread that the
-choice of cycles gives this record, and not at all in fit_gain.
+The adopted setting, ``trtol=2`` with a 5 ns cap and the 2 ns breakpoints,
+kept every decision of the reference over the 351 edges, and its
+first-integrator samples stay within 0.07 mV of the reference over the first
+130 edges and within 0.27 mV over the record, against 0.55 mV for the former
+setting before it parts at edge 203. No setting here holds the 0.1 mV over
+the whole record, the former one included. The default truncation control
+with 0.1 ns breakpoints up to 2 ns and a 3.333 ns cap was cheaper still
+(0.83 of the former setting in a cpu pair), but it parts at edge 80, earlier
+than the former setting, so it fails the test of parting no earlier. The same
+with breakpoints every 0.25 ns parted at the same edge and made wrong latch
+decisions at fast_hot (below). The breakpoints every 2 ns alone parted at
+edge 203 but changed 32 decisions and made wrong latch decisions at typ and
+slow_cold. The whole-record figures of the runs that part differ by up to
+0.046 FS in waveform peak, which is the spread that the choice of cycles
+gives this record, and not at all in fit_gain.
+
+Device bypass (``.option bypass=1``) on the 0.1 ns setting cut the CPU of
+the swing record at typ to 278 s, but the first-integrator samples drifted
+away from the reference by up to 3.26 mV before the record parted at edge 61,
+so bypass was dropped. On the latch bench (former setting with bypass) it
+kept 0 wrong decisions at the three corners.
 
 The latch bench
 ~~~~~~~~~~~~~~~
@@ -526,10 +533,14 @@ written decks with other breakpoints or options (marked).
      -
      - 0, 19.241 ns
      - 0, 7.162 ns
-   * - adopted: gear, 0.1 ns breakpoints up to 2 ns, 3.333 ns
+   * - gear, 0.1 ns breakpoints up to 2 ns, 3.333 ns
      - 0, 10.389 ns
      - 0, 19.062 ns
      - 0, 7.091 ns
+   * - adopted: gear trtol=2, 2 ns breakpoints, 5 ns
+     - 0, 10.452 ns
+     - 0, 19.247 ns
+     - 0, 7.160 ns
 
 Every run counted 0 changes of V outside its window.
 
@@ -537,11 +548,12 @@ The adopted setting at the other corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The same copies of the swing deck, with the adopted setting and its
-breakpoints, ran at slow_cold and fast_hot. V stayed inside its window in all
-350 cycles at both corners, as at typ. No reference run was made at these
-corners, so their figures are compared only with the clean-clone CI of
-9b38a82 in the README (``trtol=1``, 10 ns cap), whose records part from
-these within the spread above.
+breakpoints, ran at slow_cold and fast_hot side by side. V stayed inside its
+window in all 350 cycles at both corners, as at typ. No reference run was
+made at these corners, so their figures are compared only with the
+clean-clone CI of 9b38a82 in the README (``trtol=1``, 10 ns cap), whose
+records part from these within the spread above. The typ run is the one of
+the table above.
 
 .. list-table:: Swing record with the adopted setting, 350 cycles
    :header-rows: 1
@@ -553,45 +565,45 @@ these within the spread above.
      - Waveform peak, fit_gain
      - CI of 9b38a82
    * - typ
-     - 1.11 s
-     - 210,345 (17,807)
+     - 1.20 s
+     - 173,721 (46,372)
      - 0
-     - 0.4070 FS, 1.0325
+     - 0.4067 FS, 1.0324
      - 0.407 FS, 1.032
    * - slow_cold
-     - 1.17 s
-     - 214,460 (20,482)
+     - 1.50 s
+     - 179,779 (50,735)
      - 0
-     - 0.3956 FS, 0.9914
+     - 0.4174 FS, 0.9916
      - 0.399 FS, 0.991
    * - fast_hot
-     - 1.13 s
-     - 211,091 (18,247)
+     - 1.34 s
+     - 173,430 (44,490)
      - 0
-     - 0.4164 FS, 1.0318
+     - 0.4165 FS, 1.0318
      - 0.441 FS, 1.032
 
-The other settings also kept V inside its window wherever they ran at these
-corners: the 1 ns breakpoints at 10 ns (0.4051 FS and 1.0303 at slow_cold,
-0.4832 FS and 0.9928 at fast_hot), the 2 ns breakpoints at 3.333 ns (0.4207 FS
+The 0.1 ns setting also kept V inside its window at these corners (0.3956 FS
+and 0.9914 at slow_cold, 0.4164 FS and 1.0318 at fast_hot, at 1.17 and
+1.13 s per cycle), as did the 1 ns breakpoints at 10 ns (0.4051 FS and
+1.0303, 0.4832 FS and 0.9928), the 2 ns breakpoints at 3.333 ns (0.4207 FS
 and 1.0302, 0.4322 FS and 1.0317) and the 0.25 ns breakpoints at slow_cold
 (0.4252 FS and 0.9917).
 
 The adopted setting
 ~~~~~~~~~~~~~~~~~~~
 
-Both configurations run ``method=gear klu``, the fixture carries the
+Both configurations run ``method=gear trtol=2 klu``, the fixture carries the
 breakpoint sources, and every deck that set a 10 ns cap now caps the step at
-3.333 ns: the sine, swing, cpu, power, power_blocks, startup and latch decks,
-the level bench's deck, the loop benches' settle (``benches/loopsettle.ngs``)
-and the model bench's swing run. The supply bench and the model bench's
-supply runs keep their 1 ns cap, and the latch deck and the model bench's
-``.noise`` deck still select the default sparse solver.
+5 ns: the sine, swing, cpu, power, power_blocks, startup and latch decks, the
+level bench's deck, the loop benches' settle (``benches/loopsettle.ngs``) and
+the model bench's swing run. The supply bench and the model bench's supply
+runs keep ``trtol=1`` and their 1 ns cap, and the latch deck and the model
+bench's ``.noise`` deck still select the default sparse solver.
 
-The cpu bench ran twice side by side on the same circuit, once as f9d6898
-stood and once with the adopted setting (``signoff sim signoff/jolcif.toml
-cpu --corner typ``, int1 extracted, 40 cycles). The 2 ns breakpoints alone
-had read 0.887 s against 1.345 s in the same way.
+The cpu bench ran twice side by side, once on a copy of f9d6898 and once with
+the adopted setting (``signoff sim signoff/jolcif.toml cpu --corner typ``,
+int1 extracted, 40 cycles, two other simulations on the machine).
 
 .. list-table:: cpu bench at typ, side by side
    :header-rows: 1
@@ -601,34 +613,29 @@ had read 0.887 s against 1.345 s in the same way.
      - Points (rejected)
      - Newton iterations
    * - gear trtol=1, 10 ns cap
-     - 1.769 s
+     - 1.650 s
      - 27,694 (7,965)
-     - 101,738
-   * - gear with breakpoints, 3.333 ns cap
-     - 1.476 s
-     - 24,316 (2,064)
-     - 78,242
+     - 102,396
+   * - gear trtol=2, 2 ns breakpoints, 5 ns cap
+     - 1.495 s
+     - 25,562 (5,375)
+     - 90,495
 
-The cycle costs 0.83 of what it cost, far from half. The breakpoints cut the rejected points by more than half, but
-the edges still need their short steps, the 0.1 ns breakpoints over the
-decision add about 120 points a cycle, and the 3.333 ns cap adds about 130
-steps a cycle away from the edges, which the loop's settling needs to stay as
-close to the reference as the former setting.
+The cycle costs 0.91 of what it cost in this pair, and the swing pair above
+gave 0.88, far from half. The edges of the clock generator and the latch
+still need their short steps, and every setting that took fewer of them
+either parted from the reference earlier or made wrong latch decisions.
 
-The loop benches with the adopted setting (``signoff sim signoff/jolcif.toml
-loop1 loop2 --corner typ`` and ``signoff sim signoff/int1.toml loop1 --corner
-typ``, int1 extracted) read 79.1099 dB and 86.9018 deg for the first OTA in
-both configurations, against 79.1096 dB and 86.9018 deg with the former
-setting, and 75.2964 dB and 76.0924 deg for the second OTA, against
-75.2551 dB and 76.0946 deg in the check above. The power and startup benches
-at typ (``signoff sim signoff/jolcif.toml power`` and ``startup``, schematic)
-read 65.42 uW and 5.47 mV, as the README's CI of 9b38a82 does (65.4 uW and
-5.5 mV). The sine, level and supply benches and the model bench were not run
-with the adopted setting.
+The loop, startup and power benches with the adopted setting (``signoff sim
+signoff/jolcif.toml loop1 loop2 startup power --corner typ``, int1
+extracted) read 79.1099 dB and 86.9018 deg for the first OTA, 75.2973 dB and
+76.0925 deg for the second, 5.46 mV and 65.42 uW, against 79.11 dB,
+86.90 deg, 75.30 dB, 76.09 deg, 5.46 mV and 65.42 uW in the clean-clone CI
+of 9b38a82.
 
 The records that the specification fixes add up to about 3,500 cycles (the
 sine's 1,088 at typ, and the swing's 350 and the level's 450 at each corner).
-The cpu bench read 1.55 s per cycle alone on this machine with the former
-setting, so at 0.83 of that the records take about 23 CPU minutes for the
-sine, 23 for the swing and 29 for the level, 75 minutes in all against about
-90 before. A machine 2.85 times slower takes 2.85 times as long.
+At the cpu bench's 1.55 s per cycle alone on this machine and 0.9 of it, they
+take about 25 CPU minutes for the sine, 24 for the swing and 31 for the
+level, 80 minutes in all against about 90 before. A machine 2.85 times
+slower takes 2.85 times as long.
