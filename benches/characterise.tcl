@@ -41,7 +41,7 @@ proc characterise::supply_deck {name settle count supply_frequency input_frequen
     variable start
     set stop [expr {$start + ($settle + $count + 1) * $period + 100e-9}]
     set chan [open [file join $env(SIGNOFF_DIR) $name.sp] w]
-    puts $chan [head "JOLCIF model characterisation: supply coupling"]
+    puts $chan [head "JOLCIF model characterisation: supply coupling" ".option trtol=1"]
     puts $chan ".param amplitude=$tone level=0 fin=$input_frequency phase=0 tclk=100n
 .param supply_tone=$tone supply_frequency=$supply_frequency
 .include $root/benches/fixture.inc

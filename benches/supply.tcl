@@ -35,9 +35,11 @@ set ramp 1e-9
 set drive 2k
 
 # Write the circuit shared by both decks
+# The record and the 1 ns cap were checked with trtol=1, so the decks keep it
+# over the configuration's trtol=2.
 proc circuit {title v vb} {
     global root vdd supply_tone frequency
-    set text [characterise::head $title]
+    set text [characterise::head $title ".option trtol=1"]
     append text ".param vdd=$vdd
 .param amplitude=0 level=0 fin=$frequency phase=0 tclk=100n supply_tone=0
 .include $root/benches/fixture.inc
