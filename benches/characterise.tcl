@@ -31,6 +31,21 @@ proc characterise::figure {text name deck} {
     return $value
 }
 
+# First integrator in a first-order loop: the comparator decides on I1, whose
+# load stands for the summer and the second integrator. The comparator drives
+# the nets named, which are the DAC's V and VB in the closed loop.
+proc characterise::int1_loop {latch_v latch_vb} {
+    return "xbias ibias ib1 ib2 vdd 0 bias
+xclk clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 clkgen
+xint1 inp inn vrefp vrefn vcm i1p i1n s1p s1n s1p s1n cmc1 ib1 v vb
++ p1 p1b p1d p1db p2 p2b p2d vdd 0 int1
+xcmp i1p i1n p1b $latch_v $latch_vb dout vdd 0 comparator
+cload1p i1p 0 250f
+cload1n i1n 0 250f
+cwi1p i1p 0 15f
+cwi1n i1n 0 15f"
+}
+
 # Supply coupling: the supply bench's first-order loop around int1 with a 1 ns
 # step cap, one run with a supply tone and a differential tone of other
 # frequencies, one run quiet
@@ -47,15 +62,7 @@ proc characterise::supply_deck {name settle count supply_frequency input_frequen
 .include $root/benches/fixture.inc
 vdd vdd 0 sin({vdd} {supply_tone} {supply_frequency} {tclk})
 
-xbias ibias ib1 ib2 vdd 0 bias
-xclk clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 clkgen
-xint1 inp inn vrefp vrefn vcm i1p i1n s1p s1n s1p s1n cmc1 ib1 v vb
-+ p1 p1b p1d p1db p2 p2b p2d vdd 0 int1
-xcmp i1p i1n p1b v vb dout vdd 0 comparator
-cload1p i1p 0 250f
-cload1n i1n 0 250f
-cwi1p i1p 0 15f
-cwi1n i1n 0 15f
+[int1_loop v vb]
 
 .control
 set num_threads=1"

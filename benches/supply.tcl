@@ -45,18 +45,7 @@ proc circuit {title v vb} {
 .include $root/benches/fixture.inc
 vdd vdd 0 sin({vdd} {supply_tone} {fin} {tclk})
 
-xbias ibias ib1 ib2 vdd 0 bias
-xclk clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 clkgen
-xint1 inp inn vrefp vrefn vcm i1p i1n s1p s1n s1p s1n cmc1 ib1 v vb
-+ p1 p1b p1d p1db p2 p2b p2d vdd 0 int1
-xcmp i1p i1n p1b $v $vb dout vdd 0 comparator
-
-* summer and second integrator on I1
-cload1p i1p 0 250f
-cload1n i1n 0 250f
-cwi1p i1p 0 15f
-cwi1n i1n 0 15f
-"
+[characterise::int1_loop $v $vb]"
 }
 
 # Return the PWL points of a driver that repeats a logic waveform, high at

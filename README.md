@@ -203,24 +203,33 @@ sky130_fd_sc_hd__dfxtp_1 flip-flop.
 | sine | jolcif | 64 + 1024 cycles, -3 dBFS on bin 2 (3.9 kHz) | sndr_db, amplitude_fs |
 | swing | jolcif | 50 + 300 cycles, -3 dBFS at 4.4 kHz, input peak at cycle 200 | waveform_peak_fs (whole waveform), settled_peak_fs (ends of p1 and p2d), i2_peak_fs, fit_gain |
 | level | jolcif, then the blocks that the mean depends on and the model | 50 + 400 cycles, DC input at half scale | mean, model_error |
-| model | the blocks, then the model in Icarus | loop AC and settle, a step run, a short supply record, .noise; then 512 + 8192 model cycles, -3 dBFS on bin 19 | every parameter taken, sndr_db, supply_spur_dbfs, cpu_s |
+| model | the blocks, then the model in Icarus | loop AC and settle, a step run, a short supply record, .noise split by device and a phase-1 .noise run; then 512 + 8192 model cycles, -3 dBFS on bin 19 | every parameter taken, sndr_db, supply_spur_dbfs, cpu_s |
 | decimator | sinc3 around the model, in Icarus | 8704 model cycles, then 320 ones and 320 zeros; reset test | mismatches, unknown_bits |
 | flow | sinc3 through the stock OpenROAD flow on sky130hd | routed, timed at the slow and fast corners with a 5% derate | violations, slack_slow_ns, slack_fast_ns |
-| supply | int1, comparator and clkgen in a first-order loop | 20 + 250 cycles with a 50 mV 16 kHz supply tone, again with a quiet supply, then with a 50 mV differential tone; 1 ns step cap | rejection_db, quiet_tone_v |
+| supply | int1, clkgen and bias, the comparator on I1 | a closed-loop quiet run of 20 + 24 cycles, then its decisions forced on the DAC in a quiet run, a run with a 50 mV 16 kHz supply tone and a run with a 5 mV 16 kHz differential tone; 1 ns step cap, `trtol=1` | rejection_db, input_gain, supply_gain, supply_dac_gain, forced_departure_mv, cpu_s |
 | loop1, loop2 | all blocks, input at common mode | 20 cycles in the modulator's loop, then AC with V, VB and CLK held | gain_db, pm_deg (none when the loop gain does not cross 0 dB) |
 | startup | jolcif | supply ramp over 10 us, then 30 cycles | cm_error_mv |
 | power | jolcif | 10 + 50 cycles at -3 dBFS | total_uw |
-| cpu | jolcif | 40 cycles | seconds_per_cycle |
+| cpu (`records/jolcif.toml`, outside CI) | jolcif | 40 cycles | seconds_per_cycle |
 | latch | summer, comparator, clkgen, bias, int1 and int2 as loads | 32 cycles of a fixed input sequence from 1 mV to 400 mV of both signs | changes_outside, decision_ns, gap_ns, margin_ns |
 | int1 loop1 (`signoff/int1.toml`) | extracted int1 with the other blocks from their netlists | as loop1 | gain_db, pm_deg |
 
 The SNDR removes the mean, applies a Hann window and counts every in-band bin
 (up to 16 kHz) outside the three signal bins as noise and distortion. Bin 2
-puts the third harmonic inside the band. The supply figure compares the 16 kHz
-content of the reconstructed input u[n] = (I1[n+1] - I1[n])/a1 + V[n] in the
-runs. The supply's share is the difference of the fitted sine and cosine
-parts between the tone run and the quiet run, so the loop's own tone near
-16 kHz, which the offset of a mismatch sample sets, cancels.
+puts the third harmonic inside the band.
+
+The supply bench first runs the first integrator in a first-order loop, with
+the comparator deciding on I1, and a quiet supply. It then drives V and VB
+from PWL sources through 2 kohm with 1 ns edges at the instants where the
+closed loop's latch switched, with the comparator kept as a load, in three
+runs of one ngspice process: quiet, with the supply tone, and with the
+differential tone. The runs share one DAC sequence, so the differences of
+their per-cycle I1 steps hold the tones alone. Each difference is fitted with
+sine and cosine at 16 kHz, the same two multiplied by V, and V itself, and
+the figure is the differential tone's share against the supply tone's, each
+per volt. The bench fails unless the forced quiet run repeats the closed
+loop's decisions with I1 within 1 mV of it, which also shows that both
+processes drew the same mismatch.
 
 The loop benches settle the circuit for 20 cycles in the modulator's own
 loop (`benches/loopsettle.ngs`). They then hold V and VB at the last
@@ -238,26 +247,31 @@ the decision time from p1 falling, the p1-to-p2d gap and the least margin
 between V and p2d. A 1 mV step at the summer inputs is 0.75 to 0.96 mV at the
 comparator, so the decision time is slightly pessimistic.
 
-Every bench runs with Gear integration, a 10 ns time-step cap, `trtol=1`
-and the KLU sparse solver. `doc/accuracy.rst` records how that setting was
-chosen against runs with a ten times smaller cap, and the check of KLU
-against ngspice's default solver. Two decks select ngspice's default sparse
+Every bench runs with Gear integration, `trtol=2`, a 5 ns time-step cap and
+the KLU sparse solver. The fixture adds breakpoints every 2 ns from 2 to
+26 ns after each edge of CLK, where the clock generator and the latch switch.
+The supply bench keeps `trtol=1` with its 1 ns cap. `doc/accuracy.rst`
+records how the setting was chosen against a swing record with a three
+times smaller cap, every setting tried, and the check of KLU against
+ngspice's default solver. Two decks select ngspice's default sparse
 solver after the header: the model bench's `.noise` deck, because KLU stops a
 `.noise` analysis, and the latch deck, which stalled at slow_cold with KLU.
 
 ## CPU time
 
-`make cpu` runs 40 cycles of the whole modulator at typical and prints the CPU
-time per clock cycle that ngspice reports. With the extracted first
-integrator it read 2.31 s per cycle on a quiet machine with ngspice's default
-sparse solver (2026-12-23), and 1.64 s with `--schematic`. Side by side under
-the load of seven to ten simulations (2026-12-24), `signoff sim
-signoff/jolcif.toml cpu --corner typ` read 2.09 s per cycle with KLU against
-3.09 s for the same bench on a copy of the configuration without KLU
-(`doc/accuracy.rst`). Under the load of CI, with eight simulations at once,
-the runs take longer, so the sine bench has 80 minutes and the swing, level
-and supply benches 40, 45 and 60. The model bench has 10 minutes and runs its
-block decks three at a time.
+`make cpu` runs 40 cycles of the whole modulator at typical
+(`records/jolcif.toml`) and prints the CPU time per clock cycle that ngspice
+reports. With the extracted first integrator and the configuration of
+f9d6898 (`trtol=1`, 10 ns cap) it read 1.55 s per cycle alone on this
+machine (2026-12-24), against 4.41 s on the slowest machine of this kind
+seen, so times here are scaled by 2.85 for that machine. Side by side, that
+configuration read 1.650 s and the present one 1.495 s per cycle
+(`doc/accuracy.rst`).
+
+Each bench's `minutes` holds on the slowest machine with eight simulations
+sharing it, about 4.5 times the CPU that a run takes alone here: 130 minutes
+for the sine, 50 for the swing, 60 for the level, 30 for the supply and 20
+for the model bench, which runs its block decks three at a time.
 
 ## Documents
 
