@@ -287,6 +287,13 @@ the supply bench's figures (default solver, CI) against this record, run by
      - 70.58 dB
      - +3.46 dB
 
+The supply bench itself now forces the decisions of a closed-loop quiet run
+on the DAC (``doc/accuracy.rst``, The supply bench record), and its figures
+moved to about 70.3, 52.5 and 65.4 dB. Against them the 8 + 32 record, which
+read 71.59 dB at typ in ``signoff sim signoff/jolcif.toml model --corner typ``
+on the same tree, misses the 1 dB agreement at every corner. The
+forced-decision method was not run on a record short enough for this bench.
+
 The record does not agree within 1 dB at fast_hot, and no other record run
 so far agreed at every corner. The other records were run on copies of the
 same deck (scratch runs with the same header and netlist) or, for 8 + 128
