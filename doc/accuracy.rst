@@ -225,6 +225,45 @@ moves from 0.9674 to 0.9671, 0.003 dB. The 5 mV tone keeps I1 within its
 range with the decisions forced, and its harmonics stay far below the supply's
 share.
 
+With the fixture breakpoints
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures above were taken before the fixture carried its breakpoints.
+The bench keeps ``trtol=1`` and its 1 ns cap, but the breakpoints every 2 ns
+after each CLK edge reach its decks through the fixture. It was run again
+(``signoff sim signoff/jolcif.toml supply --corner CORNER --samples 0 -j 1``
+at commit 61f8b4c, and the longer record and smaller cap by hand as above
+with the header and netlist of those runs):
+
+.. list-table:: Supply rejection with the fixture breakpoints (dB)
+   :header-rows: 1
+
+   * - Run
+     - typ
+     - slow_cold
+     - fast_hot
+   * - 20 + 24, 1 ns (the bench)
+     - 70.28
+     - 52.48
+     - 65.42
+   * - 12 + 96, 1 ns
+     - 69.34
+     - 60.00
+     -
+   * - 20 + 24, 0.333 ns
+     - 70.17
+     -
+     -
+
+The cap check now passes at typ (0.11 dB), and the record check still
+misses at typ (0.94 dB) and at slow_cold (7.52 dB). At slow_cold the
+20 + 24 figure moved by 0.07 dB with the breakpoints and the 12 + 96 figure
+by 3.27 dB, so the longer record is the less settled of the two there, and
+the bench's figure lies below it. The runs took 536.6 s (12 + 96, typ),
+558.0 s (12 + 96, slow_cold), 361.9 s (0.333 ns, typ) and 216.1, 245.4 and
+228.0 s for the bench at the three corners, with the CI run and up to four
+other simulations on the machine.
+
 Against the closed-loop bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

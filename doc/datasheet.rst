@@ -384,9 +384,17 @@ Not verified, and known limits
 - The mismatch run covers the supply row at typ (8 seeded samples). No other
   row is run over mismatch.
 - The model's supply coupling comes from a record of 8 + 32 cycles that
-  agrees with the supply bench within 1 dB at typ only (70.58 against
-  67.11 dB at fast_hot, 60.46 against 59.21 dB at slow_cold). The
-  model's supply_spur_stretch run uses that coupling (``doc/model.rst``).
+  does not agree with the supply bench within 1 dB at any corner
+  (``signoff/pending``, model_supply_record). The model's
+  supply_spur_stretch run uses that coupling (``doc/model.rst``).
+- The supply bench's 20 + 24-cycle record reads within 0.5 dB of a four
+  times longer record only at fast_hot. At slow_cold the longer record reads
+  higher and at typ lower, by a few dB at most (``doc/accuracy.rst``, The
+  supply bench record). The slow_cold figure is the row's smallest margin.
+- No integration setting holds the first-integrator samples within 0.1 mV
+  of a run with a three times smaller cap over a whole swing record. The
+  adopted setting keeps every decision of that reference
+  (``doc/accuracy.rst``).
 - The decimator is timed with the kit's ss_100C_1v60 and ff_n40C_1v95
   libraries. The slow one lies beyond the specification's 85 C and below its
   1.62 V, and the fast one is at 1.95 V against the specification's 1.98 V.
