@@ -30,65 +30,82 @@ parameters the model bench simulates at each corner. Every figure below
 comes from one run:
 
 - CI: the `signoff run signoff/jolcif.toml` of `.ci/run` in a clean clone of
-  commit 9b38a82 (2026-12-24, from 09:38), with the KLU solver.
+  commit 61f8b4c (2026-12-25, from 01:45), run under `taskset -c 0,1`, with
+  the KLU solver, `trtol=2` and the fixture's breakpoints.
 
 | Row | Limit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| function_typ: in-band SNDR, -3 dBFS, 1024 points | at least 56 dB | 67.45 dB | | | transistors |
+| function_typ: in-band SNDR, -3 dBFS, 1024 points | at least 56 dB | 68.85 dB | | | transistors |
 | power: all bench sources | at most 150 uW | 65.4 uW | | | transistors |
-| swing: first-OTA waveform peak | at most 0.5 FS | 0.407 FS | 0.399 FS | 0.441 FS | transistors |
-| function: fitted signed gain | 0.95 to 1.05 | 1.032 | 0.991 | 1.032 | transistors |
-| level: mean at half scale | 0.48 to 0.52 | 0.500 | 0.500 | 0.500 | transistors |
-| level_agreement: model against transistors | at most 0.015 | 0.005 | 0.000 | 0.000 | model and transistors |
-| supply: rejection of a 50 mV 16 kHz tone | at least 50 dB | 71.6 dB | 59.2 dB | 67.1 dB | transistors |
-| supply_mismatch: the same over 8 seeded samples at typ | at least 50 dB | 65.8 dB worst of 8 | | | transistors |
+| swing: first-OTA waveform peak | at most 0.5 FS | 0.407 FS | 0.417 FS | 0.417 FS | transistors |
+| function: fitted signed gain | 0.95 to 1.05 | 1.032 | 0.992 | 1.032 | transistors |
+| level: mean at half scale | 0.48 to 0.52 | 0.495 | 0.500 | 0.500 | transistors |
+| level_agreement: model against transistors | at most 0.015 | 0.000 | 0.000 | 0.000 | model and transistors |
+| supply: rejection of a 50 mV 16 kHz tone | at least 50 dB | 70.3 dB | 52.5 dB | 65.4 dB | transistors |
+| supply_mismatch: the same over 8 seeded samples at typ | at least 50 dB | 69.7 dB worst of 8 | | | transistors |
 | ota1_gain | at least 55 dB | 79.1 dB | 78.8 dB | 78.5 dB | transistors |
 | ota1_phase_margin | at least 55 deg | 86.9 deg | 90.2 deg | 86.5 deg | transistors |
 | ota2_gain | at least 55 dB | 75.3 dB | 76.1 dB | 73.7 dB | transistors |
 | ota2_phase_margin | at least 55 deg | 76.1 deg | 83.0 deg | 75.7 deg | transistors |
-| startup: output CM error 20 cycles after the ramp | at most 50 mV | 5.5 mV | 7.3 mV | 10.9 mV | transistors |
-| resolution: SNDR, -3 dBFS on bin 19 of 8192 | at least 56 dB | 66.80 dB | 61.86 dB | 64.24 dB | model |
-| resolution_stretch (gates nothing) | at least 64 dB | 66.80 dB | 61.86 dB (missed) | 64.24 dB | model |
-| supply_spur_stretch (gates nothing): 20 mV 1 kHz tone | at most -70 dBFS | -82.1 dBFS | -82.9 dBFS | -80.7 dBFS | model |
+| startup: output CM error 20 cycles after the ramp | at most 50 mV | 5.5 mV | 7.4 mV | 10.9 mV | transistors |
+| resolution: SNDR, -3 dBFS on bin 19 of 8192 | at least 56 dB | 67.98 dB | 62.50 dB | 67.50 dB | model |
+| resolution_stretch (gates nothing) | at least 64 dB | 67.98 dB | 62.50 dB (missed) | 67.50 dB | model |
+| supply_spur_stretch (gates nothing): 20 mV 1 kHz tone | at most -70 dBFS | -94.6 dBFS | -90.6 dBFS | -93.2 dBFS | model |
 | decimator: words that differ from the direct convolution | at most 0 | 0 | | | model and Icarus |
 | decimator_reset: unknown output bits after reset | at most 0 | 0 | | | Icarus |
 | flow_violations | at most 0 | 0 | | | OpenROAD |
 | flow_slack_slow | at least 0 ns | 0.373 ns | | | OpenROAD |
 | flow_slack_fast | at least 0 ns | 0.089 ns | | | OpenROAD |
 | latch_changes (project row) | at most 0 | 0 | 0 | 0 | transistors |
-| latch_deadline (project row): margin of V before p2d | at least 0 ns | 10.46 ns | 19.23 ns | 7.15 ns | transistors |
+| latch_deadline (project row): margin of V before p2d | at least 0 ns | 10.45 ns | 19.25 ns | 7.16 ns | transistors |
 
-The settled first-OTA peak, which no row judges, reads 0.404, 0.395 and
-0.434 FS in the same run. The eight supply samples read 72.32, 71.78,
-71.40, 69.64, 68.63, 65.79, 72.07 and 71.08 dB. The supply_spur_stretch
-figure reads the model's noise in the bins around 1 kHz, because the spur
-itself lies below it (`doc/model.rst`). The flow's slacks are hold slacks,
-and setup has about 195 ns to spare at both corners (`doc/decimator.rst`).
+The settled first-OTA peak, which no row judges, reads 0.404, 0.414 and
+0.415 FS in the same run. The eight supply samples read 71.12, 71.74,
+70.69, 69.67, 71.26, 70.58, 71.13 and 69.94 dB. The supply figure now
+comes from forced decisions (`doc/accuracy.rst`, The supply bench record),
+and slow_cold reads 6.7 dB lower than the closed-loop bench's 59.2 dB in
+the CI of 9b38a82, whose runs parted after about 110 cycles there. The model
+noise is referred by source (`doc/model.rst`), which lowered its estimate by
+12.5 to 13.4 dB in power. The supply_spur_stretch figure reads the model's
+noise in the bins around 1 kHz, because the spur itself lies below it. The
+flow's slacks are hold slacks, and setup has about 195 ns to spare at both
+corners (`doc/decimator.rst`).
 
 A 1024-point transistor spectrum is one sample of a spread. On the sine
 bench's record at typ the model reads 63.6 to 74.1 dB over 20 noise seeds
-(mean 67.7 dB) against the transistors' 67.45 dB (`make model-sine`,
-`doc/model.rst`). The KLU solver, adopted with this run, changes a few
-decisions of that record, and its figure moved from 69.62 dB (default
-solver, CI of bd86ce5) to 67.45 dB.
+(mean 67.7 dB, `make model-sine`, `doc/model.rst`). The transistor figure
+read 69.62 dB with the default solver (CI of bd86ce5), 67.45 dB with KLU
+(CI of 9b38a82) and 68.85 dB with the present integration setting.
 
-The clean-clone CI of commit 9b38a82 took 69 minutes (445 CPU minutes,
-the shell's `time` around `.ci/run`) on 8 cores with an empty HOME. int1.toml
-read SIGNOFF PASS, and jolcif.toml SIGNOFF PASS with 21 of 21 rows met and
-all three of its planted faults caught in 296 s. The model bench took about
-3 minutes of wall time and 246 s of CPU per corner in that run. The CI of
-43c8c4d before it had failed: with KLU the latch bench did not finish at
-slow_cold, and the latch deck now selects the default solver
-(`doc/failures.rst`).
+The clean-clone CI of commit 61f8b4c ran with an empty HOME under `taskset
+-c 0,1`, as two cores would. It exited 0 after 82 min 19 s of wall time,
+with 162.6 CPU minutes of user time (the shell's `time` around `.ci/run`).
+tests/all.tcl passed 141 of 141, int1.toml read SIGNOFF PASS, and
+jolcif.toml SIGNOFF PASS with 21 of 21 rows met in 4432 s and all three of
+its planted faults caught in 440 s. Scaled by 2.85 to the slowest machine
+seen, that is about 235 minutes of wall time, against the 110 minutes that a
+two-core CI must fit. The runs took, in minutes of wall time with two
+simulations sharing the two cores (close to their CPU):
 
-One item stays open in `signoff/pending`: the model bench's supply record.
-It reads 71.70, 60.46 and 70.58 dB against the supply bench's 71.58, 59.21
-and 67.11 dB in the same run, within 1 dB at typ only. Sixteen other records
-were run, and none was shown to agree within 1 dB at all three corners. At
-slow_cold the supply bench's own figure moves by several dB with its window,
-so only a record as long as the supply bench's can agree there, and that
-does not fit the model bench's 6 minutes per corner (`doc/model.rst`,
-Supply record).
+| Bench | Runs | Minutes |
+|---|---|---|
+| sine | 1 | 24.4 |
+| swing | 3 | 24.5 |
+| level | 3 | 31.0 |
+| supply | 11 | 40.1 |
+| model | 3 | 10.9 |
+| flow | 1 | 4.3 |
+| latch | 3 | 3.6 |
+| power, startup, loop1, loop2 | 1, 3, 3, 3 | 8.7 |
+
+The records that the specification fixes (sine, swing and level) alone take
+80 minutes here, 228 scaled, so two cores cannot run them within 110 scaled
+minutes at any integration setting that passed its checks
+(`doc/accuracy.rst`). `signoff/pending` lists this with the other open items:
+the model bench's supply record, which misses the 1 dB agreement with the
+supply bench at every corner (71.59, 59.65 and 69.95 dB against 70.28,
+52.48 and 65.42 dB in this run), the supply bench's record check, and the
+0.1 mV integration reference.
 
 The corner crossings outside CI are in `doc/crossings.rst`, with the run
 that made each figure. The one-page datasheet is `doc/datasheet.rst`.
