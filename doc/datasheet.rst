@@ -82,7 +82,8 @@ Specification
 -------------
 
 Every figure comes from the ``signoff run signoff/jolcif.toml`` of
-``.ci/run`` in a clean clone of commit 9b38a82 (2026-12-24). "Transistors"
+``.ci/run`` in a clean clone of commit 61f8b4c (2026-12-25), run on two
+cores. "Transistors"
 means int1 from its extracted layout and every other block from its
 schematic with estimated wire loads. Model rows use block parameters that
 the model bench simulates at the same corner. An empty cell is a corner that
@@ -102,7 +103,7 @@ the row does not run.
    * - function_typ
      - in-band SNDR, -3 dBFS sine, 1024 points
      - at least 56 dB
-     - 67.45 dB
+     - 68.85 dB
      - 
      - 
      - transistors
@@ -110,20 +111,20 @@ the row does not run.
      - fitted signed gain, swing record
      - 0.95 to 1.05
      - 1.032
-     - 0.991
+     - 0.992
      - 1.032
      - transistors
    * - level
      - bitstream mean, half-scale DC
      - 0.48 to 0.52
-     - 0.500
+     - 0.495
      - 0.500
      - 0.500
      - transistors
    * - level_agreement
      - model mean against transistors
      - at most 0.015
-     - 0.005
+     - 0.000
      - 0.000
      - 0.000
      - model, transistors
@@ -131,20 +132,20 @@ the row does not run.
      - first-OTA waveform peak
      - at most 0.5 FS
      - 0.407 FS
-     - 0.399 FS
-     - 0.441 FS
+     - 0.417 FS
+     - 0.417 FS
      - transistors
    * - supply
      - rejection, 50 mV 16 kHz supply tone
      - at least 50 dB
-     - 71.6 dB
-     - 59.2 dB
-     - 67.1 dB
+     - 70.3 dB
+     - 52.5 dB
+     - 65.4 dB
      - extracted int1
    * - supply_mismatch
      - the same, worst of 8 samples
      - at least 50 dB
-     - 65.8 dB
+     - 69.7 dB
      - 
      - 
      - extracted int1
@@ -180,7 +181,7 @@ the row does not run.
      - output CM error after the supply ramp
      - at most 50 mV
      - 5.5 mV
-     - 7.3 mV
+     - 7.4 mV
      - 10.9 mV
      - transistors
    * - power
@@ -193,23 +194,23 @@ the row does not run.
    * - resolution
      - SNDR, -3 dBFS on bin 19 of 8192
      - at least 56 dB
-     - 66.80 dB
-     - 61.86 dB
-     - 64.24 dB
+     - 67.98 dB
+     - 62.50 dB
+     - 67.50 dB
      - model
    * - resolution_stretch
      - the same (gates nothing)
      - at least 64 dB
-     - 66.80 dB
-     - 61.86 dB, missed
-     - 64.24 dB
+     - 67.98 dB
+     - 62.50 dB, missed
+     - 67.50 dB
      - model
    * - supply_spur_stretch
      - 20 mV 1 kHz supply tone (gates nothing)
      - at most -70 dBFS
-     - -82.1 dBFS
-     - -82.9 dBFS
-     - -80.7 dBFS
+     - -94.6 dBFS
+     - -90.6 dBFS
+     - -93.2 dBFS
      - model
    * - decimator
      - words unlike the direct convolution
@@ -256,9 +257,9 @@ the row does not run.
    * - latch_deadline
      - margin of V before p2d (project row)
      - at least 0 ns
-     - 10.46 ns
-     - 19.23 ns
-     - 7.15 ns
+     - 10.45 ns
+     - 19.25 ns
+     - 7.16 ns
      - transistors
 
 Power by block
@@ -300,8 +301,8 @@ Figure of merit
 ---------------
 
 The Schreier figure of merit, SNDR + 10 log10(BW / P), with the model's
-66.80 dB at typ, the 16 kHz band and the power row's 65.4 uW, is
-66.80 + 83.89 = 150.7 dB. The SNDR is the model's and the power the
+67.98 dB at typ, the 16 kHz band and the power row's 65.4 uW, is
+67.98 + 83.89 = 151.9 dB. The SNDR is the model's and the power the
 transistors', both from the CI run above.
 
 Plots
