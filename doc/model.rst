@@ -587,6 +587,14 @@ Longer quiet runs read -0.0002 to -0.0005 FS. The SNDR of one record is one
 sample of a spread. The ideal loop reads 63.6 to 67.8 dB over start phases,
 and the model is near the edge of its slew budget, as the fault below shows.
 
+With the present integration setting (``trtol=2``, 5 ns cap, fixture
+breakpoints, the supply deck at ``trtol=1``) the clean-clone CI of 61f8b4c,
+run on two cores, read sndr_db 67.98, 62.50 and 67.50 dB,
+noise_estimate_fs_rms 3.75e-4, 3.16e-4 and 4.27e-4 FS and
+supply_rejection_db 71.59, 59.65 and 69.95 dB at typ, slow_cold and
+fast_hot, with cpu_s 219.8, 241.8 and 231.8 s. The stretch row is met at typ
+and fast_hot and missed at slow_cold.
+
 Level agreement
 ---------------
 
