@@ -34,9 +34,8 @@ puts "record: $settle + $count cycles, step cap $cap, differential tone $input_t
 set ramp 1e-9
 set drive 2k
 
-# Write the circuit shared by both decks
-# The record and the 1 ns cap were checked with trtol=1, so the decks keep it
-# over the configuration's trtol=2.
+# Write the circuit shared by both decks. The record and the 1 ns cap were
+# checked with trtol=1, so the decks keep it over the configuration's trtol=2.
 proc circuit {title v vb} {
     global root vdd supply_tone frequency
     set text [characterise::head $title ".option trtol=1"]
@@ -55,22 +54,15 @@ proc driver_pwl {time values} {
     set threshold [expr {$vdd / 2.0}]
 
     # Find the crossings of VDD/2
-    set high [expr {[lindex $values 0] > $threshold}]
+    set high [expr {[lindex $values 0] >= $threshold}]
     set state $high
     set edges {}
-    for {set i 1} {$i < [llength $time]} {incr i} {
-        set value [lindex $values $i]
-        if {($value > $threshold) != $state} {
-            set previous [lindex $values $i-1]
-            set t0 [lindex $time $i-1]
-            set t1 [lindex $time $i]
-            set crossing [expr {$t0 + ($t1 - $t0) * ($threshold - $previous) / ($value - $previous)}]
-            if {[llength $edges] && $crossing - [lindex $edges end 0] < 2 * $ramp} {
-                error "V crossed VDD/2 twice within [expr {2 * $ramp}] s near $crossing s"
-            }
-            lappend edges [list $crossing [expr {!$state}]]
-            set state [expr {!$state}]
+    foreach crossing [crossings $time $values $threshold] {
+        if {[llength $edges] && $crossing - [lindex $edges end 0] < 2 * $ramp} {
+            error "V crossed VDD/2 twice within [expr {2 * $ramp}] s near $crossing s"
         }
+        set state [expr {!$state}]
+        lappend edges [list $crossing $state]
     }
 
     # Follow the run's supply at every half cycle between the edges. The
