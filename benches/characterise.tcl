@@ -81,6 +81,191 @@ write ${name}_$run.raw v(dout) v(i1p) v(i1n)"
     close $chan
 }
 
+# Supply coupling by forced decisions. A closed loop with a quiet supply gives
+# the decisions, and one ngspice process then forces them on the DAC in a
+# quiet run, a run with the 50 mV 16 kHz supply tone and a run with a small
+# differential tone of the same frequency, all with the input at common mode.
+# The record and the 1 ns cap were checked with trtol=1, so the decks keep it
+# over the configuration's trtol=2 (doc/accuracy.rst).
+namespace eval characterise {
+    variable supply_tone 0.05
+    variable supply_frequency 16e3
+    variable drive 2k
+    variable drive_ramp 1e-9
+}
+
+# Deck text shared by the closed loop and the forced runs
+proc characterise::forced_circuit {title v vb} {
+    global env
+    variable root
+    variable supply_frequency
+    set text [head $title ".option trtol=1"]
+    append text ".param vdd=$env(SIGNOFF_VDD)
+.param amplitude=0 level=0 fin=$supply_frequency phase=0 tclk=100n supply_tone=0
+.include $root/benches/fixture.inc
+vdd vdd 0 sin({vdd} {supply_tone} {fin} {tclk})
+
+[int1_loop $v $vb]"
+}
+
+# Return the PWL points of a driver that repeats a logic waveform, high at
+# the supply of the run and low at ground. The drivers stand in for the
+# comparator's SR latch with 1 ns edges at the instants where the closed loop
+# crossed VDD/2.
+proc characterise::driver_pwl {time values stop} {
+    global env
+    variable drive_ramp
+    variable period
+    variable start
+    set ramp $drive_ramp
+    set threshold [expr {$env(SIGNOFF_VDD) / 2.0}]
+
+    # Find the crossings of VDD/2
+    set high [expr {[lindex $values 0] >= $threshold}]
+    set state $high
+    set edges {}
+    foreach crossing [jolcif::meas::crossings $time $values $threshold] {
+        if {[llength $edges] && $crossing - [lindex $edges end 0] < 2 * $ramp} {
+            error "V crossed VDD/2 twice within [expr {2 * $ramp}] s near $crossing s"
+        }
+        set state [expr {!$state}]
+        lappend edges [list $crossing $state]
+    }
+
+    # Follow the run's supply at every half cycle between the edges. The
+    # corners fall on the ends of phase 2, so that the solver steps onto the
+    # instants where I1 is read, where it is still settling.
+    set points [list [list 0.0 [DriverLevel $high 0.0]]]
+    set grid [expr {$start - 1e-9}]
+    set level $high
+    foreach edge [concat $edges [list [list [expr {$stop + 2 * $ramp}] $state]]] {
+        lassign $edge crossing next
+        while {$grid < min($crossing - $ramp, $stop)} {
+            lappend points [list $grid [DriverLevel $level $grid]]
+            set grid [expr {$grid + $period / 2}]
+        }
+        if {$crossing > $stop} break
+        set before [expr {$crossing - $ramp / 2}]
+        set after [expr {$crossing + $ramp / 2}]
+        lappend points [list $before [DriverLevel $level $before]] [list $after [DriverLevel $next $after]]
+        set level $next
+        while {$grid < $after + $ramp} {
+            set grid [expr {$grid + $period / 2}]
+        }
+    }
+    lappend points [list [expr {$stop + $ramp}] [DriverLevel $level [expr {$stop + $ramp}]]]
+    join [lmap point $points {format "%.6e %s" {*}$point}] "\n+ "
+}
+
+proc characterise::DriverLevel {high instant} {
+    if {!$high} {
+        return 0
+    }
+    if {$instant <= 100e-9} {
+        return {{vdd}}
+    }
+    format {{vdd + supply_tone*sin(6.283185307179586*fin*(%.6e - tclk))}} $instant
+}
+
+# Write the closed loop of a forced-decision record as NAME_loop.sp
+proc characterise::forced_loop_deck {name settle count cap} {
+    global env
+    variable start
+    variable period
+    set stop [expr {$start + ($settle + $count) * $period + 5e-9}]
+    set chan [open [file join $env(SIGNOFF_DIR) ${name}_loop.sp] w]
+    puts $chan [forced_circuit "JOLCIF supply coupling: closed loop" v vb]
+    puts $chan ".control
+set num_threads=1
+save v(i1p) v(i1n) v(v) v(vb) v(dout)
+tran 10n $stop 0 $cap
+write ${name}_loop.raw v(i1p) v(i1n) v(v) v(vb) v(dout)
+.endc
+.end"
+    close $chan
+}
+
+# After NAME_loop.sp has run, force its decisions in NAME_forced.sp, and
+# return the rejection with its parts, the forced quiet run's departure from
+# the closed loop and the first integrator's offset in FS
+proc characterise::forced_supply {name settle count cap input_tone} {
+    global env
+    variable start
+    variable period
+    variable fullscale
+    variable rate
+    variable supply_tone
+    variable supply_frequency
+    variable drive
+    set folder $env(SIGNOFF_DIR)
+    set stop [expr {$start + ($settle + $count) * $period + 5e-9}]
+    set instants [phase_ends $settle [expr {$settle + $count}]]
+    set threshold [expr {$env(SIGNOFF_VDD) / 2.0}]
+    set loop_raw [file join $folder ${name}_loop.raw]
+    set loop [jolcif::meas::integrator_record $loop_raw $instants $threshold]
+
+    # force its decisions on the DAC, quiet, with the supply tone and with the
+    # differential tone
+    set vectors [jolcif::meas::raw_vectors $loop_raw]
+    set time [dict get $vectors time]
+    set chan [open [file join $folder ${name}_forced.sp] w]
+    puts $chan [forced_circuit "JOLCIF supply coupling: forced decisions" v_latch vb_latch]
+    puts $chan "* DAC drivers
+vforcev v_source 0 pwl([driver_pwl $time [dict get $vectors v(v)] $stop])
+rforcev v_source v $drive
+vforcevb vb_source 0 pwl([driver_pwl $time [dict get $vectors v(vb)] $stop])
+rforcevb vb_source vb $drive
+
+.control
+set num_threads=1
+save v(i1p) v(i1n) v(v)
+tran 10n $stop 0 $cap
+write ${name}_quiet.raw v(i1p) v(i1n) v(v)
+
+alterparam supply_tone = $supply_tone
+reset
+save v(i1p) v(i1n) v(v)
+tran 10n $stop 0 $cap
+write ${name}_supply.raw v(i1p) v(i1n) v(v)
+
+alterparam supply_tone = 0
+alterparam amplitude = $input_tone
+reset
+save v(i1p) v(i1n) v(v)
+tran 10n $stop 0 $cap
+write ${name}_input.raw v(i1p) v(i1n) v(v)
+.endc
+.end"
+    close $chan
+    run_all ${name}_forced
+    foreach run {quiet supply input} {
+        set forced($run) [jolcif::meas::integrator_record [file join $folder ${name}_$run.raw] \
+            $instants $threshold]
+    }
+
+    # The forced quiet run must repeat the closed loop, which shows that both
+    # decks drew the same mismatch and that the drivers act as the latch did.
+    if {[dict get $loop decisions] ne [dict get $forced(quiet) decisions]} {
+        error "the forced quiet run's decisions differ from the closed loop's"
+    }
+    set departure 0.0
+    foreach a [dict get $loop integrator] b [dict get $forced(quiet) integrator] {
+        set departure [expr {max($departure, abs($a - $b))}]
+    }
+    if {$departure > 1e-3} {
+        error "the forced quiet run departs from the closed loop by [format %.3g $departure] V"
+    }
+
+    set result [jolcif::meas::supply_rejection $forced(quiet) $forced(supply) $forced(input) \
+        $supply_tone $input_tone $fullscale $supply_frequency $rate]
+    # The offset fit reads DOUT a cycle after each sample, so it stops a
+    # cycle short of the record.
+    set offset [supply_fit $loop_raw $settle [expr {$count - 1}] {}]
+    dict set result departure $departure
+    dict set result offset_fs [dict get $offset offset_fs]
+    return $result
+}
+
 # Ends of the phases 2 of cycles first to last, 1 ns before each cycle ends
 proc characterise::phase_ends {first last} {
     variable period
@@ -112,23 +297,6 @@ proc characterise::supply_fit {path settle count frequencies} {
     set bits [jolcif::meas::sample_bitstream $time [dict get $vectors v(dout)] \
         [lmap t $instants {expr {$t + $period}}] [expr {$env(SIGNOFF_VDD) / 2.0}]]
     jolcif::meas::tone_fit $integrator $bits $fullscale $frequencies $rate
-}
-
-# Rejection in dB, differential gain and the first integrator's offset in FS
-# from the two runs of a supply deck
-proc characterise::supply {name settle count supply_frequency input_frequency tone} {
-    global env
-    variable fullscale
-    set frequencies [list $supply_frequency $input_frequency]
-    set with [supply_fit [file join $env(SIGNOFF_DIR) ${name}_tone.raw] $settle $count $frequencies]
-    set without [supply_fit [file join $env(SIGNOFF_DIR) ${name}_quiet.raw] $settle $count $frequencies]
-    set supply_gain [expr {$fullscale * [jolcif::meas::added_tones $with $without $supply_frequency] / $tone}]
-    set input_gain [expr {$fullscale * [jolcif::meas::added_tones $with $without $input_frequency] / $tone}]
-    if {$supply_gain <= 0.0 || $input_gain <= 0.0} {
-        error "supply run found no tone"
-    }
-    dict create supply_rejection_db [expr {20.0 * log10($input_gain / $supply_gain)}] \
-        supply_input_gain $input_gain offset_fs [dict get $without offset_fs]
 }
 
 # The loop benches' fixture with the first integrator left to the run's netlist

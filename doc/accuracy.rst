@@ -264,6 +264,116 @@ the bench's figure lies below it. The runs took 536.6 s (12 + 96, typ),
 228.0 s for the bench at the three corners, with the CI run and up to four
 other simulations on the machine.
 
+Windows of a settled record at slow_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To tell settling from the length of the record, the bench ran by hand at
+slow_cold with 12 + 96 and 60 + 96 cycles (``tclsh benches/supply.tcl 12 96
+1n`` and ``60 96 1n`` on the header and netlist of ``signoff sim
+signoff/jolcif.toml supply --corner slow_cold`` at e4f968b). They read 60.00
+and 60.53 dB, so a later start moves a 96-cycle record by 0.5 dB only. Their
+forced runs make the same decisions, and windows of them were refitted with
+the bench's fit:
+
+.. list-table:: Windows of the 60 + 96 record at slow_cold (dB)
+   :header-rows: 1
+
+   * - Window (cycles)
+     - Rejection
+   * - 24 cycles from cycle 60, 68 or 76
+     - 61.88 to 62.18
+   * - 24 cycles from cycle 84, 92 or 100
+     - 41.39 to 50.52
+   * - 24 cycles from cycle 108 to 132
+     - 51.47 to 58.72
+   * - 48 cycles from cycle 60 to 108
+     - 53.44 to 60.34
+   * - 96 cycles from cycle 60
+     - 60.53
+
+Short windows of a settled record scatter by 20 dB, so the spread is not
+start-up settling. At slow_cold the DAC part of the supply's steps (the
+part that follows V) is about 1.5 mV a step, sixty times the plain part that
+the figure comes from. In the idle pattern the two are told apart by the
+alternation of V. Where V repeats (cycle 106 of these runs), the step moved
+by about 0.8 mV less than the DAC part predicts, because that part follows
+the transition of V rather than its state. With the steps where V repeats
+left out of the fit, the windows from cycle 84 to 100 read 60.78 to 61.36 dB,
+but the windows from cycle 108 on still read 51.5 to 59.0 dB and those of
+the 12 + 96 record from cycle 12 to 44 read 50.9 to 54.0 dB. Adding the
+second harmonic of the tone, or a drift, to the DAC part moved no window by
+more than 3 dB. The figure of a 24-cycle record therefore depends on where
+the window falls in the tone's period at slow_cold, and a record of about
+one period (125 cycles), which would cost about three times the present
+bench, is what the 0.5 dB check would need. The bench's record holds no
+repeat of V at the three corners and in the eight samples (the closed-loop
+runs of the bench at e4f968b), so leaving repeats out would not change its
+figures. Its record and fit stay as they are, and ``supply_record_check``
+stays in ``signoff/pending``.
+
+The configuration's setting on the supply bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The supply bench is the dearest bench in CI after the records that the
+specification fixes, so its decks were run with the configuration's own
+``trtol=2`` at three caps. The bench itself (``trtol=1``, 1 ns) ran as
+``signoff sim signoff/jolcif.toml supply --corner CORNER`` at e4f968b, with
+eight samples at typ. The other columns are copies of the bench with only
+the ``trtol`` of its decks changed, run by hand as
+``tclsh benches/supply.tcl 20 24 CAP`` on the header and netlist of those
+runs. Samples 4 and 8 are the two lowest of the bench at typ.
+
+.. list-table:: Supply rejection against the integration setting, 20 + 24 cycles (dB)
+   :header-rows: 1
+
+   * - Run
+     - trtol=1, 1 ns (the bench)
+     - trtol=2, 5 ns
+     - trtol=2, 1.667 ns
+     - trtol=2, 0.556 ns
+   * - typ
+     - 70.28
+     - 69.27
+     - 69.56
+     - 69.03
+   * - slow_cold
+     - 52.48
+     -
+     - 52.23
+     - 52.43
+   * - fast_hot
+     - 65.42
+     -
+     - 66.01
+     - 65.63
+   * - typ, sample 4
+     - 69.67
+     - 71.73
+     - 69.83
+     - 69.54
+   * - typ, sample 8
+     - 69.94
+     - 68.16
+     - 68.85
+     - 71.36
+   * - CPU of one run
+     - 333 to 378 s
+     - 194 to 211 s
+     - 227 to 237 s
+     - 329 to 341 s
+
+Each column's runs shared the 8-core machine with six to eight other
+simulations, so the CPU figures compare only roughly. Neither cheaper
+setting passes the cap check. The 5 ns cap moves by up to 2.7 dB against
+1.667 ns (sample 8 and sample 4), and 1.667 ns moves by 2.51 dB against
+0.556 ns in sample 8 and by 0.53 dB at typ. At slow_cold, where the figure
+is closest to its 50 dB row, every setting reads within 0.25 dB. Near
+70 dB the supply's share is about 3 uV a step, and the runs scatter by
+1 to 2.5 dB whatever their cap, because each run takes its own time steps
+and their errors do not cancel in the difference. The bench therefore keeps
+``trtol=1`` and its 1 ns cap, which cost about 1.5 times the 1.667 ns
+setting.
+
 Against the closed-loop bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -811,3 +921,69 @@ At the cpu bench's 1.55 s per cycle alone on this machine and 0.9 of it, they
 take about 25 CPU minutes for the sine, 24 for the swing and 31 for the
 level, 80 minutes in all against about 90 before. A machine 2.85 times
 slower takes 2.85 times as long.
+
+Settings tried after the adopted one
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two more settings were judged as above, because a ten-cycle copy of the cpu
+deck took 17% fewer Newton iterations with ``reltol=2e-3`` and 22% fewer
+with ``method=trap`` than the adopted setting (``abstol=1e-11`` and
+``vntol=1e-5`` moved them by under 2%, ``maxord=1`` tripled them, and
+``itl4`` changed nothing, so no point is rejected for want of
+convergence). The swing decks were written from the cpu deck of ``signoff
+sim records/jolcif.toml cpu --corner typ`` at e4f968b with the swing's
+stimulus, record and saved nodes, and the corners' headers of the supply
+bench. The reference is ``method=gear trtol=1 klu`` at a 3.333 ns cap, now
+with the fixture breakpoints. All eight runs shared the 8-core machine with
+six to ten other simulations, so only their counts are compared. The latch
+bench ran as ``signoff sim`` on copies of the configuration with the
+options line changed.
+
+.. list-table:: Swing record at typ against the reference, and the latch bench
+   :header-rows: 1
+
+   * - Setting
+     - Points (rejected)
+     - Newton iterations
+     - First changed DOUT
+     - Largest i1 difference before it
+     - V outside the window, three corners
+     - Wrong latch decisions, typ, slow_cold, fast_hot
+   * - reference: gear trtol=1, 3.333 ns
+     - 282,965 (60,813)
+     - 934,088
+     -
+     -
+     - 0 at typ
+     -
+   * - adopted: gear trtol=2, 5 ns
+     - 220,093 (46,372)
+     - 766,866
+     - none
+     - 0.294 mV
+     - 0, 0, 0
+     - 0, 0, 0
+   * - the same with reltol=2e-3
+     - 180,993 (33,382)
+     - 639,820
+     - edge 80 (4 of 351 changed)
+     - 0.198 mV
+     - 0, 0, 0
+     - 0, 15, 10
+   * - trap trtol=2, 5 ns
+     - 171,481 (30,639)
+     - 609,914
+     - none
+     - 0.262 mV
+     - 0, 0, 0
+     - 0, 15, 0
+
+Both cheaper settings make wrong latch decisions at slow_cold, and
+``reltol=2e-3`` also parts from the reference earlier than the adopted
+setting, so the adopted setting stays. Trapezoidal integration kept every
+decision of the swing record and would have cut the iterations of a cycle by
+a fifth, but its steps across the StrongARM's regeneration decide 15 of the
+latch bench's small inputs wrongly at slow_cold, where trapezoidal steps
+across the p2d edge had flipped the latched comparator before the fixture
+had its breakpoints. The adopted setting's figures at the other corners and
+on the latch bench are those of the sections above.

@@ -384,14 +384,17 @@ Not verified, and known limits
   Every row still passes on that extraction.
 - The mismatch run covers the supply row at typ (8 seeded samples). No other
   row is run over mismatch.
-- The model's supply coupling comes from a record of 8 + 32 cycles that
-  does not agree with the supply bench within 1 dB at any corner
-  (``signoff/pending``, model_supply_record). The model's
-  supply_spur_stretch run uses that coupling (``doc/model.rst``).
+- The model takes its supply coupling from the supply bench's own
+  forced-decision record, so the two read the same rejection at each
+  corner. The model's supply_spur_stretch run uses that coupling at 1 kHz
+  (``doc/model.rst``).
 - The supply bench's 20 + 24-cycle record reads within 0.5 dB of a four
-  times longer record only at fast_hot. At slow_cold the longer record reads
-  higher and at typ lower, by a few dB at most (``doc/accuracy.rst``, The
-  supply bench record). The slow_cold figure is the row's smallest margin.
+  times longer record only at fast_hot. At slow_cold 24-cycle windows of a
+  settled record read 41 to 62 dB, and 51 to 62 dB with the steps where V
+  repeats left out, as the window moves along the tone, and 96-cycle
+  records read 60.0 and 60.5 dB against the bench's 52.48 dB
+  (``doc/accuracy.rst``, The supply bench record). The slow_cold figure is
+  the row's smallest margin.
 - No integration setting holds the first-integrator samples within 0.1 mV
   of a run with a three times smaller cap over a whole swing record. The
   adopted setting keeps every decision of that reference

@@ -346,3 +346,27 @@ none before. Breakpoints every 0.1 ns up to 2 ns read 0 on a copy of the
 fast_hot deck, as did ``trtol=2``. The benches now run with ``trtol=2`` and
 the 2 ns breakpoints, which read 0 wrong decisions at all three corners
 (``doc/accuracy.rst``, The latch bench).
+
+Supply record read as settling
+------------------------------
+
+The supply bench's record check at slow_cold was put down to a node that
+was still settling from the tone's start. A run that started its 96-cycle
+record at cycle 60 instead of 12 moved by only 0.5 dB (60.53 against
+60.00 dB), while 24-cycle windows of that settled record read 41.4 to
+62.2 dB. The cause is the record's length, not settling. The supply's DAC
+part is about sixty times its plain part at slow_cold, a repeat of V passes
+an error of about 0.8 mV from one to the other, and a window of a fifth of
+the tone's period reads a different figure wherever it falls. The record
+check stays open (``doc/accuracy.rst``, Windows of a settled record at
+slow_cold).
+
+Offset fit past the end of the record
+-------------------------------------
+
+When the model bench took over the supply bench's forced-decision record,
+its offset fit failed at every corner with "instant 2.2599e-05 lies outside
+the record". The fit reads DOUT one cycle after each integrator sample, and
+the closed loop stops 5 ns after the last sample. The fit now stops a cycle
+short of the record, on 23 steps of the 24, and the deck is unchanged, so the
+supply bench still writes the decks that it wrote before.
