@@ -177,17 +177,17 @@ proc characterise::forced_loop_deck {name settle count cap} {
     puts $chan [forced_circuit "JOLCIF supply coupling: closed loop" v vb]
     puts $chan ".control
 set num_threads=1
-save v(i1p) v(i1n) v(v) v(vb) v(dout)
+save v(i1p) v(i1n) v(v) v(vb)
 tran 10n $stop 0 $cap
-write ${name}_loop.raw v(i1p) v(i1n) v(v) v(vb) v(dout)
+write ${name}_loop.raw v(i1p) v(i1n) v(v) v(vb)
 .endc
 .end"
     close $chan
 }
 
 # After NAME_loop.sp has run, force its decisions in NAME_forced.sp, and
-# return the rejection with its parts, the forced quiet run's departure from
-# the closed loop and the first integrator's offset in FS
+# return the rejection with its parts and the forced quiet run's departure
+# from the closed loop
 proc characterise::forced_supply {name settle count cap input_tone} {
     global env
     variable start
@@ -258,11 +258,7 @@ write ${name}_input.raw v(i1p) v(i1n) v(v)
 
     set result [jolcif::meas::supply_rejection $forced(quiet) $forced(supply) $forced(input) \
         $supply_tone $input_tone $fullscale $supply_frequency $rate]
-    # The offset fit reads DOUT a cycle after each sample, so it stops a
-    # cycle short of the record.
-    set offset [supply_fit $loop_raw $settle [expr {$count - 1}] {}]
     dict set result departure $departure
-    dict set result offset_fs [dict get $offset offset_fs]
     return $result
 }
 
@@ -297,6 +293,23 @@ proc characterise::supply_fit {path settle count frequencies} {
     set bits [jolcif::meas::sample_bitstream $time [dict get $vectors v(dout)] \
         [lmap t $instants {expr {$t + $period}}] [expr {$env(SIGNOFF_VDD) / 2.0}]]
     jolcif::meas::tone_fit $integrator $bits $fullscale $frequencies $rate
+}
+
+# Rejection in dB, differential gain and the first integrator's offset in FS
+# from the two runs of a supply deck
+proc characterise::supply {name settle count supply_frequency input_frequency tone} {
+    global env
+    variable fullscale
+    set frequencies [list $supply_frequency $input_frequency]
+    set with [supply_fit [file join $env(SIGNOFF_DIR) ${name}_tone.raw] $settle $count $frequencies]
+    set without [supply_fit [file join $env(SIGNOFF_DIR) ${name}_quiet.raw] $settle $count $frequencies]
+    set supply_gain [expr {$fullscale * [jolcif::meas::added_tones $with $without $supply_frequency] / $tone}]
+    set input_gain [expr {$fullscale * [jolcif::meas::added_tones $with $without $input_frequency] / $tone}]
+    if {$supply_gain <= 0.0 || $input_gain <= 0.0} {
+        error "supply run found no tone"
+    }
+    dict create supply_rejection_db [expr {20.0 * log10($input_gain / $supply_gain)}] \
+        supply_input_gain $input_gain offset_fs [dict get $without offset_fs]
 }
 
 # The loop benches' fixture with the first integrator left to the run's netlist

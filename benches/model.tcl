@@ -6,9 +6,13 @@ set settle 512
 set count 8192
 set bin 19
 
-# Supply record: the supply bench's forced decisions on its own record
-set supply_settle 20
-set supply_count 24
+# Supply record: 8 + 32 cycles with the supply tone at 125 kHz and the
+# differential tone at 187.5 kHz in the same run, against a quiet run. See
+# doc/model.rst for how it compares with the supply bench.
+set supply_settle 8
+set supply_count 32
+set supply_frequency [expr {2 * 2e6 / $supply_count}]
+set input_frequency [expr {3 * 2e6 / $supply_count}]
 
 if {[catch {
 
@@ -16,8 +20,8 @@ if {[catch {
     lassign [characterise::int1_network] int1_elements int1_network
     characterise::loop_deck loop $int1_network
     characterise::step_deck step 7
-    characterise::forced_loop_deck supply $supply_settle $supply_count 1n
-    set logs [characterise::run_all {loop step supply_loop}]
+    characterise::supply_deck supply $supply_settle $supply_count $supply_frequency $input_frequency 0.05
+    set logs [characterise::run_all {loop step supply}]
     set loop_log [dict get $logs loop]
     if {![regexp {Using SPARSE 1\.3} $loop_log]} {
         error "the .noise deck did not run on the sparse solver (see [file join $folder loop.log])"
@@ -35,10 +39,8 @@ if {[catch {
         [characterise::swings [file join $folder step.raw] 7]]
 
     # supply coupling and offset
-    set supply [characterise::forced_supply supply $supply_settle $supply_count 1n 0.005]
-    dict set params supply_rejection_db [dict get $supply rejection_db]
-    dict set params supply_input_gain [dict get $supply input_gain]
-    dict set params offset_fs [dict get $supply offset_fs]
+    set params [dict merge $params [characterise::supply supply $supply_settle $supply_count \
+        $supply_frequency $input_frequency 0.05]]
 
     # Refer the noise of phase 2 by source: the switches and DAC resistor of
     # sc1 in series with Cs through a1, every other device through the

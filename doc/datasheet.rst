@@ -384,10 +384,11 @@ Not verified, and known limits
   Every row still passes on that extraction.
 - The mismatch run covers the supply row at typ (8 seeded samples). No other
   row is run over mismatch.
-- The model takes its supply coupling from the supply bench's own
-  forced-decision record, so the two read the same rejection at each
-  corner. The model's supply_spur_stretch run uses that coupling at 1 kHz
-  (``doc/model.rst``).
+- The model's supply coupling comes from a record of 8 + 32 cycles that
+  does not agree with the supply bench within 1 dB at any corner
+  (``signoff/pending``, model_supply_record). The supply bench's own record
+  agrees exactly but doubles the model bench's CPU. The model's
+  supply_spur_stretch run uses the 8 + 32 coupling (``doc/model.rst``).
 - The supply bench's 20 + 24-cycle record reads within 0.5 dB of a four
   times longer record only at fast_hot. At slow_cold 24-cycle windows of a
   settled record read 41 to 62 dB, and 51 to 62 dB with the steps where V

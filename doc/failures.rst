@@ -360,13 +360,3 @@ an error of about 0.8 mV from one to the other, and a window of a fifth of
 the tone's period reads a different figure wherever it falls. The record
 check stays open (``doc/accuracy.rst``, Windows of a settled record at
 slow_cold).
-
-Offset fit past the end of the record
--------------------------------------
-
-When the model bench took over the supply bench's forced-decision record,
-its offset fit failed at every corner with "instant 2.2599e-05 lies outside
-the record". The fit reads DOUT one cycle after each integrator sample, and
-the closed loop stops 5 ns after the last sample. The fit now stops a cycle
-short of the record, on 23 steps of the 24, and the deck is unchanged, so the
-supply bench still writes the decks that it wrote before.

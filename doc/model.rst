@@ -258,65 +258,16 @@ port.
 Supply record
 -------------
 
-The model bench takes its supply coupling from the supply bench's own method
-and record (``characterise::forced_supply`` in ``benches/characterise.tcl``).
-A closed loop of the first integrator with a quiet supply runs for 20 + 24
-cycles beside the bench's loop and step decks, and one ngspice process then
-forces its decisions on the DAC in a quiet run, a run with the 50 mV 16 kHz
-supply tone and a run with a 5 mV 16 kHz differential tone, at a 1 ns cap
-and ``trtol=1``. The model's ``supply_rejection_db`` is the rejection of
-those runs, and its ``offset_fs`` is fitted on the closed loop's first 23
-steps. Both benches write the same decks from the same header and netlist,
-so they read the same figure. ``signoff sim signoff/jolcif.toml model
---corner CORNER`` and ``signoff sim signoff/jolcif.toml supply --corner
-CORNER`` on the same tree read:
+The supply bench needs 3 runs of 20 + 250 cycles at a 1 ns step cap, far over
+the model bench's budget. The model bench uses 2 runs of 8 + 32 cycles. The
+first carries the 50 mV supply tone at 125 kHz and a 50 mV differential tone
+at 187.5 kHz, the second is quiet. Both tones are fitted at once, and the
+quiet run's fit is subtracted. The decisions of the two runs were identical
+in the runs checked, so the difference is the tones alone. The table gives
+the supply bench's figures (default solver, CI) against this record, run by
+``signoff sim signoff/jolcif.toml model --corner CORNER`` with KLU.
 
-.. list-table:: Supply rejection, supply bench against the model bench
-   :header-rows: 1
-
-   * - Corner
-     - Supply bench
-     - Model bench
-     - Model SNDR
-     - Model supply spur
-   * - typ
-     - 70.28 dB
-     - 70.28 dB
-     - 68.29 dB
-     - -93.97 dBFS
-   * - slow_cold
-     - 52.48 dB
-     - 52.48 dB
-     - 62.11 dB
-     - -84.87 dBFS
-   * - fast_hot
-     - 65.42 dB
-     - 65.42 dB
-     - 66.04 dB
-     - -92.10 dBFS
-
-The supply bench's figures at slow_cold and fast_hot are those of the
-two-core clean-clone CI of 61f8b4c, whose decks these runs repeat. Against
-that CI's model bench (67.98, 62.50 and 67.50 dB of SNDR, -94.55, -90.60 and
--93.21 dBFS of spur) the SNDR moved by +0.31, -0.39 and -1.46 dB with the
-new offset and supply coupling, less than the 4.2 dB that the ideal loop
-spans over start phases (Results, below), and the spur at
-slow_cold rose by 5.7 dB with the lower rejection. The forced stage runs
-after the closed loop, so the bench takes about 2.5 minutes more wall time
-per corner than with its former record.
-
-Records tried before
-~~~~~~~~~~~~~~~~~~~~
-
-Until the forced-decision method was taken over, the model bench used 2
-runs of 8 + 32 cycles. The first carried the 50 mV supply tone at 125 kHz
-and a 50 mV differential tone at 187.5 kHz, the second was quiet. Both tones
-were fitted at once, and the quiet run's fit was subtracted. The table gives
-the closed-loop supply bench's figures (default solver, CI) against this
-record, run by ``signoff sim signoff/jolcif.toml model --corner CORNER``
-with KLU.
-
-.. list-table:: Supply rejection, closed-loop supply bench against the 8 + 32 record
+.. list-table:: Supply rejection, supply bench against the model bench's record
    :header-rows: 1
 
    * - Corner
@@ -336,9 +287,27 @@ with KLU.
      - 70.58 dB
      - +3.46 dB
 
-Against the forced-decision supply bench (70.28, 52.48 and 65.42 dB) the
-8 + 32 record read 71.59, 59.65 and 69.95 dB in the two-core clean-clone CI
-of 61f8b4c, and missed the 1 dB agreement at every corner.
+The supply bench itself now forces the decisions of a closed-loop quiet run
+on the DAC (``doc/accuracy.rst``, The supply bench record), and its figures
+moved to about 70.3, 52.5 and 65.4 dB. Against them the 8 + 32 record, which
+read 71.59 dB at typ in ``signoff sim signoff/jolcif.toml model --corner typ``
+on the same tree, misses the 1 dB agreement at every corner.
+
+The forced-decision method was tried in this bench on the supply bench's
+own record, through the procedure that the supply bench uses
+(``characterise::forced_supply`` in ``benches/characterise.tcl``): the
+closed loop of 20 + 24 cycles beside the loop and step decks, then the three
+forced runs. It read exactly the supply bench's figures, 70.28, 52.48 and
+65.42 dB at typ, slow_cold and fast_hot, and the model then read 68.29,
+62.11 and 66.04 dB of SNDR and -93.97, -84.87 and -92.10 dBFS of supply
+spur (``signoff sim signoff/jolcif.toml model --corner CORNER`` on a
+working copy of e4f968b with the change). Run side by side at typ on an
+otherwise quiet machine, the bench took 395.1 s of CPU and 5.0 minutes of
+wall time against 239.7 s and 2.5 minutes with the 8 + 32 record, because
+the forced runs wait for the closed loop. The model bench runs at three
+corners and again in its planted fault, so the change would add about 15
+CPU minutes to CI, which two cores cannot spare (``signoff/pending``,
+ci_two_cores). The bench keeps the 8 + 32 record.
 
 The record does not agree within 1 dB at fast_hot, and no other record run
 so far agreed at every corner. The other records were run on copies of the
@@ -500,9 +469,8 @@ window. Only a record as long as the supply bench's, three runs of 271
 cycles at once, can be expected to agree there within 1 dB. The supply bench
 runs them one after another, and took 25 minutes at typ under CI's load.
 Scaled from the 137-cycle runs above, three such runs at once would take
-about 7 to 9 minutes, beyond the model bench's 6 minutes per corner. The
-forced-decision record of the supply bench replaced all of these (Supply
-record, above).
+about 7 to 9 minutes, beyond the model bench's 6 minutes per corner. The row
+model_supply_record stays in ``signoff/pending``.
 
 Results
 -------

@@ -102,9 +102,10 @@ The records that the specification fixes (sine, swing and level) alone take
 80 minutes here, 228 scaled, so two cores cannot run them within 110 scaled
 minutes at any integration setting that passed its checks
 (`doc/accuracy.rst`). `signoff/pending` lists this with the other open items:
-the supply bench's record check and the 0.1 mV integration reference. The
-model bench now takes its supply coupling from the supply bench's own
-record, and reads the same rejection (`doc/model.rst`).
+the model bench's supply record, which misses the 1 dB agreement with the
+supply bench at every corner (71.59, 59.65 and 69.95 dB against 70.28,
+52.48 and 65.42 dB in this run), the supply bench's record check, and the
+0.1 mV integration reference.
 
 The corner crossings outside CI are in `doc/crossings.rst`, with the run
 that made each figure. The one-page datasheet is `doc/datasheet.rst`.
@@ -219,7 +220,7 @@ sky130_fd_sc_hd__dfxtp_1 flip-flop.
 | sine | jolcif | 64 + 1024 cycles, -3 dBFS on bin 2 (3.9 kHz) | sndr_db, amplitude_fs |
 | swing | jolcif | 50 + 300 cycles, -3 dBFS at 4.4 kHz, input peak at cycle 200 | waveform_peak_fs (whole waveform), settled_peak_fs (ends of p1 and p2d), i2_peak_fs, fit_gain |
 | level | jolcif, then the blocks that the mean depends on and the model | 50 + 400 cycles, DC input at half scale | mean, model_error |
-| model | the blocks, then the model in Icarus | loop AC and settle, a step run, the supply bench's forced-decision record, .noise split by device and a phase-1 .noise run; then 512 + 8192 model cycles, -3 dBFS on bin 19 | every parameter taken, sndr_db, supply_spur_dbfs, cpu_s |
+| model | the blocks, then the model in Icarus | loop AC and settle, a step run, a short supply record, .noise split by device and a phase-1 .noise run; then 512 + 8192 model cycles, -3 dBFS on bin 19 | every parameter taken, sndr_db, supply_spur_dbfs, cpu_s |
 | decimator | sinc3 around the model, in Icarus | 8704 model cycles, then 320 ones and 320 zeros; reset test | mismatches, unknown_bits |
 | flow | sinc3 through the stock OpenROAD flow on sky130hd | routed, timed at the slow and fast corners with a 5% derate | violations, slack_slow_ns, slack_fast_ns |
 | supply | int1, clkgen and bias, the comparator on I1 | a closed-loop quiet run of 20 + 24 cycles, then its decisions forced on the DAC in a quiet run, a run with a 50 mV 16 kHz supply tone and a run with a 5 mV 16 kHz differential tone; 1 ns step cap, `trtol=1` | rejection_db, input_gain, supply_gain, supply_dac_gain, forced_departure_mv, cpu_s |
@@ -286,9 +287,8 @@ configuration read 1.650 s and the present one 1.495 s per cycle
 
 Each bench's `minutes` holds on the slowest machine with eight simulations
 sharing it, about 4.5 times the CPU that a run takes alone here: 130 minutes
-for the sine, 50 for the swing, 60 for the level, 30 for the supply and 40
-for the model bench, which runs its block decks three at a time and then
-the forced-decision supply runs.
+for the sine, 50 for the swing, 60 for the level, 30 for the supply and 20
+for the model bench, which runs its block decks three at a time.
 
 ## Documents
 
