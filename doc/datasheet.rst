@@ -82,8 +82,8 @@ Specification
 -------------
 
 Every figure comes from the ``signoff run signoff/jolcif.toml`` of
-``.ci/run`` in a clean clone of commit 61f8b4c (2026-12-25), run on two
-cores. "Transistors"
+``.ci/run`` in a clean clone of commit b935347 (2026-12-25), run on two
+cores, whose figures equal those of the same run at 61f8b4c. "Transistors"
 means int1 from its extracted layout and every other block from its
 schematic with estimated wire loads. Model rows use block parameters that
 the model bench simulates at the same corner. An empty cell is a corner that

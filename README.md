@@ -30,8 +30,9 @@ parameters the model bench simulates at each corner. Every figure below
 comes from one run:
 
 - CI: the `signoff run signoff/jolcif.toml` of `.ci/run` in a clean clone of
-  commit 61f8b4c (2026-12-25, from 01:45), run under `taskset -c 0,1`, with
-  the KLU solver, `trtol=2` and the fixture's breakpoints.
+  commit b935347 (2026-12-25, from 04:50), run under `taskset -c 0,1`, with
+  the KLU solver, `trtol=2` and the fixture's breakpoints. Every figure
+  equals that of the same run at commit 61f8b4c.
 
 | Row | Limit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -77,35 +78,43 @@ bench's record at typ the model reads 63.6 to 74.1 dB over 20 noise seeds
 read 69.62 dB with the default solver (CI of bd86ce5), 67.45 dB with KLU
 (CI of 9b38a82) and 68.85 dB with the present integration setting.
 
-The clean-clone CI of commit 61f8b4c ran with an empty HOME under `taskset
--c 0,1`, as two cores would. It exited 0 after 82 min 19 s of wall time,
-with 162.6 CPU minutes of user time (the shell's `time` around `.ci/run`).
+The clean-clone CI of commit b935347 ran with an empty HOME under `taskset
+-c 0,1`, as two cores would. It exited 0 after 114 min 51 s of wall time,
+with 224.7 CPU minutes of user time (the shell's `time` around `.ci/run`).
 tests/all.tcl passed 141 of 141, int1.toml read SIGNOFF PASS, and
-jolcif.toml SIGNOFF PASS with 21 of 21 rows met in 4432 s and all three of
-its planted faults caught in 440 s. Scaled by 2.85 to the slowest machine
-seen, that is about 235 minutes of wall time, against the 110 minutes that a
-two-core CI must fit. The runs took, in minutes of wall time with two
-simulations sharing the two cores (close to their CPU):
+jolcif.toml SIGNOFF PASS with 21 of 21 rows met in 6278 s and all three of
+its planted faults caught in 522 s. The machine ran the `cpu` bench of
+f9d6898 at 2.08 s per cycle that day (median of four runs alone), against
+1.55 s the day before, when the same CI at 61f8b4c took 82 min 19 s and
+162.6 CPU minutes. Scaled by 4.41 / 2.08 = 2.12 to the slowest machine seen,
+the run takes about 243 minutes of wall time, against the 110 minutes that
+a two-core CI must fit. The runs took, in minutes of wall time with two
+simulations sharing the two cores (close to their CPU, except the level
+bench, whose offset loop runs beside its record), and in CPU minutes where
+the bench prints its own:
 
-| Bench | Runs | Minutes |
-|---|---|---|
-| sine | 1 | 24.4 |
-| swing | 3 | 24.5 |
-| level | 3 | 31.0 |
-| supply | 11 | 40.1 |
-| model | 3 | 10.9 |
-| flow | 1 | 4.3 |
-| latch | 3 | 3.6 |
-| power, startup, loop1, loop2 | 1, 3, 3, 3 | 8.7 |
+| Bench | Runs | Minutes | CPU minutes |
+|---|---|---|---|
+| sine | 1 | 34.0 | |
+| swing | 3 | 33.9 | |
+| level | 3 | 52.6 | |
+| supply | 11 | 59.1 | 58.2 |
+| model | 3 | 10.8 | 11.7 |
+| flow | 1 | 4.9 | |
+| latch | 3 | 3.8 | |
+| power, startup, loop1, loop2 | 1, 3, 3, 3 | 8.6 | |
 
 The records that the specification fixes (sine, swing and level) alone take
-80 minutes here, 228 scaled, so two cores cannot run them within 110 scaled
-minutes at any integration setting that passed its checks
-(`doc/accuracy.rst`). `signoff/pending` lists this with the other open items:
+about 120 minutes here, 255 scaled, so two cores cannot run them within 110
+scaled minutes at any integration setting that passed its checks
+(`doc/accuracy.rst`, where three attempts are recorded). `signoff/pending` lists this with the other open items:
 the model bench's supply record, which misses the 1 dB agreement with the
 supply bench at every corner (71.59, 59.65 and 69.95 dB against 70.28,
 52.48 and 65.42 dB in this run), the supply bench's record check, and the
-0.1 mV integration reference.
+0.1 mV integration reference. The model bench on the supply bench's own
+record agrees exactly but doubles its CPU (`doc/model.rst`), and the supply
+bench's record check fails at slow_cold because 24 cycles are too short a
+record there, not because anything still settles (`doc/accuracy.rst`).
 
 The corner crossings outside CI are in `doc/crossings.rst`, with the run
 that made each figure. The one-page datasheet is `doc/datasheet.rst`.
@@ -281,7 +290,10 @@ solver after the header: the model bench's `.noise` deck, because KLU stops a
 reports. With the extracted first integrator and the configuration of
 f9d6898 (`trtol=1`, 10 ns cap) it read 1.55 s per cycle alone on this
 machine (2026-12-24), against 4.41 s on the slowest machine of this kind
-seen, so times here are scaled by 2.85 for that machine. Side by side, that
+seen, so times of that day are scaled by 2.85 for that machine. The next
+day the same bench read 1.93, 2.20, 2.01 and 2.16 s alone on the same
+machine (median 2.08 s, scale 2.12), so its speed varies from day to day
+and every scaled time names its own reading. Side by side, that
 configuration read 1.650 s and the present one 1.495 s per cycle
 (`doc/accuracy.rst`).
 
