@@ -278,8 +278,8 @@ proc characterise::differential {vectors ota} {
     lmap p [dict get $vectors v(i${ota}p)] n [dict get $vectors v(i${ota}n)] {expr {$p - $n}}
 }
 
-# Tone fit of one supply run
-proc characterise::supply_fit {path settle count frequencies} {
+# Tone fit of one supply run, with the DAC level's part at dac_frequencies
+proc characterise::supply_fit {path settle count frequencies {dac_frequencies {}}} {
     global env
     variable period
     variable fullscale
@@ -292,24 +292,29 @@ proc characterise::supply_fit {path settle count frequencies} {
                          {expr {$p - $n}}]
     set bits [jolcif::meas::sample_bitstream $time [dict get $vectors v(dout)] \
         [lmap t $instants {expr {$t + $period}}] [expr {$env(SIGNOFF_VDD) / 2.0}]]
-    jolcif::meas::tone_fit $integrator $bits $fullscale $frequencies $rate
+    jolcif::meas::tone_fit $integrator $bits $fullscale $frequencies $rate $dac_frequencies
 }
 
-# Rejection in dB, differential gain and the first integrator's offset in FS
-# from the two runs of a supply deck
+# Rejection in dB, differential gain, the DAC level's change in FS per volt of
+# supply and the first integrator's offset in FS from the two runs of a supply
+# deck. The DAC part is fitted as the supply bench fits it, by the tone times V.
 proc characterise::supply {name settle count supply_frequency input_frequency tone} {
     global env
     variable fullscale
     set frequencies [list $supply_frequency $input_frequency]
-    set with [supply_fit [file join $env(SIGNOFF_DIR) ${name}_tone.raw] $settle $count $frequencies]
-    set without [supply_fit [file join $env(SIGNOFF_DIR) ${name}_quiet.raw] $settle $count $frequencies]
+    set with [supply_fit [file join $env(SIGNOFF_DIR) ${name}_tone.raw] $settle $count \
+        $frequencies $supply_frequency]
+    set without [supply_fit [file join $env(SIGNOFF_DIR) ${name}_quiet.raw] $settle $count \
+        $frequencies $supply_frequency]
     set supply_gain [expr {$fullscale * [jolcif::meas::added_tones $with $without $supply_frequency] / $tone}]
     set input_gain [expr {$fullscale * [jolcif::meas::added_tones $with $without $input_frequency] / $tone}]
     if {$supply_gain <= 0.0 || $input_gain <= 0.0} {
         error "supply run found no tone"
     }
     dict create supply_rejection_db [expr {20.0 * log10($input_gain / $supply_gain)}] \
-        supply_input_gain $input_gain offset_fs [dict get $without offset_fs]
+        supply_input_gain $input_gain \
+        supply_dac_fs_per_v [expr {[jolcif::meas::added_dac_tones $with $without $supply_frequency] / $tone}] \
+        offset_fs [dict get $without offset_fs]
 }
 
 # The loop benches' fixture with the first integrator left to the run's netlist
@@ -345,9 +350,11 @@ proc characterise::loop_deck {name network} {
     set chan [open [file join $env(SIGNOFF_DIR) $name.sp] w]
     puts $chan [head "JOLCIF model characterisation: loop gains and noise" ".option sparse"]
     puts $chan [loop_fixture]
-    puts $chan "* voltage across each Cs, for the noise sampled in phase 1
+    puts $chan "* voltage across each Cs and on both plates, for the charge sampled in phase 1
 ecsp csp 0 xint1.[dict get $plates tpp] xint1.[dict get $plates bpp] 1
-ecsn csn 0 xint1.[dict get $plates tpn] xint1.[dict get $plates bpn] 1"
+ecsn csn 0 xint1.[dict get $plates tpn] xint1.[dict get $plates bpn] 1
+etop top 0 xint1.[dict get $plates tpp] xint1.[dict get $plates tpn] 1
+ebottom bottom 0 xint1.[dict get $plates bpp] xint1.[dict get $plates bpn] 1"
     puts $chan "* poly resistor of the DAC alone, for its noise
 ipoly 0 rpoly dc 1u ac 1
 xrpoly rpoly 0 0 sky130_fd_pr__res_high_po_0p35 l=50
@@ -375,18 +382,27 @@ let int1_noise = onoise_total
 echo \"int1_noise_v = \$&int1_noise\"
 print all > noise_contributions.txt
 
-* noise sampled across Cs in phase 1, with CLK held high
+* noise sampled in phase 1 across Cs, on the top plates and on the bottom
+* plates, with CLK held high
 alterparam clk_start_level = 1
 reset
 noise v(csp,csn) vpr1p dec 20 10k 10g
 setplot noise4
 let int1_sampled = onoise_total
 echo \"int1_sampled_noise_v = \$&int1_sampled\"
+noise v(top) vpr1p dec 20 10k 10g
+setplot noise6
+let int1_top = onoise_total
+echo \"int1_top_noise_v = \$&int1_top\"
+noise v(bottom) vpr1p dec 20 10k 10g
+setplot noise8
+let int1_bottom = onoise_total
+echo \"int1_bottom_noise_v = \$&int1_bottom\"
 alterparam clk_start_level = 0"
-    # ngspice numbers the plots by a counter that the noise plots share, so
-    # after the two noise runs the voltage runs land in ac4 and ac6 and the
-    # poly spectrum in noise7
-    foreach ota {1 2} ac_voltage {4 6} {
+    # ngspice numbers the plots by one counter, which moves on only when a
+    # plot's name is taken, so after the four noise runs the voltage runs land
+    # in ac8 and ac10 and the poly spectrum in noise11
+    foreach ota {1 2} ac_voltage {8 10} {
         puts $chan "
 * OTA $ota, voltage and current injection with CLK held low
 alterparam vinj$ota = 0.5
@@ -420,7 +436,7 @@ op
 let poly_ohm = v(rpoly)/1u
 echo \"poly_ohm = \$&poly_ohm\"
 noise v(rpoly) ipoly dec 10 1k 10k
-setplot noise7
+setplot noise11
 let poly_density = onoise_spectrum\[0\]
 echo \"poly_noise_v_per_rthz = \$&poly_density\"
 .endc

@@ -44,9 +44,11 @@ if {[catch {
 
     # Refer the noise of phase 2 by source: the switches and DAC resistor of
     # sc1 in series with Cs through a1, every other device through the
-    # summing node. Add the noise sampled across Cs in phase 1.
+    # summing node. Add the charge sampled on Cs in phase 1.
     set noise_v [characterise::figure $loop_log int1_noise_v loop.sp]
-    set sampled_v [characterise::figure $loop_log int1_sampled_noise_v loop.sp]
+    foreach name {sampled top bottom} {
+        set phase1($name) [characterise::figure $loop_log int1_${name}_noise_v loop.sp]
+    }
     set chan [open [file join $folder noise_contributions.txt] r]
     set listing [read $chan]
     close $chan
@@ -58,7 +60,10 @@ if {[catch {
     set values [dict merge [jolcif::meas::instance_values $loop_log xint1 capacitance] \
         [jolcif::meas::instance_values $loop_log xint1 cgg]]
     set capacitance [jolcif::meas::int1_capacitance $int1_network $values]
+    set top_ratio [expr {[dict get $capacitance top] / [dict get $capacitance sampling]}]
+    set sampled_v [jolcif::meas::charge_noise $phase1(top) $phase1(bottom) $phase1(sampled) $top_ratio]
     set referred [jolcif::meas::refer_noise $blocks sc1 $sampled_v $capacitance 0.9]
+    dict set params noise_estimate_across_cs_v $phase1(sampled)
     dict set params noise_estimate_int1_v_rms $noise_v
     dict for {block power} $blocks {
         dict set params noise_estimate_${block}_output_v_rms [expr {sqrt($power)}]
@@ -95,7 +100,7 @@ if {[catch {
     set model_params [dict create]
     foreach name {ota1_gain_db ota1_ugf_hz ota1_slew_v_per_us ota1_swing_fs
                   ota2_gain_db ota2_ugf_hz ota2_slew_v_per_us ota2_swing_fs
-                  supply_rejection_db offset_fs} {
+                  supply_rejection_db supply_dac_fs_per_v offset_fs} {
         dict set model_params $name [dict get $params $name]
     }
     dict set model_params noise_fs_rms [dict get $params noise_estimate_fs_rms]
@@ -116,7 +121,11 @@ if {[catch {
     dict set tone_params supply_amplitude_v 0.02
     dict set tone_params supply_freq_hz 1000
     set bits [characterise::model_run $binary $tone_params $settle $count supply]
-    puts "supply_spur_dbfs = [format %.2f [jolcif::meas::spur_dbfs $bits 2e6 1000]]"
+    set spur [jolcif::meas::supply_spur $bits 2e6 1000 [expr {$bin * 2e6 / $count}]]
+    dict for {frequency level} [dict get $spur levels] {
+        puts "note: supply spur at [format %.1f $frequency] Hz [format %.2f $level] dBFS"
+    }
+    puts "supply_spur_dbfs = [format %.2f [dict get $spur dbfs]]"
 
 } message]} {
     puts stderr "model bench failed: $message"

@@ -4,11 +4,12 @@
 #
 # RUN_FOLDER is a model bench run folder: its header.spice sets the corner,
 # its cells.spice holds the extracted first integrator and its command.log
-# the capacitances that the referral used. Four decks run the supply
+# the capacitances that the referral used. Six decks run the supply
 # bench's first-order loop (comparator on I1), once quiet and once each with
-# a seeded sequence in series with the gates of the OTA input devices on GP,
-# as a current across those devices, and between the positive Cs bottom
-# plate and its switches.
+# a seeded sequence in phase 2 in series with the gates of the OTA input
+# devices on GP, as a current across those devices and between the positive
+# Cs bottom plate and its switches, and in phase 1 between that plate and its
+# switches and between the positive top plate's switch and VCM.
 lappend auto_path [file join [pwd] meas]
 package require jolcif::meas
 
@@ -73,29 +74,35 @@ for {set k 0} {$k < $count} {incr k} {
     lappend sequence [expr {$amplitude * (2.0 * rand() - 1.0)}]
 }
 
-# Hold each value from 20 ns into phase 2 to 20 ns into the next phase 1.
-# Phase 1 of cycle n runs from start + n period for half a period. Both
-# nodes are sampled at the end of phase 2 only, each edge comes after the
-# switches of the last phase have opened, and it has 230 ns, about ten
-# time constants of the OTA's loop, to settle before the next end of a phase.
-set points {0 0}
-set n $settle
-foreach value $sequence {
-    set on [expr {$start + $n * $period + 0.5 * $period + 20e-9}]
-    set off [expr {$on + 0.5 * $period}]
-    foreach {time level} [list $on 0 [expr {$on + 5e-9}] $value $off $value [expr {$off + 5e-9}] 0] {
-        lappend points [format %.6e $time] [format %.6e $level]
+# Hold each value from 20 ns into phase 2 to 20 ns into the next phase 1,
+# or for the phase-1 sources from 20 ns into phase 1 to 20 ns into phase 2.
+# Phase 1 of cycle n runs from start + n period for half a period. The nodes
+# that a source drives are sampled at the end of its own phase only, each
+# edge comes after the switches of the last phase have opened, and it has
+# 230 ns, about ten time constants of the OTA's loop, to settle before the
+# next end of a phase.
+foreach phase {1 2} {
+    set points {0 0}
+    set n $settle
+    foreach value $sequence {
+        set on [expr {$start + $n * $period + ($phase - 1) * 0.5 * $period + 20e-9}]
+        set off [expr {$on + 0.5 * $period}]
+        foreach {time level} [list $on 0 [expr {$on + 5e-9}] $value $off $value [expr {$off + 5e-9}] 0] {
+            lappend points [format %.6e $time] [format %.6e $level]
+        }
+        incr n
     }
-    incr n
+    set source($phase) "pwl([join $points])"
 }
-set source "pwl([join $points])"
 
-# Copy the extracted int1 with three sources where device noise sits: one
-# between the positive Cs bottom plate net and the devices that drive it
-# (input switches and DAC resistor), one between GP and the gates of the
-# OTA input devices on it, and a current across those devices as their
-# channel noise. The plate and GP keep their wiring capacitance, which the
-# referral counts on the plate and the summing node.
+# Copy the extracted int1 with sources where device noise sits: two in
+# series between the positive Cs bottom plate net and the devices that drive
+# it (input switches and DAC resistor), one for each phase, one between GP
+# and the gates of the OTA input devices on it, a current across those
+# devices as their channel noise, and one between VCM and the switch that
+# holds the positive top plate in phase 1. The plates and GP keep their
+# wiring capacitance, which the referral counts on the plates and the
+# summing node.
 set cells [slurp [file join $run_folder cells.spice]]
 if {![regexp -line -indices {^\.subckt int1 .*$} $cells header_range]} {
     fail "cells.spice has no int1"
@@ -109,10 +116,15 @@ if {[regexp -line {^\+} $int1]} {
 set probe {}
 set drivers 0
 set gates 0
+set holds 0
 foreach line [split $int1 \n] {
     if {[regexp {^X\S+ .*\mxsc_bpp\M} $line] && ![string match *cap_mim* $line]} {
         set line [regsub -all {\mxsc_bpp\M} $line xsc_bpp_probe]
         incr drivers
+    }
+    if {[regexp {^X\S+ (VCM \S+ xsc_tpp|xsc_tpp \S+ VCM) } $line]} {
+        set line [regsub {\mVCM\M} $line xsc_vcm_probe]
+        incr holds
     }
     if {[regexp {^(X\S+ xota_tail) GP (.*fet.*)$} $line - head tail]} {
         set line "$head xota_gate_probe $tail"
@@ -130,9 +142,14 @@ if {$gates == 0} {
 if {![regexp -line {^X\S+ xota_tail xota_gate_probe xota_fold_p } $probe]} {
     fail "the OTA input devices on GP do not run from xota_tail to xota_fold_p"
 }
-set probe [regsub -line {^\.subckt int1 (.*)$} $probe {.subckt int1_probe \1 SEQUENCE}]
+if {$holds != 2} {
+    fail "the extracted int1 shows $holds switches from VCM to the positive top plate, not 2"
+}
+set probe [regsub -line {^\.subckt int1 (.*)$} $probe {.subckt int1_probe \1 SEQUENCE SEQUENCE1}]
 set probe [string map [list "\n.ends" "
-ebottom xsc_bpp xsc_bpp_probe SEQUENCE VSS {bottom_gain}
+ebottom xsc_bpp xsc_bpp_phase1 SEQUENCE VSS {bottom_gain}
+ebottom1 xsc_bpp_phase1 xsc_bpp_probe SEQUENCE1 VSS {bottom1_gain}
+etop1 xsc_vcm_probe VCM SEQUENCE1 VSS {top1_gain}
 egate xota_gate_probe GP SEQUENCE VSS {gate_gain}
 gchannel xota_fold_p xota_tail SEQUENCE VSS {channel_gain}
 .ends"] $probe]
@@ -142,9 +159,11 @@ close $chan
 
 # Write one deck per run
 set stop [expr {$start + ($settle + $count + 1) * $period + 100e-9}]
-set runs {quiet {0 0 0} gate {1 0 0} bottom {0 1 0} channel {0 0 1e-4}}
+set runs {quiet {0 0 0 0 0} gate {1 0 0 0 0} bottom {0 1 0 0 0} channel {0 0 1e-4 0 0}
+          bottom1 {0 0 0 1 0} top1 {0 0 0 0 1}}
+set plates {v(xint1.xsc_tpp) v(xint1.xsc_tpn) v(xint1.xsc_bpp) v(xint1.xsc_bpn)}
 dict for {run gains} $runs {
-    lassign $gains gate_gain bottom_gain channel_gain
+    lassign $gains gate_gain bottom_gain channel_gain bottom1_gain top1_gain
     set chan [open [file join $out_folder $run.sp] w]
     puts $chan "JOLCIF noise referral check: $run
 .include [file join $run_folder header.spice]
@@ -153,6 +172,7 @@ dict for {run gains} $runs {
 
 .param amplitude=0 level=0 fin=16k phase=0 tclk=100n
 .param gate_gain=$gate_gain bottom_gain=$bottom_gain channel_gain=$channel_gain
+.param bottom1_gain=$bottom1_gain top1_gain=$top1_gain
 .include $root/benches/fixture.inc
 vdd vdd 0 {vdd}
 
@@ -160,21 +180,22 @@ vdd vdd 0 {vdd}
 xbias ibias ib1 ib2 vdd 0 bias
 xclk clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 clkgen
 xint1 inp inn vrefp vrefn vcm i1p i1n s1p s1n s1p s1n cmc1 ib1 v vb
-+ p1 p1b p1d p1db p2 p2b p2d vdd 0 sequence int1_probe
++ p1 p1b p1d p1db p2 p2b p2d vdd 0 sequence sequence1 int1_probe
 xcmp i1p i1n p1b v vb dout vdd 0 comparator
 cload1p i1p 0 250f
 cload1n i1n 0 250f
 cwi1p i1p 0 15f
 cwi1n i1n 0 15f
 
-* injected sequence
-vsequence sequence 0 $source
+* injected sequences, in phase 2 and in phase 1
+vsequence sequence 0 $source(2)
+vsequence1 sequence1 0 $source(1)
 
 .control
 set num_threads=1
-save v(dout) v(i1p) v(i1n) v(p1) v(p2)
+save v(dout) v(i1p) v(i1n) v(p1) v(p2) $plates
 tran 10n [format %.6e $stop] 0 $step_cap
-write $run.raw v(dout) v(i1p) v(i1n) v(p1) v(p2)
+write $run.raw v(dout) v(i1p) v(i1n) v(p1) v(p2) $plates
 .endc
 .end"
     close $chan
@@ -220,6 +241,16 @@ dict for {run gains} $runs {
                                           n [jolcif::meas::sample_waveform $time [dict get $data v(i1n)] $instants] \
                                           {expr {$p - $n}}]
     }
+    foreach plate {t b} {
+        foreach side {p n} {
+            set name v(xint1.xsc_${plate}p$side)
+            if {![dict exists $data $name]} {
+                fail "the $run run saved no $name"
+            }
+            set level($side) [jolcif::meas::sample_waveform $time [dict get $data $name] $ends1]
+        }
+        set plate_voltage($run,$plate) [lmap p $level(p) n $level(n) {expr {$p - $n}}]
+    }
     set bits($run) [jolcif::meas::sample_bitstream $time [dict get $data v(dout)] \
         $ends2 [expr {$vdd / 2.0}]]
 }
@@ -237,6 +268,24 @@ foreach run {gate bottom channel} {
     dict set results ${run}_gain [dict get $kept gain]
     dict set results ${run}_residual_v_rms [dict get $kept residual_v_rms]
     dict set results ${run}_phase2_gain [dict get $jump gain]
+}
+
+# Fit the phase-1 sources' gains in I1 and on both plates at the end of
+# phase 1, where the charge that stays on Cs is taken
+set zeros [lrepeat [llength $sequence] 0.0]
+foreach run {bottom1 top1} {
+    if {$bits($run) ne $bits(quiet)} {
+        fail "the $run run made other decisions than the quiet run"
+    }
+    set kept [jolcif::meas::injected_gain [lrange $integrator($run,1) 0 end-1] [lrange $integrator(quiet,1) 0 end-1] \
+        [lrange $integrator($run,1) 1 end] [lrange $integrator(quiet,1) 1 end] $sequence]
+    dict set results ${run}_gain [dict get $kept gain]
+    dict set results ${run}_residual_v_rms [dict get $kept residual_v_rms]
+    foreach plate {t b} {
+        set fit [jolcif::meas::injected_gain $zeros $zeros [lrange $plate_voltage($run,$plate) 0 end-1] \
+            [lrange $plate_voltage(quiet,$plate) 0 end-1] $sequence]
+        dict set results ${run}_${plate}p_gain [dict get $fit gain]
+    }
 }
 
 # Expect the formulas' gains: minus a1 for the bottom plate, and for the
@@ -260,6 +309,16 @@ dict set results channel_expected_top [expr {$a1 * $beta * $phase2 * $top_ratio}
 dict set results gate_summing_expected_cs [expr {-$a1}]
 dict set results gate_summing_expected_top [expr {-$a1 * $top_ratio}]
 
+# Expect a1 times the charge over Cs for the phase-1 sources, from the plate
+# voltages at the end of phase 1: vb - (Ctop / Cs) vt, or vb - vt across Cs.
+# The bottom plate carries the input, so it enters with a plus sign.
+foreach run {bottom1 top1} {
+    set top [dict get $results ${run}_tp_gain]
+    set bottom [dict get $results ${run}_bp_gain]
+    dict set results ${run}_expected_cs [expr {$a1 * ($bottom - $top)}]
+    dict set results ${run}_expected_top [expr {$a1 * ($bottom - $top_ratio * $top)}]
+}
+
 # Report
 set chan [open [file join $out_folder noise_check.txt] w]
 foreach {name value} [concat $results [list a1 $a1 beta $beta top_ratio $top_ratio \
@@ -274,7 +333,8 @@ close $chan
 # Judge each source against the formulas with Ctop, within 10%
 set failed {}
 set chan [open [file join $out_folder noise_check.txt] a]
-foreach {run expected} {bottom bottom_expected gate gate_expected_top channel channel_expected_top} {
+foreach {run expected} {bottom bottom_expected gate gate_expected_top channel channel_expected_top
+                        bottom1 bottom1_expected_top top1 top1_expected_top} {
     set ratio [expr {[dict get $results ${run}_gain] / [dict get $results $expected]}]
     puts "${run}_ratio = [format %.4f $ratio]"
     puts $chan "${run}_ratio = [format %.4f $ratio]"
@@ -286,4 +346,4 @@ close $chan
 if {[llength $failed]} {
     fail "the referral misses the transient by more than 10% for [join $failed {, }]"
 }
-puts "the referral holds within 10% for the bottom plate, the gate and the channel"
+puts "the referral holds within 10% for the bottom plate, the gate, the channel and both plates in phase 1"

@@ -1,22 +1,25 @@
 # Model characterisation measurements
 
 namespace eval jolcif::meas {
-    namespace export tone_fit added_tones input_offset step_slew plateau_swing \
-        read_params write_params spur_dbfs
+    namespace export tone_fit added_tones added_dac_tones input_offset step_slew plateau_swing \
+        read_params write_params spur_dbfs supply_spur
     variable pi [expr {acos(-1.0)}]
 }
 
 # Fit the integrator steps of a first-order loop to several tones at once. The
 # steps (I1[n+1] - I1[n]) / FS are regressed on V[n], a DC term and a sine and
 # cosine per frequency, and each tone is scaled by the fitted integrator gain.
-# Return a dict with a1, offset_fs and, per frequency, {sine_fs cosine_fs}.
-proc jolcif::meas::tone_fit {integrator bits fullscale frequencies sample_rate} {
+# At each of dac_frequencies the sine and cosine times V[n] are fitted too,
+# the part of a tone that moves the DAC level.
+# Return a dict with a1, offset_fs and, per frequency, {sine_fs cosine_fs}
+# under tones and under dac_tones.
+proc jolcif::meas::tone_fit {integrator bits fullscale frequencies sample_rate {dac_frequencies {}}} {
     variable pi
     set count [llength $integrator]
     if {[llength $bits] != $count || $count < 6} {
         error "tone fit needs at least six integrator samples, one per bit"
     }
-    foreach value [concat $integrator $bits $frequencies] {
+    foreach value [concat $integrator $bits $frequencies $dac_frequencies] {
         if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
             error "tone fit got \"$value\", not a number"
         }
@@ -38,8 +41,19 @@ proc jolcif::meas::tone_fit {integrator bits fullscale frequencies sample_rate} 
         }
         lappend columns $sine $cosine
     }
+    foreach frequency $dac_frequencies {
+        set sine {}
+        set cosine {}
+        for {set n 0} {$n < $count - 1} {incr n} {
+            set angle [expr {2.0 * $pi * $frequency * $n / $sample_rate}]
+            set bit [lindex $bits $n]
+            lappend sine [expr {$bit * sin($angle)}]
+            lappend cosine [expr {$bit * cos($angle)}]
+        }
+        lappend columns $sine $cosine
+    }
 
-    # Fit steps = a1 (c + sum of tones - V)
+    # Fit steps = a1 (c + sum of tones - V (1 + sum of DAC tones))
     set solution [LeastSquares $columns $steps]
     set gain [expr {-[lindex $solution 0]}]
     if {$gain <= 0.0} {
@@ -47,23 +61,35 @@ proc jolcif::meas::tone_fit {integrator bits fullscale frequencies sample_rate} 
     }
     set result [dict create a1 $gain offset_fs [expr {[lindex $solution 1] / $gain}]]
     set tones {}
-    foreach frequency $frequencies {sine cosine} [lrange $solution 2 end] {
+    set last [expr {1 + 2 * [llength $frequencies]}]
+    foreach frequency $frequencies {sine cosine} [lrange $solution 2 $last] {
         dict set tones $frequency [list [expr {$sine / $gain}] [expr {$cosine / $gain}]]
     }
     dict set result tones $tones
+    set tones {}
+    foreach frequency $dac_frequencies {sine cosine} [lrange $solution $last+1 end] {
+        dict set tones $frequency [list [expr {-$sine / $gain}] [expr {-$cosine / $gain}]]
+    }
+    dict set result dac_tones $tones
     return $result
 }
 
 # Return the amplitude in FS that one tone_fit result adds to another at a frequency
-proc jolcif::meas::added_tones {with without frequency} {
+proc jolcif::meas::added_tones {with without frequency {kind tones}} {
     foreach result [list $with $without] {
-        if {![dict exists $result tones $frequency]} {
-            error "tone fit has no tone at $frequency Hz"
+        if {![dict exists $result $kind $frequency]} {
+            error "tone fit has no [expr {$kind eq "tones" ? "tone" : "DAC tone"}] at $frequency Hz"
         }
     }
-    lassign [dict get $with tones $frequency] sine_with cosine_with
-    lassign [dict get $without tones $frequency] sine_without cosine_without
+    lassign [dict get $with $kind $frequency] sine_with cosine_with
+    lassign [dict get $without $kind $frequency] sine_without cosine_without
     expr {hypot($sine_with - $sine_without, $cosine_with - $cosine_without)}
+}
+
+# Return the relative change of the DAC level that one tone_fit result adds
+# to another at a frequency
+proc jolcif::meas::added_dac_tones {with without frequency} {
+    added_tones $with $without $frequency dac_tones
 }
 
 # Mean rate of a step between 30% and 70% of its way from the start value to
@@ -193,4 +219,42 @@ proc jolcif::meas::spur_dbfs {bits sample_rate frequency} {
         return -400.0
     }
     expr {20.0 * log10($amplitude)}
+}
+
+# Largest in-band spur that a supply tone makes beside a signal: at the tone
+# and at the signal plus and minus the tone, each read as spur_dbfs reads it.
+# Return a dict with dbfs and frequency of the largest and levels, the level
+# at each of the three frequencies.
+proc jolcif::meas::supply_spur {bits sample_rate supply_frequency signal_frequency} {
+    foreach {name value} [list supply $supply_frequency signal $signal_frequency] {
+        if {![string is double -strict $value] || $value <= 0.0} {
+            error "supply spur needs a positive $name frequency, not \"$value\""
+        }
+    }
+    set count [llength $bits]
+    if {$count < 64 || ($count & ($count - 1))} {
+        error "spur needs a power-of-two record of at least 64 points, got $count"
+    }
+    set spacing [expr {double($sample_rate) / $count}]
+    set frequencies [list $supply_frequency [expr {$signal_frequency - $supply_frequency}] \
+        [expr {$signal_frequency + $supply_frequency}]]
+
+    # Keep each spur's three bins off the signal's three bins
+    set signal_bin [expr {round($signal_frequency / $spacing)}]
+    foreach frequency $frequencies {
+        if {abs(round(abs($frequency) / $spacing) - $signal_bin) < 3} {
+            error "the spur at [format %.6g $frequency] Hz falls within the signal's bins"
+        }
+    }
+
+    set levels {}
+    foreach frequency $frequencies {
+        set level [spur_dbfs $bits $sample_rate [expr {abs($frequency)}]]
+        dict set levels [expr {abs($frequency)}] $level
+        if {![info exists worst] || $level > $worst} {
+            set worst $level
+            set at [expr {abs($frequency)}]
+        }
+    }
+    dict create dbfs $worst frequency $at levels $levels
 }

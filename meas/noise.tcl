@@ -2,7 +2,8 @@
 
 namespace eval jolcif::meas {
     namespace export spice_number netlist_subckts flat_elements int1_network int1_capacitance \
-        noise_contributions noise_blocks refer_noise instance_values injected_gain
+        noise_contributions noise_blocks refer_noise instance_values injected_gain \
+        charge_noise
     variable spice_scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 }
 
@@ -345,7 +346,8 @@ proc jolcif::meas::noise_blocks {devices elements instance} {
 }
 
 # Input-referred sampled noise in FS from the noise powers of phase 2 by
-# block, the rms noise sampled across Cs in phase 1 and the capacitances of
+# block, the rms noise of the charge sampled in phase 1 over Cs
+# (charge_noise) and the capacitances of
 # int1_capacitance. A source in series with Cs leaves a1 times its value at
 # the output, and all of it stays in I1. Any other source moves the summing
 # node by beta times the output, and only the charge of the top-plate side
@@ -386,6 +388,28 @@ proc jolcif::meas::refer_noise {blocks series sampled_v capacitance fullscale} {
         series_input_v $series_v loop_input_v $loop_v \
         integrating_input_v $integrating_v sampling_input_v $sampled_v \
         noise_fs_rms [expr {hypot($integrating_v, $sampled_v) / $fullscale}]
+}
+
+# Rms noise of the charge that stays on Cs when phase 1 ends, over Cs, from
+# the rms noise of three outputs of one operating point: the top plates vt,
+# the bottom plates vb and the voltage across Cs, vt - vb. The charge is
+# Cs (vt - vb) + Ct vt, so it reads (Ctop / Cs) vt - vb with Ctop = Cs + Ct.
+# The third output gives the correlation of the other two.
+proc jolcif::meas::charge_noise {top_v bottom_v across_v top_ratio} {
+    foreach {name value} [list top $top_v bottom $bottom_v across $across_v] {
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || $value < 0.0} {
+            error "charge noise needs the rms noise $name, not \"$value\""
+        }
+    }
+    if {![string is double -strict $top_ratio] || $top_ratio < 1.0} {
+        error "charge noise needs Ctop / Cs of at least 1, not \"$top_ratio\""
+    }
+    set cross [expr {($top_v ** 2 + $bottom_v ** 2 - $across_v ** 2) / 2.0}]
+    if {abs($cross) > 1.001 * $top_v * $bottom_v} {
+        error "the noise across Cs ($across_v V) does not fit the plates' $top_v V and $bottom_v V"
+    }
+    set power [expr {$top_ratio ** 2 * $top_v ** 2 + $bottom_v ** 2 - 2.0 * $top_ratio * $cross}]
+    expr {sqrt(max($power, 0.0))}
 }
 
 # Values that a deck printed as "@c.xint1.x17.c1[capacitance] = 5e-14" or

@@ -23,6 +23,7 @@ module jolcif_model (input logic clk, input logic reset, output logic dout);
   real ota2_swing_fs = 1.0;
   real phase2_ns = 235.0;
   real supply_rejection_db = 200.0;
+  real supply_dac_fs_per_v = 0.0;
   real offset_fs = 0.0;
   real noise_fs_rms = 0.0;
   real seed = 1.0;
@@ -36,7 +37,7 @@ module jolcif_model (input logic clk, input logic reset, output logic dout);
   real supply_freq_hz = 1000.0;
 
   // state in units of FS
-  real i1, i2, u_held, x_held, y;
+  real i1, i2, u_held, x_held, dac_held, y;
   integer v_held;
   logic decided;
   integer noise_seed;
@@ -71,6 +72,7 @@ module jolcif_model (input logic clk, input logic reset, output logic dout);
           "ota2_swing_fs":       ota2_swing_fs = value;
           "phase2_ns":           phase2_ns = value;
           "supply_rejection_db": supply_rejection_db = value;
+          "supply_dac_fs_per_v": supply_dac_fs_per_v = value;
           "offset_fs":           offset_fs = value;
           "noise_fs_rms":        noise_fs_rms = value;
           "seed":                seed = value;
@@ -137,9 +139,12 @@ module jolcif_model (input logic clk, input logic reset, output logic dout);
     return input_dc_fs + input_amplitude_fs * $sin(2.0 * PI * input_freq_hz * t + input_phase_rad);
   endfunction
 
+  function automatic real supply_v_at(real t);
+    return supply_amplitude_v * $sin(2.0 * PI * supply_freq_hz * t);
+  endfunction
+
   function automatic real supply_at(real t);
-    return supply_amplitude_v * $sin(2.0 * PI * supply_freq_hz * t)
-           * 10.0 ** (-supply_rejection_db / 20.0) / FULL_SCALE_V;
+    return supply_v_at(t) * 10.0 ** (-supply_rejection_db / 20.0) / FULL_SCALE_V;
   endfunction
 
   // decide at the end of phase 1
@@ -158,6 +163,8 @@ module jolcif_model (input logic clk, input logic reset, output logic dout);
       x_held = u_held + supply_at(t) + offset_fs + noise_fs_rms * gaussian();
       y = u_held + C1 * i1 + C2 * i2;
       v_held = (y >= 0.0) ? 1 : -1;
+      // the supply moves the DAC level with it
+      dac_held = v_held * (1.0 + supply_dac_fs_per_v * supply_v_at(t));
       decided = 1'b1;
       dout <= (v_held > 0);
     end
@@ -171,7 +178,7 @@ module jolcif_model (input logic clk, input logic reset, output logic dout);
       i2 = 0.0;
       decided = 1'b0;
     end else if (decided) begin
-      i1_next = integrate(i1, x_held - v_held, A1, ota1_gain_db, ota1_ugf_hz,
+      i1_next = integrate(i1, x_held - dac_held, A1, ota1_gain_db, ota1_ugf_hz,
                           ota1_slew_v_per_us, ota1_swing_fs);
       i2 = integrate(i2, i1, A2, ota2_gain_db, ota2_ugf_hz, ota2_slew_v_per_us, ota2_swing_fs);
       i1 = i1_next;

@@ -36,6 +36,28 @@ proc first_order {a1 offset tones count} {
     list $integrator $bits
 }
 
+# The same loop with its DAC level moved by dac {frequency relative phase}:
+# the feedback is V (1 + relative sin(...))
+proc dac_order {a1 offset tones dac count} {
+    global pi
+    lassign $dac dac_frequency relative dac_phase
+    set state 0.0
+    set integrator {}
+    set bits {}
+    for {set n 0} {$n <= $count} {incr n} {
+        set input $offset
+        foreach {frequency amplitude phase} $tones {
+            set input [expr {$input + $amplitude * sin(2.0 * $pi * $frequency * $n / 2e6 + $phase)}]
+        }
+        set bit [expr {$state >= 0.0 ? 1 : -1}]
+        lappend integrator [expr {0.9 * $state}]
+        lappend bits $bit
+        set level [expr {1.0 + $relative * sin(2.0 * $pi * $dac_frequency * $n / 2e6 + $dac_phase)}]
+        set state [expr {$state + $a1 * ($input - $bit * $level)}]
+    }
+    list $integrator $bits
+}
+
 puts "tone fit"
 
 test model-1.1 {tone fit finds gain, offset and two tones of a short record} -body {
@@ -75,6 +97,32 @@ test model-1.6 {added tone at a frequency not fitted fails} -body {
     set fit [tone_fit $integrator $bits 0.9 {125e3} 2e6]
     added_tones $fit $fit 16e3
 } -returnCodes error -match glob -result {tone fit has no tone at 16e3 Hz}
+
+test model-1.7 {DAC tone reads its size and sign beside the supply tone} -body {
+    lassign [dac_order 0.3 0.002 {125e3 0.001 0.3 187.5e3 0.05 1.1} {125e3 0.004 0.7} 40] integrator bits
+    set with [tone_fit $integrator $bits 0.9 {125e3 187.5e3} 2e6 125e3]
+    lassign [dac_order 0.3 0.002 {} {125e3 0.0 0.0} 40] integrator bits
+    set without [tone_fit $integrator $bits 0.9 {125e3 187.5e3} 2e6 125e3]
+    lassign [dict get $with dac_tones 125e3] sine cosine
+    list [close_to 0.004 [added_dac_tones $with $without 125e3] 1e-9] \
+        [close_to 0.7 [expr {atan2($cosine, $sine)}] 1e-6] \
+        [close_to 0.001 [added_tones $with $without 125e3] 1e-9] \
+        [close_to 0.05 [added_tones $with $without 187.5e3] 1e-9]
+} -result {1 1 1 1}
+
+test model-1.8 {DAC tone of twice the size reads twice} -body {
+    lassign [dac_order 0.3 0.0 {} {125e3 0.008 0.0} 40] integrator bits
+    set with [tone_fit $integrator $bits 0.9 {125e3} 2e6 125e3]
+    lassign [dac_order 0.3 0.0 {} {125e3 0.0 0.0} 40] integrator bits
+    set without [tone_fit $integrator $bits 0.9 {125e3} 2e6 125e3]
+    close_to 0.008 [added_dac_tones $with $without 125e3] 1e-9
+} -result 1
+
+test model-1.9 {DAC tone at a frequency not fitted fails} -body {
+    lassign [first_order 0.3 0.0 {125e3 0.01 0.0} 48] integrator bits
+    set fit [tone_fit $integrator $bits 0.9 {125e3} 2e6]
+    added_dac_tones $fit $fit 125e3
+} -returnCodes error -match glob -result {tone fit has no DAC tone at 125e3 Hz}
 
 puts "steps"
 
@@ -164,11 +212,63 @@ test model-3.6 {missing parameter file fails} -body {
     read_params [file join $here cases no_such_params.txt]
 } -returnCodes error -match glob -result {couldn't open*}
 
+# A -3 dBFS sine on bin 19 of 8192 with tones {frequency amplitude} beside it
+proc signal_with {tones} {
+    global pi
+    set signal [expr {19 * 2e6 / 8192}]
+    set bits {}
+    for {set n 0} {$n < 8192} {incr n} {
+        set value [expr {0.708 * sin(2.0 * $pi * $signal * $n / 2e6)}]
+        foreach {frequency amplitude} $tones {
+            set value [expr {$value + $amplitude * sin(2.0 * $pi * $frequency * $n / 2e6 + 0.3)}]
+        }
+        lappend bits $value
+    }
+    return $bits
+}
+set signal [expr {19 * 2e6 / 8192}]
+
+test model-3.7 {supply spur reads the upper sideband when it is the largest} -body {
+    set bits [signal_with [list 1000 1e-4 [expr {$signal - 1000}] 3e-4 [expr {$signal + 1000}] 7e-4]]
+    set result [supply_spur $bits 2e6 1000 $signal]
+    list [close_to -63.10 [dict get $result dbfs] 0.2] [close_to [expr {$signal + 1000}] [dict get $result frequency] 1e-6] \
+        [close_to -80.0 [dict get $result levels 1000] 0.2]
+} -result {1 1 1}
+
+test model-3.8 {supply spur reads the lower sideband when it is the largest} -body {
+    set bits [signal_with [list 1000 1e-4 [expr {$signal - 1000}] 7e-4 [expr {$signal + 1000}] 3e-4]]
+    set result [supply_spur $bits 2e6 1000 $signal]
+    list [close_to -63.10 [dict get $result dbfs] 0.2] [close_to [expr {$signal - 1000}] [dict get $result frequency] 1e-6]
+} -result {1 1}
+
+test model-3.9 {supply spur reads the tone itself when the sidebands are smaller} -body {
+    set bits [signal_with [list 1000 7e-4 [expr {$signal - 1000}] 1e-4 [expr {$signal + 1000}] 3e-4]]
+    set result [supply_spur $bits 2e6 1000 $signal]
+    list [close_to -63.10 [dict get $result dbfs] 0.2] [dict get $result frequency]
+} -result {1 1000}
+
+test model-3.10 {supply spur of half-size sidebands reads 6 dB lower} -body {
+    set bits [signal_with [list [expr {$signal - 1000}] 3.5e-4 [expr {$signal + 1000}] 3.5e-4]]
+    close_to -69.12 [dict get [supply_spur $bits 2e6 1000 $signal] dbfs] 0.2
+} -result 1
+
+test model-3.11 {supply spur without the signal frequency fails} -body {
+    supply_spur [signal_with {}] 2e6 1000 {}
+} -returnCodes error -match glob -result {supply spur needs a positive signal frequency*}
+
+test model-3.12 {supply spur of a short record fails} -body {
+    supply_spur [lrange [signal_with {}] 0 99] 2e6 1000 $signal
+} -returnCodes error -match glob -result {*power-of-two record*}
+
+test model-3.13 {supply spur on the signal's bins fails} -body {
+    supply_spur [signal_with {}] 2e6 200 $signal
+} -returnCodes error -match glob -result {*falls within the signal's bins}
+
 puts "model in Icarus"
 
-# Build a copy of the model, patched if asked, and return the mean of count
-# bits after settle cycles with the given parameter lines
-proc model_mean {patch params settle count} {
+# Build a copy of the model, patched if asked, and return count bits (1 or 0)
+# after settle cycles with the given parameter lines
+proc model_bits {patch params settle count} {
     global root
     set folder [file join [tcltest::temporaryDirectory] model_copy]
     file delete -force $folder
@@ -193,7 +293,18 @@ proc model_mean {patch params settle count} {
     } finally {
         file delete -force $folder
     }
+    return $bits
+}
+
+proc model_mean {patch params settle count} {
+    set bits [model_bits $patch $params $settle $count]
     expr {([llength [lsearch -all $bits 1]] - [llength [lsearch -all $bits 0]]) / double($count)}
+}
+
+# Largest supply spur of the ideal model with a 20 mV 1 kHz supply tone
+proc model_supply_spur {dac_fs_per_v} {
+    set bits [model_bits "" "supply_amplitude_v 0.02\nsupply_dac_fs_per_v $dac_fs_per_v" 512 8192]
+    supply_spur [lmap bit $bits {expr {2 * $bit - 1}}] 2e6 1000 [expr {19 * 2e6 / 8192}]
 }
 
 set dc_params "input_amplitude_fs 0\ninput_dc_fs 0.5"
@@ -208,6 +319,20 @@ test model-4.2 {ideal model reads a negative quarter scale} -body {
 
 test model-4.3 {swapped DAC polarity moves the mean} -body {
     expr {abs([model_mean model_dac_polarity.patch $dc_params 50 400] - 0.5) > 0.1}
+} -result 1
+
+test model-4.5 {a DAC level that follows the supply puts sidebands beside the signal} -body {
+    set result [model_supply_spur 0.1]
+    list [close_to -63.0 [dict get $result dbfs] 0.5] \
+        [expr {abs([dict get $result frequency] - 19 * 2e6 / 8192) > 999}]
+} -result {1 1}
+
+test model-4.6 {half the DAC share reads 6 dB lower} -body {
+    close_to -69.0 [dict get [model_supply_spur 0.05] dbfs] 0.5
+} -result 1
+
+test model-4.7 {without a DAC share the supply makes no sideband} -body {
+    expr {[dict get [model_supply_spur 0.0] dbfs] < -90.0}
 } -result 1
 
 test model-4.4 {unknown parameter stops the model} -body {
@@ -348,6 +473,36 @@ test model-5.18 {printed capacitances and gate capacitances by element} -body {
 test model-5.19 {a garbled printed capacitance fails} -body {
     instance_values "@c.xint1.x17.c1\[capacitance\] = nan" xint1 capacitance
 } -returnCodes error -match glob -result {*unreadable value*}
+
+test model-5.20 {charge noise of independent plates adds Ctop / Cs times the top} -body {
+    close_to [expr {hypot(1.4 * 100e-6, 50e-6)}] [charge_noise 100e-6 50e-6 [expr {hypot(100e-6, 50e-6)}] 1.4] 1e-12
+} -result 1
+
+test model-5.21 {charge noise keeps the correlation of the plates} -body {
+    # vb = 0.5 vt + an independent 30 uV, so the charge is 0.9 vt less that part
+    set bottom [expr {hypot(50e-6, 30e-6)}]
+    set across [expr {hypot(50e-6, 30e-6)}]
+    list [close_to [expr {hypot(0.9 * 100e-6, 30e-6)}] [charge_noise 100e-6 $bottom $across 1.4] 1e-12] \
+        [close_to [expr {hypot(0.5 * 100e-6, 30e-6)}] [charge_noise 100e-6 $bottom $across 1.0] 1e-12]
+} -result {1 1}
+
+test model-5.22 {charge noise with the plates swapped reads otherwise} -body {
+    set one [charge_noise 100e-6 50e-6 [expr {hypot(100e-6, 50e-6)}] 1.4]
+    set two [charge_noise 50e-6 100e-6 [expr {hypot(100e-6, 50e-6)}] 1.4]
+    expr {$two < 0.85 * $one}
+} -result 1
+
+test model-5.23 {charge noise without the noise across Cs fails} -body {
+    charge_noise 100e-6 50e-6 {} 1.4
+} -returnCodes error -match glob -result {*rms noise across*}
+
+test model-5.24 {charge noise that no correlation can give fails} -body {
+    charge_noise 100e-6 50e-6 200e-6 1.4
+} -returnCodes error -match glob -result {*does not fit*}
+
+test model-5.25 {charge noise with Ctop below Cs fails} -body {
+    charge_noise 100e-6 50e-6 120e-6 0.7
+} -returnCodes error -match glob -result {*Ctop / Cs of at least 1*}
 
 puts "injected gain"
 
