@@ -247,9 +247,9 @@ dict for {run gains} $runs {
             if {![dict exists $data $name]} {
                 fail "the $run run saved no $name"
             }
-            set level($side) [jolcif::meas::sample_waveform $time [dict get $data $name] $ends1]
+            set side_voltage($side) [jolcif::meas::sample_waveform $time [dict get $data $name] $ends1]
         }
-        set plate_voltage($run,$plate) [lmap p $level(p) n $level(n) {expr {$p - $n}}]
+        set plate_voltage($run,$plate) [lmap p $side_voltage(p) n $side_voltage(n) {expr {$p - $n}}]
     }
     set bits($run) [jolcif::meas::sample_bitstream $time [dict get $data v(dout)] \
         $ends2 [expr {$vdd / 2.0}]]
