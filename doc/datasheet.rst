@@ -389,6 +389,28 @@ Not verified, and known limits
   (``signoff/pending``, model_supply_record). The supply bench's own record
   agrees exactly but doubles the model bench's CPU. The model's
   supply_spur_stretch run uses the 8 + 32 coupling (``doc/model.rst``).
+- A supply tone also moves the DAC level, by a share that follows V. At
+  common-mode input it leaves the band with the idle pattern, but with a
+  signal the mean of V follows the input, and the product puts sidebands at
+  the signal frequency plus and minus the tone's. The supply bench reads the
+  share as ``supply_dac_gain`` (volts at the input per volt of supply, int1
+  extracted): 0.0195 at typ in the CI of b935347, 0.100 at slow_cold
+  (``signoff sim signoff/jolcif.toml supply --corner slow_cold`` at a69c7f8)
+  and 0.0095 at fast_hot (the same command at c1fdaf7). The model takes the
+  share from its own 8 + 32 record (0.0285, 0.105 and 0.0097 FS per volt),
+  and with a -3 dBFS sine and the 20 mV 1 kHz tone its largest sideband reads
+  -74.2, -62.3 and -84.6 dBFS at typ, slow_cold and fast_hot (model bench at
+  c1fdaf7, ``doc/model.rst``), so supply_spur_stretch is missed at slow_cold.
+- That share is set by the DAC's settling through its 93 kohm resistor, not
+  by the charge of its switches. Copies of the slow_cold forced decks of the
+  supply run above (quiet and supply-tone runs, int1 extracted) read
+  ``supply_dac_gain`` 0.021 with the resistor at a quarter of its value,
+  with the integrator gain fitted on the quiet run up from 0.309 to 0.339,
+  so part of the DAC charge is still moving when phase 2 ends. With the
+  clock generator on a quiet supply it read 0.0027, so the supply reaches
+  that charge through the clock phases. The DAC switches' gate drives on a
+  quiet supply left 0.092 and the bulks of their pmos devices 0.101. No
+  circuit change is made for it.
 - The supply bench's 20 + 24-cycle record reads within 0.5 dB of a four
   times longer record only at fast_hot. At slow_cold 24-cycle windows of a
   settled record read 41 to 62 dB, and 51 to 62 dB with the steps where V

@@ -360,3 +360,13 @@ an error of about 0.8 mV from one to the other, and a window of a fifth of
 the tone's period reads a different figure wherever it falls. The record
 check stays open (``doc/accuracy.rst``, Windows of a settled record at
 slow_cold).
+
+Noise check stopped after its decks
+-----------------------------------
+
+The first run of ``make model-noise-check`` with the phase-1 sources (commit
+c1fdaf7, typ) ran all six decks and then stopped with a Tcl error before it
+printed a figure. The plate samples were stored in an array named ``level``,
+a name that the clock check above them had already used for a plain
+variable. The array was renamed (commit b209278), and the same raw files
+then read the figures in ``doc/model.rst`` (Referral check).

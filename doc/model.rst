@@ -9,10 +9,11 @@ does what the circuit does:
   Y = U + 2.5 I1 + 1.25 I2 and the comparator decides V = +1 when Y >= 0,
   else -1. DOUT takes V (high reads +1).
 - In phase 2 the first integrator moves towards
-  p1 I1 + g1 a1 (U + s + e + n - V) and the second towards p2 I2 + g2 a2 I1,
-  both from their phase 1 values. Here a1 = 0.3 and a2 = 2/3, s is the supply
-  tone referred to the input, e the first integrator's input-referred offset
-  and n the sampled noise.
+  p1 I1 + g1 a1 (U + s + e + n - V (1 + k vs)) and the second towards
+  p2 I2 + g2 a2 I1, both from their phase 1 values. Here a1 = 0.3 and
+  a2 = 2/3, s is the supply tone referred to the input, e the first
+  integrator's input-referred offset, n the sampled noise, vs the supply tone
+  in volts and k the DAC level's change per volt of supply.
 - Each step settles within phase 2 (235 ns) limited by slew and bandwidth,
   and each integrator is clamped to its OTA's output swing.
 
@@ -23,7 +24,11 @@ sigma-delta modulators" (Malcovati et al., IEEE Transactions on Circuits and
 Systems I, 2003), with the time constant 1 / (2 pi f_u) taken from the
 unity-gain frequency f_u of the integrating-phase loop gain. A supply tone of
 amplitude As adds As 10^(-R/20) of equivalent differential input, where R is
-the supply rejection relative to the differential gain. The noise is a seeded
+the supply rejection relative to the differential gain. The same tone also
+moves the DAC level by k As in FS, in phase with the tone. With a signal
+the mean of V follows the input, so this share puts sidebands at the signal
+frequency plus and minus the tone's, about U k As / 2 each for a sine of
+amplitude U. The noise is a seeded
 Gaussian sample per cycle (Box-Muller on ``$random``). Both integrators start
 at zero.
 
@@ -83,6 +88,9 @@ near-ideal values below on the specification's record.
    * - supply_rejection_db
      - 200
      - supply rejection relative to the differential gain
+   * - supply_dac_fs_per_v
+     - 0
+     - change of the DAC level in FS per volt of supply (k)
    * - offset_fs
      - 0
      - first integrator's input-referred offset
@@ -120,7 +128,13 @@ three decks at once:
   the largest output at the end of a phase 2 is the swing.
 - ``supply.sp`` is the supply bench's first-order loop around the first
   integrator with a 1 ns step cap, on a shorter record (see below). The
-  first integrator's offset is the DC term of the quiet run's fit.
+  first integrator's offset is the DC term of the quiet run's fit. The fit
+  also takes the supply tone's sine and cosine times V, as the supply bench
+  does, and their amplitude in the tone run less the quiet run, over the
+  tone's amplitude, is the DAC share ``supply_dac_fs_per_v``. It is in FS
+  per volt, where the supply bench's ``supply_dac_gain`` is in volts at the
+  input per volt, so the bench's figure is 0.9 times the model's for the
+  same share.
 
 The sampled noise is an estimate from ``.noise``, because ngspice has no
 periodic noise analysis and its devices are silent in transient. With the
@@ -148,11 +162,20 @@ at the operating point. A capacitor to the other half counts twice, or with
 the sign of the other half's voltage. Ctop holds Cs and the top plate's
 parasitics, so it exceeds Cs by about 40%.
 
-The noise sampled in phase 1 comes from its own ``.noise`` run with CLK held
-high, on the differential voltage across both Cs (10 kHz to 10 GHz). That
-voltage is sampled onto Cs with the input, so it refers to the input one to
-one. The model takes noise_fs_rms = sqrt(n1^2 + n2^2) / FS, where n1 is the
-phase-1 figure and n2 the referred phase-2 figure. The same deck checks that
+The noise sampled in phase 1 is referred, as that of phase 2 is, from the
+charge that stays in I1. When p1 opens, the top plate keeps
+Cs (vt - vb) + Ct vt, where vt and vb are the differential voltages of the
+top and bottom plates and Ct the top plate's parasitics, so the charge over
+Cs reads (Ctop / Cs) vt - vb with Ctop = Cs + Ct. Its variance is
+kT (Cs + Ct), while the voltage across Cs has only kT over Cs + Ct in series
+with the bottom plate's capacitance. A ``.noise`` run takes one output, so
+three runs with CLK held high (10 kHz to 10 GHz) give the rms noise of vt,
+of vb and of vt - vb, and the third gives the correlation of the other two
+(``jolcif::meas::charge_noise``). The bench prints the noise across Cs
+alone as ``noise_estimate_across_cs_v`` and the charge figure as
+``noise_estimate_sampling_input_v``. The model takes
+noise_fs_rms = sqrt(n1^2 + n2^2) / FS, where n1 is the phase-1 figure and n2
+the referred phase-2 figure. The same deck checks that
 the poly resistor makes noise: one res_high_po_0p35 segment of the DAC
 resistor (l = 50 um, two in series make the 93 kohm) reads 29.0 nV/rtHz at
 1 kHz at typ against 29.0 nV/rtHz for 4kTR of its 50.7 kohm, and the bench
@@ -162,9 +185,11 @@ The bench prints each parameter, then runs the model on the specification's
 record (512 cycles of settling, then 8192 points with a Hann window, -3 dBFS
 on bin 19) and prints ``sndr_db`` over every in-band bin up to 16 kHz outside
 the three signal bins. It runs the record again with a 20 mV 1 kHz supply
-tone and prints ``supply_spur_dbfs``: the amplitude in the three Hann-window
-bins nearest 1 kHz, as a sine relative to a full-scale sine (amplitude 1 on
-the +1/-1 scale). When the spur lies below the noise in those bins, this
+tone and prints ``supply_spur_dbfs``: the largest of the spurs that the tone
+makes at 1 kHz and at the signal frequency plus and minus 1 kHz, each read
+as the amplitude in the three Hann-window bins nearest it, as a sine
+relative to a full-scale sine (amplitude 1 on the +1/-1 scale). A note
+gives each of the three. When a spur lies below the noise in its bins, its
 figure reads the noise. The bench writes ``model_bits.txt`` (the main
 record, +1 or -1 a line) and ``model_params.txt`` to its run folder, and
 prints its CPU time (``cpu_s``) with that of every simulation it ran.
@@ -174,32 +199,46 @@ model-noise-check`` (``benches/noise_check.tcl``). It runs the supply bench's
 first-order loop (comparator on I1) around the extracted first integrator of
 a model run, once quiet and once each with a seeded sequence of 48 values,
 uniform within +-2 mV and one a cycle after 16 cycles of settle. A copy of the
-extracted netlist carries the sequence at one of three places where device
-noise sits:
+extracted netlist carries the sequence at one of five places where device
+noise sits. In phase 2 it sits
 
 - between the positive Cs bottom-plate net and the devices that drive it
   (input switches and DAC resistor), so the plate keeps its wiring,
 - in series with the gates of the two OTA input devices on GP,
 - as a current of 0.1 mA per volt of the sequence across those two devices,
-  as their channel noise is.
+  as their channel noise is,
 
-Each value is on from 20 ns into phase 2 to 20 ns into the next phase 1. The
-nodes it drives are sampled at the end of phase 2 only, and each edge comes
-after the last phase's switches have opened and has 230 ns, about ten time
-constants of the integrating-phase loop (22 ns at typ), to settle before the
-next end of a phase. The bench takes I1 at the ends of phase 1, subtracts the
-quiet run's I1 (the decisions are the same, and the bench fails if they are
-not) and fits the sequence's gain in the steps by least squares. The jump
-from the end of phase 1 to the end of phase 2, fitted the same way, is the
-phase-2 output that the ``.noise`` run sees. The formulas expect minus a1 for the bottom plate and
-a1 beta Ctop / Cs times the phase-2 output for the others (a1 beta times it
-with Cs in place of Ctop). The bench fails unless all three sources come
-within 10% of the Ctop form.
+and in phase 1
 
-The check ran with NOISE_CAP=1n and 0.33n on the folder of a model run
-``signoff sim signoff/jolcif.toml model --corner typ -j 1`` at commit e4978d3
-(first integrator extracted, a1 = 0.3165, beta = 0.5474, Ctop / Cs = 1.389).
-The table gives the gain in I1 per volt of the sequence.
+- in series with the first source, between the same plate and its drivers,
+- between VCM and the two devices of the switch that holds the positive top
+  plate, so the plate keeps its wiring and the switch its capacitance.
+
+A phase-2 value is on from 20 ns into phase 2 to 20 ns into the next phase
+1, and a phase-1 value from 20 ns into phase 1 to 20 ns into phase 2. The
+nodes that a source drives are sampled at the end of its own phase only, and
+each edge comes after the last phase's switches have opened and has 230 ns,
+about ten time constants of the integrating-phase loop (22 ns at typ), to
+settle before the next end of a phase. The bench takes I1 at the ends of
+phase 1, subtracts the quiet run's I1 (the decisions are the same, and the
+bench fails if they are not) and fits the sequence's gain in the steps by
+least squares. The jump from the end of phase 1 to the end of phase 2,
+fitted the same way, is the phase-2 output that the ``.noise`` run sees, and
+the differential top-plate and bottom-plate voltages at the end of phase 1,
+fitted the same way, are the vt and vb of the phase-1 referral. The formulas
+expect minus a1 for the phase-2 bottom plate, a1 beta Ctop / Cs times the
+phase-2 output for the other phase-2 sources (a1 beta times it with Cs in
+place of Ctop), and a1 (vb - (Ctop / Cs) vt) for the phase-1 sources
+(a1 (vb - vt) across Cs alone). The bottom plate carries the input in phase
+1, so it enters with a plus sign there. The bench fails unless all five
+sources come within 10% of the Ctop form.
+
+The check ran with NOISE_CAP=1n on the folder of ``signoff sim
+signoff/jolcif.toml model --corner typ --out build/model/typ`` at commit
+c1fdaf7 (first integrator extracted, a1 = 0.3165, beta = 0.5474,
+Ctop / Cs = 1.389). The phase-2 sources also ran with NOISE_CAP=1n and 0.33n
+at commit e4978d3, on a model run with the same capacitances. The table
+gives the gain in I1 per volt of the sequence.
 
 .. list-table:: Referral check, extracted first integrator at typ, transient
    :header-rows: 1
@@ -208,32 +247,48 @@ The table gives the gain in I1 per volt of the sequence.
      - Expected with Ctop
      - Expected with Cs
      - Measured, 1 ns cap
-     - Measured, 0.33 ns cap
-   * - bottom plate
+     - Measured at e4978d3, 1 ns and 0.33 ns cap
+   * - bottom plate, phase 2
      - -0.316
      - -0.316
      - -0.305
-     - -0.305
-   * - input gates
+     - -0.305, -0.305
+   * - input gates, phase 2
      - -0.414
      - -0.298
      - -0.452
-     - -0.452
-   * - channel current
+     - -0.452, -0.452
+   * - channel current, phase 2
      - -0.658
      - -0.474
      - -0.688
-     - -0.688
+     - -0.688, -0.688
+   * - bottom plate, phase 1
+     - +0.316
+     - +0.316
+     - +0.314
+     -
+   * - top plate, phase 1
+     - -0.440
+     - -0.316
+     - -0.439
+     -
    * - CPU per deck (s)
      -
      -
-     - 78 to 80
-     - 110 to 126
+     - 84 to 102
+     - 78 to 80, 110 to 126
 
-The two caps agree to three digits. The four decks, two at a time, took 2.7
-minutes of wall time at the 1 ns cap and 4.0 minutes at 0.33 ns. The quiet
-loop made alternate decisions and I1 stayed within -0.23 to +0.51 V.
+At e4978d3 the two caps agreed to three digits. The six decks, two at a time
+beside other simulations on the machine, took about 10 minutes of wall time
+at the 1 ns cap. The quiet loop made alternate decisions, and at the ends of
+phase 1 I1 stayed within -0.22 to +0.07 V. In the phase-1 runs the plate that a source drives follows
+it exactly (vt or vb 1.000 per volt) and the other plate moves by less than
+1e-6 per volt.
 
+The phase-1 sources read within 1% of the charge form. The top plate reads
+0.998 of a1 Ctop / Cs and 1.386 of the across-Cs form, so the charge, not the
+voltage across Cs, is what stays in I1, and the phase-1 referral takes it.
 The bottom plate reads within 4% of minus a1. The channel current and the
 gates read 5% and 9% above the Ctop form and 45% and 52% above the Cs form,
 so Ctop is the right factor and the referral keeps it. The gate source reads
@@ -609,6 +664,72 @@ noise_estimate_fs_rms 3.75e-4, 3.16e-4 and 4.27e-4 FS and
 supply_rejection_db 71.59, 59.65 and 69.95 dB at typ, slow_cold and
 fast_hot, with cpu_s 219.8, 241.8 and 231.8 s. The stretch row is met at typ
 and fast_hot and missed at slow_cold.
+
+With the DAC's supply share in the model, the supply spur read at the
+sidebands and the phase-1 noise referred from the charge, ``signoff sim
+signoff/jolcif.toml model --corner CORNER --out build/model/CORNER`` at
+commit c1fdaf7 (b209278 at slow_cold and fast_hot, which changed only the
+noise check) gave:
+
+.. list-table:: Model bench with the DAC share and the phase-1 charge referral
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow_cold
+     - fast_hot
+   * - supply_dac_fs_per_v
+     - 0.0285
+     - 0.1054
+     - 0.0097
+   * - supply_rejection_db
+     - 71.59
+     - 59.65
+     - 69.95
+   * - phase 1, across Cs / charge over Cs (uV rms)
+     - 169 / 225
+     - 132 / 170
+     - 197 / 270
+   * - noise_estimate_fs_rms
+     - 4.10e-4
+     - 3.39e-4
+     - 4.74e-4
+   * - sndr_db
+     - 67.49
+     - 61.58
+     - 66.48
+   * - supply spur at 1 kHz, signal - 1 kHz, signal + 1 kHz (dBFS)
+     - -93.34, -74.20, -74.96
+     - -89.00, -62.38, -62.29
+     - -92.19, -84.55, -87.28
+   * - supply_spur_dbfs
+     - -74.20
+     - -62.29
+     - -84.55
+   * - resolution_stretch (64 dB)
+     - met
+     - missed
+     - met
+   * - supply_spur_stretch (-70 dBFS)
+     - met
+     - missed
+     - met
+   * - cpu_s
+     - 250.7
+     - 275.9
+     - 204.7
+
+The charge reads 2.5, 2.2 and 2.7 dB above the voltage across Cs, and the
+noise estimate rises by 0.8, 0.6 and 0.9 dB against the CI of 61f8b4c. The
+rejection is unchanged to two decimals, so the terms in V take nothing from
+the plain tone. The sidebands match U k As / 2 for the amplitude read
+(0.7047 FS at slow_cold): 7.43e-4 FS, -62.6 dBFS, against the -62.3 dBFS
+read. At 1 kHz itself the spur stays below -89 dBFS, and at fast_hot the
+sidebands lie near the noise in their bins. The DAC share from the 8 + 32
+record is 1.31, 0.95 and 0.92 times the supply bench's ``supply_dac_gain``
+over 0.9 (``doc/datasheet.rst``, known limits). In the slow_cold run the
+second OTA's slew read 56.2 V/us against 7.46 V/us in the first Results
+table, the spread of that figure noted above.
 
 Level agreement
 ---------------
