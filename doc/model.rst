@@ -28,9 +28,8 @@ the supply rejection relative to the differential gain. The same tone also
 moves the DAC level by k As in FS, in phase with the tone. With a signal
 the mean of V follows the input, so this share puts sidebands at the signal
 frequency plus and minus the tone's, about U k As / 2 each for a sine of
-amplitude U. The noise is a seeded
-Gaussian sample per cycle (Box-Muller on ``$random``). Both integrators start
-at zero.
+amplitude U. The noise is a seeded Gaussian sample per cycle (Box-Muller
+on ``$random``). Both integrators start at zero.
 
 Interface
 ---------
@@ -869,3 +868,52 @@ bench at typ) the fault read 43.39 dB, ota1_ugf_hz 2.27e6 and
 noise_estimate_fs_rms 0.00035, and resolution failed.
 With only two units off (2 uA) the model still read 59.28 dB at typ and
 60.08 dB at slow_cold, so that slip would not be caught.
+
+With the DAC share and the phase-1 charge referral, the fault was applied to
+a copy of the tree at commit c1fdaf7 (``patch -p1`` and ``make netlist`` in
+``/tmp``) and ``signoff sim signoff/jolcif.toml model --corner CORNER`` ran
+there at each corner. Resolution fails at all three.
+
+.. list-table:: Planted fault at commit c1fdaf7
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow_cold
+     - fast_hot
+   * - ota1_ugf_hz
+     - 2.27e6
+     - 2.59e6
+     - 2.08e6
+   * - ota1_slew_v_per_us
+     - 1.69
+     - 1.59
+     - 1.89
+   * - supply_rejection_db
+     - 47.26
+     - 18.50
+     - 49.33
+   * - supply_dac_fs_per_v
+     - 0.244
+     - 1.370
+     - 0.119
+   * - noise_estimate_fs_rms
+     - 3.85e-4
+     - 3.16e-4
+     - 4.47e-4
+   * - sndr_db
+     - 43.20
+     - 45.95
+     - 44.64
+   * - supply_spur_dbfs
+     - -53.62
+     - -37.90
+     - -60.51
+   * - cpu_s
+     - 184.3
+     - 161.8
+     - 180.1
+
+The share that follows V grows 8.6, 13.0 and 12.2 times with the starved
+OTA, which slows the DAC charge's settling in phase 2. The main record
+carries no supply tone, so that share does not enter ``sndr_db``.
