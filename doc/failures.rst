@@ -368,5 +368,5 @@ The first run of ``make model-noise-check`` with the phase-1 sources (commit
 c1fdaf7, typ) ran all six decks and then stopped with a Tcl error before it
 printed a figure. The plate samples were stored in an array named ``level``,
 a name that the clock check above them had already used for a plain
-variable. The array was renamed (commit b209278), and the same raw files
-then read the figures in ``doc/model.rst`` (Referral check).
+variable. The array was renamed (commit b209278), and the check then ran in
+full and read the figures in ``doc/model.rst`` (Referral check).

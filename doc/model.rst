@@ -232,10 +232,10 @@ place of Ctop), and a1 (vb - (Ctop / Cs) vt) for the phase-1 sources
 1, so it enters with a plus sign there. The bench fails unless all five
 sources come within 10% of the Ctop form.
 
-The check ran with NOISE_CAP=1n on the folder of ``signoff sim
-signoff/jolcif.toml model --corner typ --out build/model/typ`` at commit
-c1fdaf7 (first integrator extracted, a1 = 0.3165, beta = 0.5474,
-Ctop / Cs = 1.389). The phase-2 sources also ran with NOISE_CAP=1n and 0.33n
+The check ran with NOISE_CAP=1n (``make model-noise-check`` at commit
+b209278) on the folder of ``signoff sim signoff/jolcif.toml model --corner
+typ --out build/model/typ`` at commit c1fdaf7 (first integrator extracted,
+a1 = 0.3165, beta = 0.5474, Ctop / Cs = 1.389). The phase-2 sources also ran with NOISE_CAP=1n and 0.33n
 at commit e4978d3, on a model run with the same capacitances. The table
 gives the gain in I1 per volt of the sequence.
 
@@ -275,12 +275,12 @@ gives the gain in I1 per volt of the sequence.
    * - CPU per deck (s)
      -
      -
-     - 84 to 102
+     - 66 to 71
      - 78 to 80, 110 to 126
 
 At e4978d3 the two caps agreed to three digits. The six decks, two at a time
-beside other simulations on the machine, took about 10 minutes of wall time
-at the 1 ns cap. The quiet loop made alternate decisions, and at the ends of
+beside other simulations on the machine, took 3.5 minutes of wall time at
+the 1 ns cap. The quiet loop made alternate decisions, and at the ends of
 phase 1 I1 stayed within -0.22 to +0.07 V. In the phase-1 runs the plate that a source drives follows
 it exactly (vt or vb 1.000 per volt) and the other plate moves by less than
 1e-6 per volt.
