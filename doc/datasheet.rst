@@ -394,9 +394,10 @@ Not verified, and known limits
   signal the mean of V follows the input, and the product puts sidebands at
   the signal frequency plus and minus the tone's. The supply bench reads the
   share as ``supply_dac_gain`` (volts at the input per volt of supply, int1
-  extracted): 0.0195 at typ in the CI of b935347, 0.100 at slow_cold
-  (``signoff sim signoff/jolcif.toml supply --corner slow_cold`` at a69c7f8)
-  and 0.0095 at fast_hot (the same command at c1fdaf7). The model takes the
+  extracted): 0.0195, 0.100 and 0.0095 at typ, slow_cold and fast_hot
+  (``signoff sim signoff/jolcif.toml supply --corner CORNER`` at f209038,
+  a69c7f8 and c1fdaf7, whose supply bench is the same as in the CI of
+  b935347). The model takes the
   share from its own 8 + 32 record (0.0285, 0.105 and 0.0097 FS per volt),
   and with a -3 dBFS sine and the 20 mV 1 kHz tone its largest sideband reads
   -74.2, -62.3 and -84.6 dBFS at typ, slow_cold and fast_hot (model bench at

@@ -725,7 +725,7 @@ the plain tone. The sidebands match U k As / 2 for the amplitude read
 (0.7047 FS at slow_cold): 7.43e-4 FS, -62.6 dBFS, against the -62.3 dBFS
 read. At 1 kHz itself the spur stays below -89 dBFS, and at fast_hot the
 sidebands lie near the noise in their bins. The DAC share from the 8 + 32
-record is 1.31, 0.95 and 0.92 times the supply bench's ``supply_dac_gain``
+record is 1.32, 0.95 and 0.92 times the supply bench's ``supply_dac_gain``
 over 0.9 (``doc/datasheet.rst``, known limits). In the slow_cold run the
 second OTA's slew read 56.2 V/us against 7.46 V/us in the first Results
 table, the spread of that figure noted above.
