@@ -396,8 +396,8 @@ Not verified, and known limits
   share as ``supply_dac_gain`` (volts at the input per volt of supply, int1
   extracted): 0.0195, 0.100 and 0.0095 at typ, slow_cold and fast_hot
   (``signoff sim signoff/jolcif.toml supply --corner CORNER`` at f209038,
-  a69c7f8 and c1fdaf7, whose supply bench is the same as in the CI of
-  b935347). The model takes the
+  a69c7f8 and c1fdaf7, which read the rejection of the CI of b935347 at
+  each corner). The model takes the
   share from its own 8 + 32 record (0.0285, 0.105 and 0.0097 FS per volt),
   and with a -3 dBFS sine and the 20 mV 1 kHz tone its largest sideband reads
   -74.2, -62.3 and -84.6 dBFS at typ, slow_cold and fast_hot (model bench at
