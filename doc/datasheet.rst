@@ -397,9 +397,8 @@ Not verified, and known limits
   extracted): 0.0195, 0.100 and 0.0095 at typ, slow_cold and fast_hot
   (``signoff sim signoff/jolcif.toml supply --corner CORNER`` at f209038,
   a69c7f8 and c1fdaf7, which read the rejection of the CI of b935347 at
-  each corner). The model takes the
-  share from its own 8 + 32 record (0.0285, 0.105 and 0.0097 FS per volt),
-  and with a -3 dBFS sine and the 20 mV 1 kHz tone its largest sideband reads
+  each corner). The model takes the share from its own 8 + 32 record
+  (0.0285, 0.105 and 0.0097 FS per volt), and with a -3 dBFS sine and the 20 mV 1 kHz tone its largest sideband reads
   -74.2, -62.3 and -84.6 dBFS at typ, slow_cold and fast_hot (model bench at
   c1fdaf7, ``doc/model.rst``), so supply_spur_stretch is missed at slow_cold.
 - That share is set by the DAC's settling through its 93 kohm resistor, not
