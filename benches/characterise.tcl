@@ -82,28 +82,52 @@ write ${name}_$run.raw v(dout) v(i1p) v(i1n)"
 }
 
 # Supply coupling by forced decisions. A closed loop with a quiet supply gives
-# the decisions, and one ngspice process then forces them on the DAC in a
-# quiet run, a run with the 50 mV 16 kHz supply tone and a run with a small
-# differential tone of the same frequency, all with the input at common mode.
-# The record and the 1 ns cap were checked with trtol=1, so the decks keep it
-# over the configuration's trtol=2 (doc/accuracy.rst).
+# the decisions, and a forced run drives them onto the DAC with the 50 mV
+# 16 kHz supply tone and a small differential tone at 32 kHz, both with the
+# input at common mode and both starting after 20 cycles. The closed loop is
+# the quiet reference (doc/accuracy.rst).
 namespace eval characterise {
     variable supply_tone 0.05
     variable supply_frequency 16e3
+    variable input_frequency 32e3
+    variable tone_start_cycles 20
     variable drive 2k
     variable drive_ramp 1e-9
+    variable error_limit 1.8e-4
+    variable early_limit 1e-3
+    variable growth_limit 20e-6
 }
 
-# Deck text shared by the closed loop and the forced runs
-proc characterise::forced_circuit {title v vb} {
+# Deck text shared by the closed loop and the forced runs, with the supply
+# bench's own breakpoints in place of the modulator's
+proc characterise::forced_circuit {title v vb trtol} {
     global env
     variable root
+    variable start
+    variable period
     variable supply_frequency
-    set text [head $title ".option trtol=1"]
+    variable input_frequency
+    variable tone_start_cycles
+    set chan [open [file join $root benches fixture.inc] r]
+    set fixture [read $chan]
+    close $chan
+
+    # Swap the breakpoints and delay the differential tone
+    set include ".include $root/benches/supply_breakpoints.inc"
+    if {![regsub -line {^\.include breakpoints\.inc$} $fixture $include fixture]} {
+        error "benches/fixture.inc has no line \".include breakpoints.inc\""
+    }
+    if {[regsub -all {\{fin\} \{tclk\} 0 \{phase\}} $fixture {{input_frequency} {tone_start} 0 {phase}} fixture] != 2} {
+        error "benches/fixture.inc no longer has its two input sources as the supply bench expects"
+    }
+
+    set tone_start [expr {$start + $tone_start_cycles * $period}]
+    set text [head $title ".option trtol=$trtol"]
     append text ".param vdd=$env(SIGNOFF_VDD)
-.param amplitude=0 level=0 fin=$supply_frequency phase=0 tclk=100n supply_tone=0
-.include $root/benches/fixture.inc
-vdd vdd 0 sin({vdd} {supply_tone} {fin} {tclk})
+.param amplitude=0 level=0 fin=$supply_frequency input_frequency=$input_frequency phase=0
+.param tclk=100n supply_tone=0 tone_start=[format %.6e $tone_start]
+$fixture
+vdd vdd 0 sin({vdd} {supply_tone} {fin} {tone_start})
 
 [int1_loop $v $vb]"
 }
@@ -111,8 +135,9 @@ vdd vdd 0 sin({vdd} {supply_tone} {fin} {tclk})
 # Return the PWL points of a driver that repeats a logic waveform, high at
 # the supply of the run and low at ground. The drivers stand in for the
 # comparator's SR latch with 1 ns edges at the instants where the closed loop
-# crossed VDD/2.
-proc characterise::driver_pwl {time values stop} {
+# crossed VDD/2. The supply tone of fin starts at tclk unless tone_start (s)
+# is given.
+proc characterise::driver_pwl {time values stop {tone_start ""}} {
     global env
     variable drive_ramp
     variable period
@@ -135,46 +160,52 @@ proc characterise::driver_pwl {time values stop} {
     # Follow the run's supply at every half cycle between the edges. The
     # corners fall on the ends of phase 2, so that the solver steps onto the
     # instants where I1 is read, where it is still settling.
-    set points [list [list 0.0 [DriverLevel $high 0.0]]]
+    set points [list [list 0.0 [DriverLevel $high 0.0 $tone_start]]]
     set grid [expr {$start - 1e-9}]
     set level $high
     foreach edge [concat $edges [list [list [expr {$stop + 2 * $ramp}] $state]]] {
         lassign $edge crossing next
         while {$grid < min($crossing - $ramp, $stop)} {
-            lappend points [list $grid [DriverLevel $level $grid]]
+            lappend points [list $grid [DriverLevel $level $grid $tone_start]]
             set grid [expr {$grid + $period / 2}]
         }
         if {$crossing > $stop} break
         set before [expr {$crossing - $ramp / 2}]
         set after [expr {$crossing + $ramp / 2}]
-        lappend points [list $before [DriverLevel $level $before]] [list $after [DriverLevel $next $after]]
+        lappend points [list $before [DriverLevel $level $before $tone_start]] \
+            [list $after [DriverLevel $next $after $tone_start]]
         set level $next
         while {$grid < $after + $ramp} {
             set grid [expr {$grid + $period / 2}]
         }
     }
-    lappend points [list [expr {$stop + $ramp}] [DriverLevel $level [expr {$stop + $ramp}]]]
+    set last [expr {$stop + $ramp}]
+    lappend points [list $last [DriverLevel $level $last $tone_start]]
     join [lmap point $points {format "%.6e %s" {*}$point}] "\n+ "
 }
 
-proc characterise::DriverLevel {high instant} {
+proc characterise::DriverLevel {high instant tone_start} {
     if {!$high} {
         return 0
     }
-    if {$instant <= 100e-9} {
+    if {$tone_start eq ""} {
+        if {$instant <= 100e-9} {
+            return {{vdd}}
+        }
+        return [format {{vdd + supply_tone*sin(6.283185307179586*fin*(%.6e - tclk))}} $instant]
+    }
+    if {$instant <= $tone_start} {
         return {{vdd}}
     }
-    format {{vdd + supply_tone*sin(6.283185307179586*fin*(%.6e - tclk))}} $instant
+    format {{vdd + supply_tone*sin(6.283185307179586*fin*(%.6e - %.6e))}} $instant $tone_start
 }
 
 # Write the closed loop of a forced-decision record as NAME_loop.sp
-proc characterise::forced_loop_deck {name settle count cap} {
+proc characterise::forced_loop_deck {name settle count cap trtol} {
     global env
-    variable start
-    variable period
-    set stop [expr {$start + ($settle + $count) * $period + 5e-9}]
+    set stop [ForcedStop $settle $count]
     set chan [open [file join $env(SIGNOFF_DIR) ${name}_loop.sp] w]
-    puts $chan [forced_circuit "JOLCIF supply coupling: closed loop" v vb]
+    puts $chan [forced_circuit "JOLCIF supply coupling: closed loop" v vb $trtol]
     puts $chan ".control
 set num_threads=1
 save v(i1p) v(i1n) v(v) v(vb)
@@ -185,80 +216,190 @@ write ${name}_loop.raw v(i1p) v(i1n) v(v) v(vb)
     close $chan
 }
 
-# After NAME_loop.sp has run, force its decisions in NAME_forced.sp, and
-# return the rejection with its parts and the forced quiet run's departure
-# from the closed loop
-proc characterise::forced_supply {name settle count cap input_tone} {
-    global env
+proc characterise::ForcedStop {settle count} {
     variable start
+    variable period
+    expr {$start + ($settle + $count) * $period + 5e-9}
+}
+
+# Write a deck that forces the closed loop's decisions in one run for each
+# {run supply_tone input_tone} of runs, at one integration setting
+proc characterise::forced_deck {deck drivers stop cap trtol runs} {
+    global env
+    set chan [open [file join $env(SIGNOFF_DIR) $deck.sp] w]
+    puts $chan [forced_circuit "JOLCIF supply coupling: forced decisions" v_latch vb_latch $trtol]
+    puts $chan "* DAC drivers
+$drivers
+
+.control
+set num_threads=1"
+    foreach run $runs {
+        lassign $run name supply input
+        puts $chan "alterparam supply_tone = $supply
+alterparam amplitude = $input
+reset
+save v(i1p) v(i1n) v(v) v(v_latch) v(vb_latch)
+tran 10n $stop 0 $cap
+write $name.raw v(i1p) v(i1n) v(v) v(v_latch) v(vb_latch)
+"
+    }
+    puts $chan ".endc
+.end"
+    close $chan
+}
+
+# After NAME_loop.sp has run, force its decisions and return the figures of
+# the forced runs. Options: -trtol, -input_tone, -checks (any of quiet,
+# reference and double), -reference (cap and trtol of the reference setting),
+# -windows ({first last} step ranges to fit besides the record), -exclude
+# (steps left out of every fit), -refit (read the raw files of an earlier run)
+# and -parallel (simulations at once).
+proc characterise::forced_supply {name settle count cap args} {
+    global env
     variable period
     variable fullscale
     variable rate
     variable supply_tone
     variable supply_frequency
+    variable input_frequency
+    variable tone_start_cycles
+    variable start
     variable drive
+    variable error_limit
+    variable early_limit
+    variable growth_limit
+    set options [dict merge {-trtol 2 -input_tone 0.005 -checks {} -reference {} -windows {}
+        -exclude {} -refit 0 -parallel 3} $args]
+    dict with options {}
     set folder $env(SIGNOFF_DIR)
-    set stop [expr {$start + ($settle + $count) * $period + 5e-9}]
-    set instants [phase_ends $settle [expr {$settle + $count}]]
+    set stop [ForcedStop $settle $count]
+    set last [expr {$settle + $count}]
+    set instants [phase_ends 0 $last]
     set threshold [expr {$env(SIGNOFF_VDD) / 2.0}]
     set loop_raw [file join $folder ${name}_loop.raw]
     set loop [jolcif::meas::integrator_record $loop_raw $instants $threshold]
 
-    # force its decisions on the DAC, quiet, with the supply tone and with the
-    # differential tone
-    set vectors [jolcif::meas::raw_vectors $loop_raw]
-    set time [dict get $vectors time]
-    set chan [open [file join $folder ${name}_forced.sp] w]
-    puts $chan [forced_circuit "JOLCIF supply coupling: forced decisions" v_latch vb_latch]
-    puts $chan "* DAC drivers
-vforcev v_source 0 pwl([driver_pwl $time [dict get $vectors v(v)] $stop])
+    # Name the forced runs of the bench and of its checks
+    set decks [list ${name}_forced [list [list ${name}_tone $supply_tone ${-input_tone}]] $cap ${-trtol}]
+    set pairs [list record ${name}_tone]
+    foreach check ${-checks} {
+        switch -exact -- $check {
+            quiet {
+                lappend decks ${name}_forced_quiet [list [list ${name}_quiet 0 0]] $cap ${-trtol}
+            }
+            reference {
+                if {"quiet" ni ${-checks}} {
+                    error "the reference check needs the quiet check"
+                }
+                lassign ${-reference} reference_cap reference_trtol
+                lappend decks ${name}_reference_quiet [list [list ${name}_reference_quiet 0 0]] \
+                    $reference_cap $reference_trtol \
+                    ${name}_reference_tone [list [list ${name}_reference_tone $supply_tone ${-input_tone}]] \
+                    $reference_cap $reference_trtol
+            }
+            double {
+                lappend decks ${name}_double_supply \
+                    [list [list ${name}_double_supply [expr {2 * $supply_tone}] ${-input_tone}]] $cap ${-trtol} \
+                    ${name}_double_input \
+                    [list [list ${name}_double_input $supply_tone [expr {2 * ${-input_tone}}]]] $cap ${-trtol}
+            }
+            default {
+                error "unknown check \"$check\": must be quiet, reference or double"
+            }
+        }
+    }
+
+    # Force the closed loop's decisions on the DAC
+    if {!${-refit}} {
+        set vectors [jolcif::meas::raw_vectors $loop_raw]
+        set time [dict get $vectors time]
+        set tone_start [expr {$start + $tone_start_cycles * $period}]
+        set drivers "vforcev v_source 0 pwl([driver_pwl $time [dict get $vectors v(v)] $stop $tone_start])
 rforcev v_source v $drive
-vforcevb vb_source 0 pwl([driver_pwl $time [dict get $vectors v(vb)] $stop])
-rforcevb vb_source vb $drive
-
-.control
-set num_threads=1
-save v(i1p) v(i1n) v(v)
-tran 10n $stop 0 $cap
-write ${name}_quiet.raw v(i1p) v(i1n) v(v)
-
-alterparam supply_tone = $supply_tone
-reset
-save v(i1p) v(i1n) v(v)
-tran 10n $stop 0 $cap
-write ${name}_supply.raw v(i1p) v(i1n) v(v)
-
-alterparam supply_tone = 0
-alterparam amplitude = $input_tone
-reset
-save v(i1p) v(i1n) v(v)
-tran 10n $stop 0 $cap
-write ${name}_input.raw v(i1p) v(i1n) v(v)
-.endc
-.end"
-    close $chan
-    run_all ${name}_forced
-    foreach run {quiet supply input} {
-        set forced($run) [jolcif::meas::integrator_record [file join $folder ${name}_$run.raw] \
-            $instants $threshold]
+vforcevb vb_source 0 pwl([driver_pwl $time [dict get $vectors v(vb)] $stop $tone_start])
+rforcevb vb_source vb $drive"
+        set names {}
+        foreach {deck runs deck_cap deck_trtol} $decks {
+            forced_deck $deck $drivers $stop $deck_cap $deck_trtol $runs
+            lappend names $deck
+        }
+        for {set n 0} {$n < [llength $names]} {incr n ${-parallel}} {
+            run_all [lrange $names $n [expr {$n + ${-parallel} - 1}]]
+        }
     }
 
-    # The forced quiet run must repeat the closed loop, which shows that both
-    # decks drew the same mismatch and that the drivers act as the latch did.
-    if {[dict get $loop decisions] ne [dict get $forced(quiet) decisions]} {
-        error "the forced quiet run's decisions differ from the closed loop's"
-    }
-    set departure 0.0
-    foreach a [dict get $loop integrator] b [dict get $forced(quiet) integrator] {
-        set departure [expr {max($departure, abs($a - $b))}]
-    }
-    if {$departure > 1e-3} {
-        error "the forced quiet run departs from the closed loop by [format %.3g $departure] V"
+    # Read every forced run, whose own comparator must decide as forced
+    set records [dict create loop $loop]
+    foreach {deck runs deck_cap deck_trtol} $decks {
+        foreach run $runs {
+            set run_name [lindex $run 0]
+            set record [jolcif::meas::integrator_record [file join $folder $run_name.raw] \
+                $instants $threshold 1]
+            if {[dict get $record decisions] ne [dict get $loop decisions]} {
+                error "$run_name.raw was not driven with the closed loop's decisions"
+            }
+            dict set records [string range $run_name [string length $name]+1 end] $record
+        }
     }
 
-    set result [jolcif::meas::supply_rejection $forced(quiet) $forced(supply) $forced(input) \
-        $supply_tone $input_tone $fullscale $supply_frequency $rate]
-    dict set result departure $departure
+    # Bound the tone run's departure from the closed loop before its tones
+    lassign [jolcif::meas::departure $loop [dict get $records tone] $tone_start_cycles] early
+    if {$early > $early_limit} {
+        error "the forced run departs from the closed loop by [format %.3g $early] V\
+            in its first $tone_start_cycles cycles"
+    }
+
+    # Fit the record and the windows asked for
+    set fit {jolcif::meas::supply_rejection}
+    set common [list $fullscale $supply_frequency $input_frequency $rate]
+    set result [dict create early $early]
+    foreach window [concat [list [list $settle $last]] ${-windows}] {
+        lassign $window first end
+        set record [{*}$fit $loop [dict get $records tone] $supply_tone ${-input_tone} {*}$common \
+            $first $end $error_limit ${-exclude}]
+        if {abs([dict get $record drift]) >= $growth_limit} {
+            error "the forced run parts from the closed loop by\
+                [format %.3g [expr {1e6 * [dict get $record drift]}]] uV a cycle over steps $first to $end"
+        }
+        dict set result windows $window $record
+    }
+    set bench [dict get $result windows [list $settle $last]]
+
+    # Checks: the forced quiet run as the reference, the reference setting,
+    # and each tone doubled
+    set limit [expr {$error_limit * [dict get $bench input_gain]}]
+    foreach check ${-checks} {
+        switch -exact -- $check {
+            quiet {
+                lassign [jolcif::meas::departure $loop [dict get $records quiet] $tone_start_cycles] \
+                    quiet_early quiet_growth
+                set against [{*}$fit [dict get $records quiet] [dict get $records tone] $supply_tone \
+                    ${-input_tone} {*}$common $settle $last $error_limit ${-exclude}]
+                dict set result quiet [dict create early $quiet_early growth $quiet_growth \
+                    rejection_db [dict get $against rejection_db] \
+                    error [jolcif::meas::supply_gain_change $bench $against] limit $limit]
+            }
+            reference {
+                set quiet [{*}$fit [dict get $records quiet] [dict get $records tone] $supply_tone \
+                    ${-input_tone} {*}$common $settle $last $error_limit ${-exclude}]
+                set against [{*}$fit [dict get $records reference_quiet] [dict get $records reference_tone] \
+                    $supply_tone ${-input_tone} {*}$common $settle $last $error_limit ${-exclude}]
+                dict set result reference [dict create rejection_db [dict get $against rejection_db] \
+                    error [jolcif::meas::supply_gain_change $quiet $against] limit $limit]
+            }
+            double {
+                set supply [{*}$fit $loop [dict get $records double_supply] [expr {2 * $supply_tone}] \
+                    ${-input_tone} {*}$common $settle $last $error_limit ${-exclude}]
+                set input [{*}$fit $loop [dict get $records double_input] $supply_tone \
+                    [expr {2 * ${-input_tone}}] {*}$common $settle $last $error_limit ${-exclude}]
+                dict set result double [dict create \
+                    supply_rejection_db [dict get $supply rejection_db] \
+                    input_rejection_db [dict get $input rejection_db] \
+                    input_gain_db [expr {20 * log10([dict get $supply input_gain] / [dict get $bench input_gain])}] \
+                    supply_gain_db [expr {20 * log10([dict get $input supply_gain] / [dict get $bench supply_gain])}]]
+            }
+        }
+    }
     return $result
 }
 

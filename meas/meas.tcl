@@ -5,7 +5,8 @@ package require math::fourier
 namespace eval jolcif::meas {
     namespace export sample_waveform sample_bitstream inband_sndr \
         fit_known_sine settled_peak raw_peak pick_worst \
-        integrator_record step_tone supply_rejection
+        integrator_record step_tone supply_rejection departure \
+        supply_gain_change
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -178,10 +179,16 @@ proc jolcif::meas::pick_worst {mode named} {
 
 # Return a dict of integrator, the first integrator's differential output at
 # each instant, and decisions, V as +1/-1 at every instant after the first,
-# from a raw file with v(i1p), v(i1n) and v(v)
-proc jolcif::meas::integrator_record {path instants threshold} {
+# from a raw file with v(i1p), v(i1n) and v(v). With latch set, the file must
+# also hold the comparator's own outputs v(v_latch) and v(vb_latch), and the
+# comparator must have decided as V was driven at every one of those instants.
+proc jolcif::meas::integrator_record {path instants threshold {latch 0}} {
     set vectors [raw_vectors $path]
-    foreach name {v(i1p) v(i1n) v(v)} {
+    set names {v(i1p) v(i1n) v(v)}
+    if {$latch} {
+        lappend names v(v_latch) v(vb_latch)
+    }
+    foreach name $names {
         if {![dict exists $vectors $name]} {
             error "raw file \"$path\" has no $name"
         }
@@ -189,58 +196,283 @@ proc jolcif::meas::integrator_record {path instants threshold} {
     set time [dict get $vectors time]
     set integrator [lmap p [sample_waveform $time [dict get $vectors v(i1p)] $instants] \
                          n [sample_waveform $time [dict get $vectors v(i1n)] $instants] {expr {$p - $n}}]
-    set decisions [sample_bitstream $time [dict get $vectors v(v)] [lrange $instants 1 end] $threshold]
+    set later [lrange $instants 1 end]
+    set decisions [sample_bitstream $time [dict get $vectors v(v)] $later $threshold]
+    if {$latch} {
+        set own [sample_bitstream $time [dict get $vectors v(v_latch)] $later $threshold]
+        set own_bar [sample_bitstream $time [dict get $vectors v(vb_latch)] $later $threshold]
+        foreach forced $decisions decided $own bar $own_bar instant $later n [Indices [llength $later]] {
+            if {$decided != $forced || $bar != -$forced} {
+                error "the comparator decided $decided (VB $bar) at decision $n ($instant s)\
+                    where V was driven to $forced in \"$path\""
+            }
+        }
+    }
     dict create integrator $integrator decisions $decisions
 }
 
-# Return a dict with the part at one frequency of the steps of an integrator
-# record less a reference record, in the unit of the records: sine and cosine
-# alone, and dac_sine and dac_cosine in proportion to V (+1/-1). Only records
-# driven by the same DAC sequence may be compared, because their steps then
-# differ by the added input alone.
-#
-# A supply tone moves the DAC's charge with the state of V, and that part
-# alternates with the idle pattern, so it is fitted apart, with a constant of
-# its own. No plain constant is fitted: over a record much shorter than the
-# tone's period it can hardly be told from the cosine, and a tone adds none.
-proc jolcif::meas::step_tone {integrator reference decisions frequency sample_rate} {
+# Return the regressors of the supply fit for step n of a record: for each
+# frequency, sine and cosine, the same two times V (the DAC's charge moved by
+# the tone with V's state) and times q = (V[n] + V[n-1]) / 2 (its departure
+# from the state model where V repeats; q spans V's transition with V).
+proc jolcif::meas::SupplyColumns {decisions n frequencies sample_rate} {
     variable pi
+    set v [lindex $decisions $n]
+    set repeat [expr {($v + [lindex $decisions $n-1]) / 2.0}]
+    set row [list 1.0 $v]
+    set tail {}
+    foreach frequency $frequencies {
+        set angle [expr {2.0 * $pi * $frequency * $n / $sample_rate}]
+        set s [expr {sin($angle)}]
+        set c [expr {cos($angle)}]
+        lappend row $s $c [expr {$v * $s}] [expr {$v * $c}]
+        lappend tail [expr {$repeat * $s}] [expr {$repeat * $c}]
+    }
+    concat $row $tail
+}
+
+proc jolcif::meas::SupplyNames {frequencies} {
+    set names {constant state}
+    set tail {}
+    foreach frequency $frequencies {
+        lappend names "sine $frequency" "cosine $frequency" "state_sine $frequency" "state_cosine $frequency"
+        lappend tail "repeat_sine $frequency" "repeat_cosine $frequency"
+    }
+    concat $names $tail
+}
+
+# Fit the steps n = first .. last-1 of a record less its reference (one DAC
+# sequence) with a constant, V, and at each frequency the tone and its DAC
+# parts. Steps listed in excluded stay out. Returns a dict with coefficients
+# (name -> value), covariance (name -> name -> value), condition, rows,
+# repeats, residual_rms, dropped (columns that the record cannot tell from
+# the others, such as the repeat terms of a record where V never repeats) and
+# drift, the fitted part that is no tone, averaged over the record.
+proc jolcif::meas::step_tone {integrator reference decisions frequencies sample_rate first last {excluded {}}} {
     set count [llength $decisions]
-    if {[llength $integrator] != $count + 1 || [llength $reference] != $count + 1 || $count < 8} {
-        error "step tone needs two records one sample longer than the decisions, at least eight"
+    if {[llength $integrator] != $count + 1 || [llength $reference] != $count + 1} {
+        error "step tone needs two records one sample longer than the decisions"
+    }
+    if {$first < 1 || $last > $count || $last - $first < 16} {
+        error "step tone needs steps 1 to [expr {$count - 1}] and at least 16 of them, got $first to $last"
     }
 
     # Collect the steps of the difference and the regressors
     set steps {}
-    set columns [lrepeat 5 {}]
-    for {set n 0} {$n < $count} {incr n} {
+    set rows {}
+    set repeats 0
+    set mean_state 0.0
+    for {set n $first} {$n < $last} {incr n} {
+        if {$n in $excluded} continue
         lappend steps [expr {[lindex $integrator $n+1] - [lindex $reference $n+1]
             - [lindex $integrator $n] + [lindex $reference $n]}]
-        set angle [expr {2.0 * $pi * $frequency * $n / $sample_rate}]
-        set v [lindex $decisions $n]
-        set row [list [expr {sin($angle)}] [expr {cos($angle)}] \
-            [expr {$v * sin($angle)}] [expr {$v * cos($angle)}] $v]
-        for {set k 0} {$k < 5} {incr k} {
-            lset columns $k [concat [lindex $columns $k] [lindex $row $k]]
+        lappend rows [SupplyColumns $decisions $n $frequencies $sample_rate]
+        if {[lindex $decisions $n] == [lindex $decisions $n-1]} {
+            incr repeats
         }
+        set mean_state [expr {$mean_state + [lindex $decisions $n]}]
     }
+    set mean_state [expr {$mean_state / [llength $steps]}]
+    set names [SupplyNames $frequencies]
+    set columns [lmap k [Indices [llength $names]] {lmap row $rows {lindex $row $k}}]
 
-    lassign [LeastSquares $columns $steps] in_phase quadrature dac_in_phase dac_quadrature
-    dict create sine $in_phase cosine $quadrature dac_sine $dac_in_phase dac_cosine $dac_quadrature
+    set fit [FitColumns $names $columns $steps]
+    set coefficients [dict get $fit coefficients]
+    set drift [expr {[dict get $coefficients constant] + [dict get $coefficients state] * $mean_state}]
+    dict set fit repeats $repeats
+    dict set fit drift $drift
+    return $fit
 }
 
-# Return a dict with rejection_db, supply_gain, input_gain, supply_dac_gain
-# and a1 from three runs that share one DAC sequence: quiet, supply
-# tone and differential tone. Each run is a dict of integrator (the first
-# integrator's output at the ends of phase 2) and decisions (V in each phase 2
-# between them, as +1/-1). The input of each run is
+# Least-squares fit with its covariance. Columns that lie within 1e-9 of the
+# span of the columns before them are dropped and read as zero.
+proc jolcif::meas::FitColumns {names columns values} {
+    set rows [llength $values]
+
+    # Find the columns that the record can tell apart
+    set basis {}
+    set kept {}
+    set dropped {}
+    foreach name $names column $columns {
+        if {[llength $column] != $rows} {
+            error "fit column $name has [llength $column] values, not $rows"
+        }
+        set norm [expr {sqrt([Dot $column $column])}]
+        set residual $column
+        foreach unit $basis {
+            set projection [Dot $residual $unit]
+            set residual [lmap x $residual u $unit {expr {$x - $projection * $u}}]
+        }
+        set left [expr {sqrt([Dot $residual $residual])}]
+        if {$norm == 0.0 || $left <= 1e-9 * $norm} {
+            lappend dropped $name
+            continue
+        }
+        lappend basis [lmap x $residual {expr {$x / $left}}]
+        lappend kept $name $column
+    }
+    set size [expr {[llength $kept] / 2}]
+    if {$rows <= $size} {
+        error "fit of $size terms needs more than $rows values"
+    }
+
+    # Solve the normal equations and invert them
+    set gram {}
+    dict for {a column_a} $kept {
+        lappend gram [lmap {b column_b} $kept {Dot $column_a $column_b}]
+    }
+    set inverse [Invert $gram]
+    set right [lmap {name column} $kept {Dot $column $values}]
+    set solution [lmap row $inverse {Dot $row $right}]
+
+    # Residual and covariance
+    set fitted [lrepeat $rows 0.0]
+    foreach {name column} $kept value $solution {
+        set fitted [lmap f $fitted x $column {expr {$f + $value * $x}}]
+    }
+    set residual_sum 0.0
+    foreach f $fitted y $values {
+        set residual_sum [expr {$residual_sum + ($y - $f) ** 2}]
+    }
+    set variance [expr {$residual_sum / ($rows - $size)}]
+    set coefficients [dict create]
+    set covariance [dict create]
+    foreach name $names {
+        dict set coefficients $name 0.0
+        foreach other $names {
+            dict set covariance $name $other 0.0
+        }
+    }
+    set kept_names [dict keys $kept]
+    foreach a $kept_names value $solution row $inverse {
+        dict set coefficients $a $value
+        foreach b $kept_names element $row {
+            dict set covariance $a $b [expr {$variance * $element}]
+        }
+    }
+    set eigenvalues [SymmetricEigenvalues $gram]
+    dict create coefficients $coefficients covariance $covariance \
+        condition [expr {sqrt([tcl::mathfunc::max {*}$eigenvalues] / [tcl::mathfunc::min {*}$eigenvalues])}] \
+        rows $rows residual_rms [expr {sqrt($residual_sum / $rows)}] dropped $dropped
+}
+
+# Invert a symmetric positive definite matrix by Gauss-Jordan elimination
+proc jolcif::meas::Invert {matrix} {
+    set size [llength $matrix]
+    set work {}
+    for {set i 0} {$i < $size} {incr i} {
+        set unit [lrepeat $size 0.0]
+        lset unit $i 1.0
+        lappend work [concat [lindex $matrix $i] $unit]
+    }
+    for {set i 0} {$i < $size} {incr i} {
+        set pivot $i
+        for {set r [expr {$i + 1}]} {$r < $size} {incr r} {
+            if {abs([lindex $work $r $i]) > abs([lindex $work $pivot $i])} {
+                set pivot $r
+            }
+        }
+        if {[lindex $work $pivot $i] == 0.0} {
+            error "least-squares fit is singular"
+        }
+        set row [lindex $work $pivot]
+        lset work $pivot [lindex $work $i]
+        set divisor [lindex $row $i]
+        set row [lmap x $row {expr {$x / $divisor}}]
+        lset work $i $row
+        for {set r 0} {$r < $size} {incr r} {
+            if {$r == $i} continue
+            set factor [lindex $work $r $i]
+            lset work $r [lmap x [lindex $work $r] y $row {expr {$x - $factor * $y}}]
+        }
+    }
+    lmap row $work {lrange $row $size end}
+}
+
+# Eigenvalues of a symmetric matrix by cyclic Jacobi rotations
+proc jolcif::meas::SymmetricEigenvalues {matrix} {
+    set size [llength $matrix]
+    for {set sweep 0} {$sweep < 100} {incr sweep} {
+        set off 0.0
+        set diagonal 0.0
+        for {set i 0} {$i < $size} {incr i} {
+            set diagonal [expr {$diagonal + [lindex $matrix $i $i] ** 2}]
+            for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
+                set off [expr {$off + [lindex $matrix $i $j] ** 2}]
+            }
+        }
+        if {$off <= 1e-30 * $diagonal} break
+        for {set p 0} {$p < $size - 1} {incr p} {
+            for {set q [expr {$p + 1}]} {$q < $size} {incr q} {
+                set apq [lindex $matrix $p $q]
+                if {$apq == 0.0} continue
+                set theta [expr {([lindex $matrix $q $q] - [lindex $matrix $p $p]) / (2.0 * $apq)}]
+                set t [expr {($theta >= 0 ? 1.0 : -1.0) / (abs($theta) + sqrt($theta * $theta + 1.0))}]
+                set c [expr {1.0 / sqrt($t * $t + 1.0)}]
+                set s [expr {$t * $c}]
+                for {set k 0} {$k < $size} {incr k} {
+                    set akp [lindex $matrix $k $p]
+                    set akq [lindex $matrix $k $q]
+                    lset matrix $k $p [expr {$c * $akp - $s * $akq}]
+                    lset matrix $k $q [expr {$s * $akp + $c * $akq}]
+                }
+                for {set k 0} {$k < $size} {incr k} {
+                    set apk [lindex $matrix $p $k]
+                    set aqk [lindex $matrix $q $k]
+                    lset matrix $p $k [expr {$c * $apk - $s * $aqk}]
+                    lset matrix $q $k [expr {$s * $apk + $c * $aqk}]
+                }
+            }
+        }
+    }
+    lmap i [Indices $size] {lindex $matrix $i $i}
+}
+
+proc jolcif::meas::Indices {count} {
+    set list {}
+    for {set n 0} {$n < $count} {incr n} {
+        lappend list $n
+    }
+    return $list
+}
+
+# Return the amplitude of one tone of a step fit, in the unit of the steps,
+# with its standard error and its {sine cosine} pair
+proc jolcif::meas::ToneAmplitude {fit frequency {part ""}} {
+    set coefficients [dict get $fit coefficients]
+    set covariance [dict get $fit covariance]
+    set sine "${part}sine $frequency"
+    set cosine "${part}cosine $frequency"
+    set s [dict get $coefficients $sine]
+    set c [dict get $coefficients $cosine]
+    set amplitude [expr {hypot($s, $c)}]
+    if {$amplitude > 0.0} {
+        set variance [expr {($s * $s * [dict get $covariance $sine $sine]
+            + $c * $c * [dict get $covariance $cosine $cosine]
+            + 2.0 * $s * $c * [dict get $covariance $sine $cosine]) / ($amplitude * $amplitude)}]
+    } else {
+        set variance 0.0
+    }
+    list $amplitude [expr {sqrt(max($variance, 0.0))}] [list $s $c]
+}
+
+# Return a dict with the supply rejection of one tone run against a reference
+# that shares its DAC sequence (the closed loop or a forced quiet run). The
+# tone run carries the supply tone and a differential tone at another
+# frequency, and both are read over the steps first .. last-1 of the records
+# (dicts of integrator and decisions). The input of each run is
 # u[n] = (I1[n+1] - I1[n]) / (a1 FS) + V[n], so with equal V only the steps of
-# I1 remain in the differences, and a1, fitted on the quiet run, cancels from
-# the rejection. The part that follows V is left out: it enters the band
-# only through the mean of V, which the loop holds at the offset.
-proc jolcif::meas::supply_rejection {quiet supply input supply_amplitude input_amplitude
-                                     fullscale frequency sample_rate} {
-    set runs [dict create quiet $quiet supply $supply input $input]
+# I1 remain in the difference, and a1, fitted on the reference, cancels from
+# the rejection. The keys are rejection_db, supply_gain, input_gain,
+# supply_gain_error (standard error from the fit's residual), supply_vector
+# ({sine cosine} of the supply gain), supply_dac_gain, a1, condition,
+# repeats, residual_rms (V of I1 a step), drift (V of I1 a cycle, the part
+# that is no tone) and dropped. The fit fails when the standard error exceeds
+# error_limit times the differential gain.
+proc jolcif::meas::supply_rejection {reference tone supply_amplitude input_amplitude fullscale
+                                     supply_frequency input_frequency sample_rate first last
+                                     error_limit {excluded {}}} {
+    set runs [dict create reference $reference tone $tone]
     dict for {name run} $runs {
         foreach key {integrator decisions} {
             if {![dict exists $run $key]} {
@@ -248,52 +480,93 @@ proc jolcif::meas::supply_rejection {quiet supply input supply_amplitude input_a
             }
         }
         set count [llength [dict get $run decisions]]
-        if {$count < 8 || [llength [dict get $run integrator]] != $count + 1} {
-            error "the $name run needs one more integrator sample than its $count decisions, at least eight"
+        if {[llength [dict get $run integrator]] != $count + 1} {
+            error "the $name run needs one more integrator sample than its $count decisions"
         }
+    }
+    if {$supply_frequency == $input_frequency} {
+        error "the supply and differential tones need different frequencies"
     }
 
     # Require one DAC sequence
-    set reference [dict get $quiet decisions]
-    foreach name {supply input} {
-        set decisions [dict get $runs $name decisions]
-        if {[llength $decisions] != [llength $reference]} {
-            error "the $name run has [llength $decisions] decisions, the quiet run [llength $reference]"
-        }
-        for {set n 0} {$n < [llength $reference]} {incr n} {
-            if {[lindex $reference $n] != [lindex $decisions $n]} {
-                error "the $name run's DAC sequence differs from the quiet run's at decision $n"
-            }
+    set decisions [dict get $reference decisions]
+    set others [dict get $tone decisions]
+    if {[llength $others] != [llength $decisions]} {
+        error "the tone run has [llength $others] decisions, the reference [llength $decisions]"
+    }
+    foreach a $decisions b $others n [Indices [llength $decisions]] {
+        if {$a != $b} {
+            error "the tone run's DAC sequence differs from the reference's at decision $n"
         }
     }
 
-    # Fit a1 on the quiet run
-    set integrator [dict get $quiet integrator]
+    # Fit a1 on the reference
+    set integrator [dict get $reference integrator]
     set steps {}
-    for {set n 0} {$n < [llength $reference]} {incr n} {
+    set states {}
+    for {set n $first} {$n < $last} {incr n} {
         lappend steps [expr {([lindex $integrator $n+1] - [lindex $integrator $n]) / double($fullscale)}]
+        lappend states [lindex $decisions $n]
     }
-    set ones [lrepeat [llength $reference] 1.0]
-    set a1 [expr {-[lindex [LeastSquares [list $reference $ones] $steps] 0]}]
+    if {[llength $steps] < 16} {
+        error "the record needs at least 16 steps, got [llength $steps]"
+    }
+    set a1 [expr {-[lindex [LeastSquares [list $states [lrepeat [llength $steps] 1.0]] $steps] 0]}]
     if {$a1 <= 0.0} {
         error "fitted integrator gain $a1 is not positive"
     }
 
     # Shares of the two tones at the integrator input
-    foreach name {supply input} {
-        set fit [step_tone [dict get $runs $name integrator] $integrator $reference \
-            $frequency $sample_rate]
-        set share($name) [expr {hypot([dict get $fit sine], [dict get $fit cosine]) / $a1}]
-        set dac_share($name) [expr {hypot([dict get $fit dac_sine], [dict get $fit dac_cosine]) / $a1}]
+    set fit [step_tone [dict get $tone integrator] $integrator $decisions \
+        [list $supply_frequency $input_frequency] $sample_rate $first $last $excluded]
+    lassign [ToneAmplitude $fit $supply_frequency] supply_share supply_error supply_pair
+    lassign [ToneAmplitude $fit $input_frequency] input_share
+    lassign [ToneAmplitude $fit $supply_frequency state_] dac_share
+    if {$supply_share <= 0.0 || $input_share <= 0.0} {
+        error "the tone run added no tone to the reference"
     }
-    if {$share(supply) <= 0.0 || $share(input) <= 0.0} {
-        error "a tone run added no tone to the quiet run"
-    }
-    set supply_gain [expr {$share(supply) / $supply_amplitude}]
-    set input_gain [expr {$share(input) / $input_amplitude}]
-    dict create rejection_db [expr {20.0 * log10($input_gain / $supply_gain)}] \
+    set scale [expr {1.0 / ($a1 * $supply_amplitude)}]
+    set supply_gain [expr {$supply_share * $scale}]
+    set input_gain [expr {$input_share / ($a1 * $input_amplitude)}]
+    set result [dict create rejection_db [expr {20.0 * log10($input_gain / $supply_gain)}] \
         supply_gain $supply_gain input_gain $input_gain \
-        supply_dac_gain [expr {$dac_share(supply) / $supply_amplitude}] a1 $a1
+        supply_gain_error [expr {$supply_error * $scale}] \
+        supply_vector [lmap x $supply_pair {expr {$x * $scale}}] \
+        supply_dac_gain [expr {$dac_share * $scale}] a1 $a1]
+    foreach key {condition repeats residual_rms drift dropped} {
+        dict set result $key [dict get $fit $key]
+    }
+    if {[dict get $result supply_gain_error] > $error_limit * $input_gain} {
+        error "the supply gain's standard error [format %.3e [dict get $result supply_gain_error]]\
+            exceeds [format %.3g $error_limit] of the differential gain [format %.4f $input_gain]"
+    }
+    return $result
+}
+
+# Return {early growth} of the departure of a forced run's first integrator
+# from the closed loop's: the largest difference over instants 0 .. early_count,
+# and the least-squares slope of the difference a cycle after that
+proc jolcif::meas::departure {loop forced early_count} {
+    set difference [lmap a [dict get $loop integrator] b [dict get $forced integrator] {expr {$b - $a}}]
+    if {[llength $difference] < $early_count + 3} {
+        error "departure needs more than [expr {$early_count + 2}] samples"
+    }
+    set early 0.0
+    foreach value [lrange $difference 0 $early_count] {
+        set early [expr {max($early, abs($value))}]
+    }
+    set later [lrange $difference $early_count end]
+    set cycles [Indices [llength $later]]
+    set growth [lindex [LeastSquares [list $cycles [lrepeat [llength $later] 1.0]] $later] 0]
+    list $early $growth
+}
+
+# Return the error in supply gain of one fit against another, as the length
+# of the difference of their supply vectors
+proc jolcif::meas::supply_gain_change {result other} {
+    lassign [dict get $result supply_vector] s1 c1
+    lassign [dict get $other supply_vector] s2 c2
+    expr {hypot($s1 - $s2, $c1 - $c2)}
 }
 
 # Solve the least-squares fit of values to a sum of basis columns
