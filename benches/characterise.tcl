@@ -275,9 +275,10 @@ proc characterise::forced_supply {name settle count cap args} {
     set stop [ForcedStop $settle $count]
     set last [expr {$settle + $count}]
     set instants [phase_ends 0 $last]
+    set inputs [lmap instant [lrange $instants 0 end-1] {expr {$instant + $period / 2}}]
     set threshold [expr {$env(SIGNOFF_VDD) / 2.0}]
     set loop_raw [file join $folder ${name}_loop.raw]
-    set loop [jolcif::meas::integrator_record $loop_raw $instants $threshold]
+    set loop [jolcif::meas::integrator_record $loop_raw $instants $threshold 0 $inputs]
 
     # Name the forced runs of the bench and of its checks
     set decks [list ${name}_forced [list [list ${name}_tone $supply_tone ${-input_tone}]] $cap ${-trtol}]
@@ -328,17 +329,22 @@ rforcevb vb_source vb $drive"
         }
     }
 
-    # Read every forced run, whose own comparator must decide as forced
+    # Read every forced run. Its own comparator must decide as driven, or as
+    # the closed loop's comparator did on the same input, from the third
+    # decision on, after the start from the operating point.
     set records [dict create loop $loop]
+    set result [dict create left {}]
     foreach {deck runs deck_cap deck_trtol} $decks {
         foreach run $runs {
             set run_name [lindex $run 0]
+            set key [string range $run_name [string length $name]+1 end]
             set record [jolcif::meas::integrator_record [file join $folder $run_name.raw] \
-                $instants $threshold 1]
+                $instants $threshold 1 $inputs]
             if {[dict get $record decisions] ne [dict get $loop decisions]} {
                 error "$run_name.raw was not driven with the closed loop's decisions"
             }
-            dict set records [string range $run_name [string length $name]+1 end] $record
+            dict set result left $key [jolcif::meas::latch_check $loop $record 2]
+            dict set records $key $record
         }
     }
 
@@ -352,7 +358,7 @@ rforcevb vb_source vb $drive"
     # Fit the record and the windows asked for
     set fit {jolcif::meas::supply_rejection}
     set common [list $fullscale $supply_frequency $input_frequency $rate]
-    set result [dict create early $early]
+    dict set result early $early
     foreach window [concat [list [list $settle $last]] ${-windows}] {
         lassign $window first end
         set record [{*}$fit $loop [dict get $records tone] $supply_tone ${-input_tone} {*}$common \

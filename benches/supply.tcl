@@ -5,7 +5,7 @@ source [file join [pwd] benches characterise.tcl]
 # checks of doc/accuracy.rst are given on the command line.
 set usage "usage: tclsh benches/supply.tcl ?settle? ?count? ?cap? ?-trtol N? ?-input_tone V?\
  ?-checks {quiet reference double}? ?-reference {cap trtol}? ?-windows {{first last} ...}?\
- ?-exclude {step ...}? ?-refit 0|1? ?-parallel N?"
+ ?-exclude {step ...}? ?-loop 0|1? ?-refit 0|1? ?-parallel N?"
 set positional {}
 while {[llength $argv] && ![string match -* [lindex $argv 0]]} {
     lappend positional [lindex $argv 0]
@@ -16,7 +16,7 @@ if {[llength $positional] > 3 || [llength $argv] % 2} {
     exit 1
 }
 lassign [concat $positional [lrange {40 125 1.667n} [llength $positional] end]] settle count cap
-set options [dict merge {-trtol 2 -input_tone 0.005 -checks {} -reference {0.556n 1}} $argv]
+set options [dict merge {-trtol 2 -input_tone 0.005 -checks {} -reference {0.556n 1} -loop 1 -refit 0} $argv]
 foreach {name value} [list settle $settle count $count] {
     if {![string is entier -strict $value] || $value <= 0} {
         puts stderr "bad $name \"$value\""
@@ -24,7 +24,7 @@ foreach {name value} [list settle $settle count $count] {
     }
 }
 dict for {name value} $options {
-    if {$name ni {-trtol -input_tone -checks -reference -windows -exclude -refit -parallel}} {
+    if {$name ni {-trtol -input_tone -checks -reference -windows -exclude -loop -refit -parallel}} {
         puts stderr "unknown option $name\n$usage"
         exit 1
     }
@@ -34,11 +34,11 @@ puts "record: $settle + $count cycles, step cap $cap, trtol [dict get $options -
 
 # Run the closed loop, then force its decisions
 if {[catch {
-    if {![dict exists $options -refit] || ![dict get $options -refit]} {
+    if {[dict get $options -loop] && ![dict get $options -refit]} {
         characterise::forced_loop_deck supply $settle $count $cap [dict get $options -trtol]
         characterise::run_all supply_loop
     }
-    set result [characterise::forced_supply supply $settle $count $cap {*}$options]
+    set result [characterise::forced_supply supply $settle $count $cap {*}[dict remove $options -loop]]
 } message]} {
     puts stderr "supply bench failed: $message"
     exit 1
@@ -70,6 +70,11 @@ if {[dict exists $result double]} {
         differential gain moved [format %.3f [dict get $figures input_gain_db]] dB;\
         differential tone doubled [format %.2f [dict get $figures input_rejection_db]] dB,\
         supply gain moved [format %.3f [dict get $figures supply_gain_db]] dB"
+}
+dict for {run left} [dict get $result left] {
+    puts "note: the $run run's comparator left the drive at [llength $left] decisions\
+        [expr {[llength $left] ? "([join $left {, }])" : ""}], each on an input where the closed loop\
+        decided alike"
 }
 set fit [dict get $result windows $record]
 puts "note: integrator gain a1 [format %.4f [dict get $fit a1]], repeats of V [dict get $fit repeats],\

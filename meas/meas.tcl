@@ -5,7 +5,7 @@ package require math::fourier
 namespace eval jolcif::meas {
     namespace export sample_waveform sample_bitstream inband_sndr \
         fit_known_sine settled_peak raw_peak pick_worst \
-        integrator_record step_tone supply_rejection departure \
+        integrator_record latch_check step_tone supply_rejection departure \
         supply_gain_change
     variable pi [expr {acos(-1.0)}]
 }
@@ -179,10 +179,12 @@ proc jolcif::meas::pick_worst {mode named} {
 
 # Return a dict of integrator, the first integrator's differential output at
 # each instant, and decisions, V as +1/-1 at every instant after the first,
-# from a raw file with v(i1p), v(i1n) and v(v). With latch set, the file must
-# also hold the comparator's own outputs v(v_latch) and v(vb_latch), and the
-# comparator must have decided as V was driven at every one of those instants.
-proc jolcif::meas::integrator_record {path instants threshold {latch 0}} {
+# from a raw file with v(i1p), v(i1n) and v(v). With inputs, a list of the
+# instants where the comparator decides, the dict also holds the comparator's
+# input there (inputs). With latch set, the file must also hold the
+# comparator's own outputs v(v_latch) and v(vb_latch), and the dict holds its
+# decisions as +1/-1 at the instants after the first (latch).
+proc jolcif::meas::integrator_record {path instants threshold {latch 0} {inputs {}}} {
     set vectors [raw_vectors $path]
     set names {v(i1p) v(i1n) v(v)}
     if {$latch} {
@@ -194,21 +196,78 @@ proc jolcif::meas::integrator_record {path instants threshold {latch 0}} {
         }
     }
     set time [dict get $vectors time]
-    set integrator [lmap p [sample_waveform $time [dict get $vectors v(i1p)] $instants] \
-                         n [sample_waveform $time [dict get $vectors v(i1n)] $instants] {expr {$p - $n}}]
+    set record [dict create integrator [Differential $vectors $time $instants]]
     set later [lrange $instants 1 end]
-    set decisions [sample_bitstream $time [dict get $vectors v(v)] $later $threshold]
+    dict set record decisions [sample_bitstream $time [dict get $vectors v(v)] $later $threshold]
+    if {[llength $inputs]} {
+        dict set record inputs [Differential $vectors $time $inputs]
+    }
     if {$latch} {
         set own [sample_bitstream $time [dict get $vectors v(v_latch)] $later $threshold]
         set own_bar [sample_bitstream $time [dict get $vectors v(vb_latch)] $later $threshold]
-        foreach forced $decisions decided $own bar $own_bar instant $later n [Indices [llength $later]] {
-            if {$decided != $forced || $bar != -$forced} {
-                error "the comparator decided $decided (VB $bar) at decision $n ($instant s)\
-                    where V was driven to $forced in \"$path\""
+        foreach decided $own bar $own_bar n [Indices [llength $own]] {
+            if {$bar != -$decided} {
+                error "v(v_latch) and v(vb_latch) agree at decision $n in \"$path\""
+            }
+        }
+        dict set record latch $own
+    }
+    return $record
+}
+
+proc jolcif::meas::Differential {vectors time instants} {
+    lmap p [sample_waveform $time [dict get $vectors v(i1p)] $instants] \
+         n [sample_waveform $time [dict get $vectors v(i1n)] $instants] {expr {$p - $n}}
+}
+
+# Check that a forced run's own comparator decided as V was driven at every
+# decision from first on, or, where it did not, as the closed loop's
+# comparator decided on the same input: above every input on which the loop
+# decided -1, or below every input on which it decided +1. Both records need
+# inputs (the comparator's input at its decisions) and the forced one latch.
+# Returns the decisions where the forced run's comparator left the drive.
+proc jolcif::meas::latch_check {loop forced first} {
+    foreach {name record keys} [list "closed loop" $loop {inputs decisions} "forced run" $forced {inputs decisions latch}] {
+        foreach key $keys {
+            if {![dict exists $record $key]} {
+                error "the $name record has no $key"
             }
         }
     }
-    dict create integrator $integrator decisions $decisions
+    set count [llength [dict get $loop decisions]]
+    if {[llength [dict get $loop inputs]] != $count || [llength [dict get $forced latch]] != $count
+            || [llength [dict get $forced inputs]] != $count || $first >= $count} {
+        error "latch check needs one input and one decision of each record at every instant after $first"
+    }
+
+    # Bracket the loop's threshold
+    set below -Inf
+    set above Inf
+    foreach input [lrange [dict get $loop inputs] $first end] v [lrange [dict get $loop decisions] $first end] {
+        if {$v < 0} {
+            set below [expr {max($below, $input)}]
+        } else {
+            set above [expr {min($above, $input)}]
+        }
+    }
+    if {$below >= $above} {
+        error "the closed loop decided -1 on [format %.3g $below] V and +1 on [format %.3g $above] V"
+    }
+
+    # Compare each decision of the forced run's comparator
+    set left {}
+    foreach input [dict get $forced inputs] driven [dict get $forced decisions] \
+            decided [dict get $forced latch] n [Indices $count] {
+        if {$n < $first || $decided == $driven} continue
+        if {($decided > 0 && $input > $below) || ($decided < 0 && $input < $above)} {
+            lappend left $n
+            continue
+        }
+        error "the forced run's comparator decided $decided at decision $n on [format %.4g $input] V,\
+            where V was driven to $driven and the closed loop decided -1 up to [format %.4g $below] V\
+            and +1 from [format %.4g $above] V"
+    }
+    return $left
 }
 
 # Return the regressors of the supply fit for step n of a record: for each
@@ -244,7 +303,8 @@ proc jolcif::meas::SupplyNames {frequencies} {
 # Fit the steps n = first .. last-1 of a record less its reference (one DAC
 # sequence) with a constant, V, and at each frequency the tone and its DAC
 # parts. Steps listed in excluded stay out. Returns a dict with coefficients
-# (name -> value), covariance (name -> name -> value), condition, rows,
+# (name -> value), covariance (name -> name -> value), condition (of all
+# but the repeat terms), rows,
 # repeats, residual_rms, dropped (columns that the record cannot tell from
 # the others, such as the repeat terms of a record where V never repeats) and
 # drift, the fitted part that is no tone, averaged over the record.
@@ -276,7 +336,9 @@ proc jolcif::meas::step_tone {integrator reference decisions frequencies sample_
     set names [SupplyNames $frequencies]
     set columns [lmap k [Indices [llength $names]] {lmap row $rows {lindex $row $k}}]
 
-    set fit [FitColumns $names $columns $steps]
+    # A repeat term is nonzero at the few repeats alone, so it stays out of
+    # the condition number, which then reads how well the tones are told apart
+    set fit [FitColumns $names $columns $steps [lsearch -all -inline -not $names repeat_*]]
     set coefficients [dict get $fit coefficients]
     set drift [expr {[dict get $coefficients constant] + [dict get $coefficients state] * $mean_state}]
     dict set fit repeats $repeats
@@ -285,8 +347,9 @@ proc jolcif::meas::step_tone {integrator reference decisions frequencies sample_
 }
 
 # Least-squares fit with its covariance. Columns that lie within 1e-9 of the
-# span of the columns before them are dropped and read as zero.
-proc jolcif::meas::FitColumns {names columns values} {
+# span of the columns before them are dropped and read as zero. The
+# condition number is that of the conditioned columns, or of all.
+proc jolcif::meas::FitColumns {names columns values {conditioned {}}} {
     set rows [llength $values]
 
     # Find the columns that the record can tell apart
@@ -350,7 +413,16 @@ proc jolcif::meas::FitColumns {names columns values} {
             dict set covariance $a $b [expr {$variance * $element}]
         }
     }
-    set eigenvalues [SymmetricEigenvalues $gram]
+    set kept_conditioned {}
+    foreach a $kept_names row $gram {
+        if {![llength $conditioned] || $a in $conditioned} {
+            lappend kept_conditioned [lmap b $kept_names element $row {
+                if {[llength $conditioned] && $b ni $conditioned} continue
+                set element
+            }]
+        }
+    }
+    set eigenvalues [SymmetricEigenvalues $kept_conditioned]
     dict create coefficients $coefficients covariance $covariance \
         condition [expr {sqrt([tcl::mathfunc::max {*}$eigenvalues] / [tcl::mathfunc::min {*}$eigenvalues])}] \
         rows $rows residual_rms [expr {sqrt($residual_sum / $rows)}] dropped $dropped

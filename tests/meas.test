@@ -253,78 +253,139 @@ test meas-4.12 {nothing to pick fails} -body {
 
 puts "forced-decision supply runs"
 
-# Forced-decision supply runs: quiet, supply tone and differential tone
-proc idle_decisions {count} {
-    # alternate, with a repeat every 11 decisions as the offset makes
-    lmap n [indices $count] {expr {($n + $n / 11) % 2 ? -1 : 1}}
+# Idle decisions alternate, with a repeat every 11 as the offset makes
+proc idle_decisions {count {period 11}} {
+    lmap n [indices $count] {expr {($n + $n / $period) % 2 ? -1 : 1}}
 }
 
-proc forced_run {decisions common dac input phase} {
+# A forced run of the first integrator: its input carries a supply share,
+# a DAC part that follows V's state and, where V repeats, its transition,
+# a differential tone at 32 kHz and a constant
+proc forced_run {decisions supply dac transition input constant {noise 0.0} {seed 1}} {
     global pi
+    expr {srand($seed)}
     set state 0.05
     set integrator [list $state]
+    set previous [lindex $decisions 0]
     foreach v $decisions n [indices [llength $decisions]] {
         set angle [expr {2.0 * $pi * 16e3 * $n / 2e6}]
-        set added [expr {$common * sin($angle + $phase) + $v * $dac * sin($angle + 0.4)
-            + $input * sin($angle + $phase + 0.7)}]
+        set repeat [expr {($v + $previous) / 2.0}]
+        set added [expr {$supply * sin($angle + 1.1) + $v * $dac * sin($angle + 0.4)
+            + $repeat * $transition * sin($angle + 0.4) + $input * sin(2.0 * $angle + 0.2)
+            + $constant + $noise * (2.0 * rand() - 1.0)}]
         set state [expr {$state + 0.33 * (0.9 * (0.002 - $v) + $added)}]
         lappend integrator $state
+        set previous $v
     }
     dict create integrator $integrator decisions $decisions
 }
 
-proc forced_runs {supply_gain {count 40}} {
-    set decisions [idle_decisions $count]
-    list [forced_run $decisions 0 0 0 0] \
-        [forced_run $decisions [expr {$supply_gain * 0.05}] [expr {0.018 * 0.05}] 0 1.1] \
-        [forced_run $decisions 0 0 [expr {0.95 * 0.005}] 0.2]
+# Reference and tone run with a supply gain, the differential gain 0.95 and
+# the DAC part of 0.018 a volt of supply
+proc forced_pair {supply_gain args} {
+    set options [dict merge {-count 170 -transition 0.0 -constant 0.0 -noise 0.0 -period 11} $args]
+    set decisions [idle_decisions [dict get $options -count] [dict get $options -period]]
+    list [forced_run $decisions 0 0 0 0 0] \
+        [forced_run $decisions [expr {$supply_gain * 0.05}] [expr {0.018 * 0.05}] \
+            [dict get $options -transition] [expr {0.95 * 0.005}] [dict get $options -constant] \
+            [dict get $options -noise]]
+}
+
+proc rejection {reference tone {first 20} {last 145} {limit 1.8e-4}} {
+    supply_rejection $reference $tone 0.05 0.005 0.9 16e3 32e3 2e6 $first $last $limit
 }
 
 test meas-9.1 {a known supply share gives its rejection within 0.1 dB} -body {
-    lassign [forced_runs 3e-4] quiet supply input
-    set result [supply_rejection $quiet $supply $input 0.05 0.005 0.9 16e3 2e6]
+    lassign [forced_pair 3e-4] reference tone
+    set result [rejection $reference $tone]
     list [close_to [expr {20 * log10(0.95 / 3e-4)}] [dict get $result rejection_db] 0.1] \
-        [close_to 0.33 [dict get $result a1] 1e-6] [close_to 0.018 [dict get $result supply_dac_gain] 1e-5]
-} -result {1 1 1}
+        [close_to 0.33 [dict get $result a1] 1e-6] [close_to 0.018 [dict get $result supply_dac_gain] 1e-5] \
+        [close_to 0.95 [dict get $result input_gain] 1e-4]
+} -result {1 1 1 1}
 
 test meas-9.2 {a supply tone of twice the size reads 6.02 dB less} -body {
-    lassign [forced_runs 3e-4] quiet supply input
-    set single [dict get [supply_rejection $quiet $supply $input 0.05 0.005 0.9 16e3 2e6] rejection_db]
-    lassign [forced_runs 6e-4] quiet supply input
-    set double [dict get [supply_rejection $quiet $supply $input 0.05 0.005 0.9 16e3 2e6] rejection_db]
+    lassign [forced_pair 3e-4] reference tone
+    set single [dict get [rejection $reference $tone] rejection_db]
+    lassign [forced_pair 6e-4] reference tone
+    set double [dict get [rejection $reference $tone] rejection_db]
     close_to 6.02 [expr {$single - $double}] 0.01
 } -result 1
 
 test meas-9.3 {the part that follows V stays out of the share} -body {
-    lassign [forced_runs 1e-5] quiet supply input
-    close_to [expr {20 * log10(0.95 / 1e-5)}] \
-        [dict get [supply_rejection $quiet $supply $input 0.05 0.005 0.9 16e3 2e6] rejection_db] 0.1
+    lassign [forced_pair 1e-5] reference tone
+    close_to [expr {20 * log10(0.95 / 1e-5)}] [dict get [rejection $reference $tone] rejection_db] 0.1
 } -result 1
 
-test meas-9.4 {the supply and quiet runs in either order read alike} -body {
-    lassign [forced_runs 3e-4] quiet supply input
-    set forward [dict get [supply_rejection $quiet $supply $input 0.05 0.005 0.9 16e3 2e6] rejection_db]
-    set reverse [dict get [supply_rejection $supply $quiet $input 0.05 0.005 0.9 16e3 2e6] rejection_db]
-    close_to $forward $reverse 0.1
-} -result 1
+test meas-9.4 {a constant step offset moves neither the figure nor the drift's sign} -body {
+    lassign [forced_pair 3e-4 -constant 5e-5] reference tone
+    set result [rejection $reference $tone]
+    list [close_to [expr {20 * log10(0.95 / 3e-4)}] [dict get $result rejection_db] 0.1] \
+        [close_to [expr {0.33 * 5e-5}] [dict get $result drift] 1e-7]
+} -result {1 1}
 
-test meas-9.5 {runs with another DAC sequence fail} -body {
-    lassign [forced_runs 3e-4] quiet supply input
-    dict set supply decisions [lreplace [dict get $supply decisions] 17 17 \
-        [expr {-[lindex [dict get $supply decisions] 17]}]]
-    supply_rejection $quiet $supply $input 0.05 0.005 0.9 16e3 2e6
-} -returnCodes error -result {the supply run's DAC sequence differs from the quiet run's at decision 17}
+test meas-9.5 {a DAC part that follows V's transition at each repeat stays out} -body {
+    lassign [forced_pair 3e-4 -transition 0.02] reference tone
+    set result [rejection $reference $tone]
+    list [close_to [expr {20 * log10(0.95 / 3e-4)}] [dict get $result rejection_db] 0.1] \
+        [expr {[dict get $result repeats] > 2}]
+} -result {1 1}
 
-test meas-9.6 {a run without its last integrator sample fails} -body {
-    lassign [forced_runs 3e-4] quiet supply input
-    dict set input integrator [lrange [dict get $input integrator] 0 end-1]
-    supply_rejection $quiet $supply $input 0.05 0.005 0.9 16e3 2e6
-} -returnCodes error -match glob -result {the input run needs one more integrator sample*}
+test meas-9.6 {the transition terms leave a record without repeats} -body {
+    lassign [forced_pair 3e-4 -period 100000] reference tone
+    set result [rejection $reference $tone]
+    list [dict get $result repeats] [llength [dict get $result dropped]] \
+        [close_to [expr {20 * log10(0.95 / 3e-4)}] [dict get $result rejection_db] 0.1]
+} -result {0 4 1}
 
-test meas-9.7 {a tone run equal to the quiet run fails} -body {
-    lassign [forced_runs 3e-4] quiet supply input
-    supply_rejection $quiet $quiet $input 0.05 0.005 0.9 16e3 2e6
-} -returnCodes error -result {a tone run added no tone to the quiet run}
+test meas-9.7 {the condition number is 1.41 over whole periods and larger over a fifth} -body {
+    lassign [forced_pair 3e-4 -period 100000 -count 300] reference tone
+    set whole [dict get [rejection $reference $tone 1 251] condition]
+    set short [dict get [rejection $reference $tone 1 25 1.0] condition]
+    list [close_to 1.414 $whole 0.01] [expr {$short > 10}]
+} -result {1 1}
+
+test meas-9.8 {the standard error follows the residual and fails past its limit} -body {
+    lassign [forced_pair 3e-4 -noise 2e-4 -count 300] reference tone
+    set result [rejection $reference $tone 20 270 1.0]
+    # uniform noise of 2e-4 V has an rms of 1.155e-4, and the error of one tone
+    # amplitude over 250 steps is that times sqrt(2 / 250), over the gain 0.05
+    set expected [expr {2e-4 / sqrt(3.0) * sqrt(2.0 / 250) / 0.05}]
+    list [expr {[dict get $result supply_gain_error] / $expected > 0.7
+                && [dict get $result supply_gain_error] / $expected < 1.4}] \
+        [catch {rejection $reference $tone 20 270} message] $message
+} -match glob -result {1 1 {the supply gain's standard error * exceeds 0.00018 of the differential gain*}}
+
+test meas-9.9 {runs with another DAC sequence fail} -body {
+    lassign [forced_pair 3e-4] reference tone
+    dict set tone decisions [lreplace [dict get $tone decisions] 17 17 \
+        [expr {-[lindex [dict get $tone decisions] 17]}]]
+    rejection $reference $tone
+} -returnCodes error -result {the tone run's DAC sequence differs from the reference's at decision 17}
+
+test meas-9.10 {a run without its last integrator sample fails} -body {
+    lassign [forced_pair 3e-4] reference tone
+    dict set tone integrator [lrange [dict get $tone integrator] 0 end-1]
+    rejection $reference $tone
+} -returnCodes error -match glob -result {the tone run needs one more integrator sample*}
+
+test meas-9.11 {a tone run equal to the reference fails} -body {
+    lassign [forced_pair 3e-4] reference tone
+    rejection $reference $reference
+} -returnCodes error -result {the tone run added no tone to the reference}
+
+test meas-9.12 {departure reads its early size and its growth a cycle} -body {
+    set loop [dict create integrator [lmap n [indices 60] {expr {0.1 * ($n % 2)}}]]
+    set forced [dict create integrator [lmap n [indices 60] {
+        expr {0.1 * ($n % 2) + ($n < 20 ? 4e-4 * sin($n) : 3e-4 - 5e-6 * ($n - 20))}
+    }]]
+    lassign [departure $loop $forced 20] early growth
+    list [close_to 3.97e-4 $early 1e-5] [close_to -5e-6 $growth 1e-9]
+} -result {1 1}
+
+test meas-9.13 {a change of supply vector reads as the length of the difference} -body {
+    list [supply_gain_change {supply_vector {3e-4 4e-4}} {supply_vector {0 0}}] \
+        [supply_gain_change {supply_vector {0 0}} {supply_vector {-3e-4 4e-4}}]
+} -result {0.0005 0.0005}
 
 # Write an ascii raw file of the first integrator and V
 proc write_record {path points} {
@@ -362,18 +423,64 @@ set chan [open [file join $record_folder short.raw] w]
 puts -nonewline $chan [string range $text 0 end-60]
 close $chan
 
-test meas-9.8 {a record reads I1 and V at the instants} -body {
+test meas-9.14 {a record reads I1 and V at the instants} -body {
     set result [integrator_record [file join $record_folder good.raw] {1e-7 3e-7 6e-7} 0.9]
     list [lmap value [dict get $result integrator] {format %.3f $value}] [dict get $result decisions]
 } -result {{0.020 0.060 0.120} {1 -1}}
 
-test meas-9.9 {a missing raw file fails} -body {
+test meas-9.15 {a missing raw file fails} -body {
     integrator_record [file join $record_folder missing.raw] {1e-7 3e-7} 0.9
 } -returnCodes error -match glob -result {raw file *missing.raw*}
 
-test meas-9.10 {a truncated raw file fails} -body {
+test meas-9.16 {a truncated raw file fails} -body {
     integrator_record [file join $record_folder short.raw] {1e-7 3e-7} 0.9
 } -returnCodes error -match glob -result {raw file *truncated data*}
+
+set latch_instants {1e-7 2e-7 3e-7 4e-7 5e-7 6e-7}
+set latch_inputs [lrange $latch_instants 1 end]
+
+proc latch_records {forced_file} {
+    global here latch_instants latch_inputs
+    set loop [integrator_record [file join $here cases forced_latch.raw] $latch_instants 0.9 0 $latch_inputs]
+    set forced [integrator_record [file join $here cases $forced_file] $latch_instants 0.9 1 $latch_inputs]
+    list $loop $forced
+}
+
+test meas-9.17 {a forced run whose comparator decided as driven passes} -body {
+    lassign [latch_records forced_latch.raw] loop forced
+    list [dict get $forced latch] [latch_check $loop $forced 0]
+} -result {{-1 1 -1 1 -1} {}}
+
+test meas-9.18 {a forced run whose comparator flipped one decision fails} -body {
+    lassign [latch_records forced_latch_flip.raw] loop forced
+    latch_check $loop $forced 0
+} -returnCodes error -result {the forced run's comparator decided -1 at decision 3 on 0.02 V, where V was driven to 1 and the closed loop decided -1 up to -0.02 V and +1 from 0.02 V}
+
+test meas-9.19 {a forced run without the comparator's outputs fails} -body {
+    integrator_record [file join $record_folder good.raw] {1e-7 3e-7} 0.9 1
+} -returnCodes error -match glob -result {raw file *good.raw" has no v(v_latch)}
+
+test meas-9.20 {a decision left where the input crossed the loop's threshold is listed, on either side} -body {
+    set loop [dict create inputs {-0.01 0.01 -0.01 0.01} decisions {-1 1 -1 1}]
+    set low [dict create inputs {-0.01 0.01 -0.01 -0.02} decisions {-1 1 -1 1} latch {-1 1 -1 -1}]
+    set high [dict create inputs {0.03 0.01 -0.01 0.01} decisions {-1 1 -1 1} latch {1 1 -1 1}]
+    list [latch_check $loop $low 0] [latch_check $loop $high 0]
+} -result {3 0}
+
+test meas-9.21 {a flipped decision before the first one judged is not counted} -body {
+    set loop [dict create inputs {-0.01 0.01 -0.01 0.01} decisions {-1 1 -1 1}]
+    set forced [dict create inputs {-0.01 0.01 -0.01 0.01} decisions {-1 1 -1 1} latch {1 1 -1 1}]
+    list [latch_check $loop $forced 1] [catch {latch_check $loop $forced 0}]
+} -result {{} 1}
+
+test meas-9.22 {a closed loop that decided both ways on overlapping inputs fails} -body {
+    set loop [dict create inputs {-0.01 0.01 0.02 0.01} decisions {-1 1 -1 1}]
+    latch_check $loop [dict create inputs {0 0 0 0} decisions {-1 1 -1 1} latch {-1 1 -1 1}] 0
+} -returnCodes error -result {the closed loop decided -1 on 0.02 V and +1 on 0.01 V}
+
+test meas-9.23 {a forced record without the comparator's decisions fails} -body {
+    latch_check [dict create inputs {0 0} decisions {-1 1}] [dict create inputs {0 0} decisions {-1 1}] 0
+} -returnCodes error -result {the forced run record has no latch}
 
 file delete -force $record_folder
 
