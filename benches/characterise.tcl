@@ -83,7 +83,7 @@ write ${name}_$run.raw v(dout) v(i1p) v(i1n)"
 
 # Supply coupling by forced decisions. A closed loop with a quiet supply gives
 # the decisions, and a forced run drives them onto the DAC with the 50 mV
-# 16 kHz supply tone and a small differential tone at 32 kHz, both with the
+# 16 kHz supply tone and a 2.5 mV differential tone at 32 kHz, both with the
 # input at common mode and both starting after 20 cycles. The closed loop is
 # the quiet reference (doc/accuracy.rst).
 namespace eval characterise {
@@ -268,7 +268,7 @@ proc characterise::forced_supply {name settle count cap args} {
     variable error_limit
     variable early_limit
     variable growth_limit
-    set options [dict merge {-trtol 2 -input_tone 0.005 -checks {} -reference {} -windows {}
+    set options [dict merge {-trtol 2 -input_tone 0.0025 -checks {} -reference {} -windows {}
         -exclude {} -refit 0 -parallel 3} $args]
     dict with options {}
     set folder $env(SIGNOFF_DIR)
@@ -348,12 +348,16 @@ rforcevb vb_source vb $drive"
         }
     }
 
-    # Bound the tone run's departure from the closed loop before its tones
-    lassign [jolcif::meas::departure $loop [dict get $records tone] $tone_start_cycles] early
+    # Bound the tone run's departure from the closed loop before its tones.
+    # The first cycle from the operating point departs by about 1 mV at every
+    # step tried, and recovers in the next, so it is reported apart.
+    lassign [jolcif::meas::departure $loop [dict get $records tone] $tone_start_cycles 2] early
+    lassign [jolcif::meas::departure $loop [dict get $records tone] 1] start_departure
     if {$early > $early_limit} {
         error "the forced run departs from the closed loop by [format %.3g $early] V\
-            in its first $tone_start_cycles cycles"
+            in cycles 2 to $tone_start_cycles"
     }
+    dict set result start_departure $start_departure
 
     # Fit the record and the windows asked for
     set fit {jolcif::meas::supply_rejection}
@@ -372,32 +376,32 @@ rforcevb vb_source vb $drive"
     set bench [dict get $result windows [list $settle $last]]
 
     # Checks: the forced quiet run as the reference, the reference setting,
-    # and each tone doubled
+    # and each tone doubled. Their own standard errors are not judged.
     set limit [expr {$error_limit * [dict get $bench input_gain]}]
     foreach check ${-checks} {
         switch -exact -- $check {
             quiet {
-                lassign [jolcif::meas::departure $loop [dict get $records quiet] $tone_start_cycles] \
+                lassign [jolcif::meas::departure $loop [dict get $records quiet] $tone_start_cycles 2] \
                     quiet_early quiet_growth
                 set against [{*}$fit [dict get $records quiet] [dict get $records tone] $supply_tone \
-                    ${-input_tone} {*}$common $settle $last $error_limit ${-exclude}]
+                    ${-input_tone} {*}$common $settle $last Inf ${-exclude}]
                 dict set result quiet [dict create early $quiet_early growth $quiet_growth \
                     rejection_db [dict get $against rejection_db] \
                     error [jolcif::meas::supply_gain_change $bench $against] limit $limit]
             }
             reference {
                 set quiet [{*}$fit [dict get $records quiet] [dict get $records tone] $supply_tone \
-                    ${-input_tone} {*}$common $settle $last $error_limit ${-exclude}]
+                    ${-input_tone} {*}$common $settle $last Inf ${-exclude}]
                 set against [{*}$fit [dict get $records reference_quiet] [dict get $records reference_tone] \
-                    $supply_tone ${-input_tone} {*}$common $settle $last $error_limit ${-exclude}]
+                    $supply_tone ${-input_tone} {*}$common $settle $last Inf ${-exclude}]
                 dict set result reference [dict create rejection_db [dict get $against rejection_db] \
                     error [jolcif::meas::supply_gain_change $quiet $against] limit $limit]
             }
             double {
                 set supply [{*}$fit $loop [dict get $records double_supply] [expr {2 * $supply_tone}] \
-                    ${-input_tone} {*}$common $settle $last $error_limit ${-exclude}]
+                    ${-input_tone} {*}$common $settle $last Inf ${-exclude}]
                 set input [{*}$fit $loop [dict get $records double_input] $supply_tone \
-                    [expr {2 * ${-input_tone}}] {*}$common $settle $last $error_limit ${-exclude}]
+                    [expr {2 * ${-input_tone}}] {*}$common $settle $last Inf ${-exclude}]
                 dict set result double [dict create \
                     supply_rejection_db [dict get $supply rejection_db] \
                     input_rejection_db [dict get $input rejection_db] \

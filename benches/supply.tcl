@@ -16,7 +16,7 @@ if {[llength $positional] > 3 || [llength $argv] % 2} {
     exit 1
 }
 lassign [concat $positional [lrange {40 125 1.667n} [llength $positional] end]] settle count cap
-set options [dict merge {-trtol 2 -input_tone 0.005 -checks {} -reference {0.556n 1} -loop 1 -refit 0} $argv]
+set options [dict merge {-trtol 2 -input_tone 0.0025 -checks {} -reference {0.556n 1} -loop 1 -refit 0} $argv]
 foreach {name value} [list settle $settle count $count] {
     if {![string is entier -strict $value] || $value <= 0} {
         puts stderr "bad $name \"$value\""
@@ -79,6 +79,8 @@ dict for {run left} [dict get $result left] {
 set fit [dict get $result windows $record]
 puts "note: integrator gain a1 [format %.4f [dict get $fit a1]], repeats of V [dict get $fit repeats],\
     terms left out [expr {[llength [dict get $fit dropped]] ? [join [dict get $fit dropped] ", "] : "none"}]"
+puts "note: departure [format %.3f [expr {1e3 * [dict get $result start_departure]}]] mV over the first\
+    cycle from the operating point"
 puts "forced_departure_mv = [format %.4f [expr {1e3 * [dict get $result early]}]]"
 puts "departure_growth_uv = [format %.3f [expr {1e6 * [dict get $fit drift]}]]"
 puts "fit_condition = [format %.3f [dict get $fit condition]]"

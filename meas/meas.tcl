@@ -616,15 +616,15 @@ proc jolcif::meas::supply_rejection {reference tone supply_amplitude input_ampli
 }
 
 # Return {early growth} of the departure of a forced run's first integrator
-# from the closed loop's: the largest difference over instants 0 .. early_count,
-# and the least-squares slope of the difference a cycle after that
-proc jolcif::meas::departure {loop forced early_count} {
+# from the closed loop's: the largest difference over instants first ..
+# early_count, and the least-squares slope of the difference a cycle after that
+proc jolcif::meas::departure {loop forced early_count {first 0}} {
     set difference [lmap a [dict get $loop integrator] b [dict get $forced integrator] {expr {$b - $a}}]
-    if {[llength $difference] < $early_count + 3} {
-        error "departure needs more than [expr {$early_count + 2}] samples"
+    if {[llength $difference] < $early_count + 3 || $first > $early_count} {
+        error "departure needs more than [expr {$early_count + 2}] samples, from one before $early_count"
     }
     set early 0.0
-    foreach value [lrange $difference 0 $early_count] {
+    foreach value [lrange $difference $first $early_count] {
         set early [expr {max($early, abs($value))}]
     }
     set later [lrange $difference $early_count end]

@@ -379,8 +379,9 @@ test meas-9.12 {departure reads its early size and its growth a cycle} -body {
         expr {0.1 * ($n % 2) + ($n < 20 ? 4e-4 * sin($n) : 3e-4 - 5e-6 * ($n - 20))}
     }]]
     lassign [departure $loop $forced 20] early growth
-    list [close_to 3.97e-4 $early 1e-5] [close_to -5e-6 $growth 1e-9]
-} -result {1 1}
+    lassign [departure $loop $forced 20 19] later
+    list [close_to 3.97e-4 $early 1e-5] [close_to -5e-6 $growth 1e-9] [close_to 3.0e-4 $later 1e-5]
+} -result {1 1 1}
 
 test meas-9.13 {a change of supply vector reads as the length of the difference} -body {
     list [supply_gain_change {supply_vector {3e-4 4e-4}} {supply_vector {0 0}}] \
