@@ -72,9 +72,12 @@ if {[dict exists $result double]} {
         supply gain moved [format %.3f [dict get $figures supply_gain_db]] dB"
 }
 dict for {run left} [dict get $result left] {
+    if {![llength $left]} {
+        puts "note: the $run run's comparator decided as driven at every decision"
+        continue
+    }
     puts "note: the $run run's comparator left the drive at [llength $left] decisions\
-        [expr {[llength $left] ? "([join $left {, }])" : ""}], each on an input where the closed loop\
-        decided alike"
+        ([join $left {, }]), each on an input where the closed loop decided alike"
 }
 set fit [dict get $result windows $record]
 puts "note: integrator gain a1 [format %.4f [dict get $fit a1]], repeats of V [dict get $fit repeats],\
