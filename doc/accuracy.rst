@@ -3,8 +3,9 @@ Integration accuracy
 
 Every bench runs with Gear integration, ``trtol=2`` and a 5 ns time-step
 cap (``[spice] options`` in ``signoff/jolcif.toml`` and ``signoff/int1.toml``,
-and the ``tran`` line of each deck), except the supply bench, which keeps
-``trtol=1`` and caps the step at 1 ns (see the last sections). Edges made
+and the ``tran`` line of each deck), except the supply bench, which caps
+the step at 1.667 ns and takes its breakpoints from its own include (see
+The supply bench record). Edges made
 inside the circuit, such as the StrongARM reset and the DAC gate, are not
 breakpoints, so the bench fixture (``benches/fixture.inc``) adds its own
 every 2 ns from 2 to 26 ns after each edge of CLK, and the same after the
@@ -107,34 +108,317 @@ The supply bench record
 -----------------------
 
 The supply bench (``benches/supply.tcl``) runs the extracted first
-integrator with its clock generator and bias in two ngspice processes. A
-closed-loop quiet run gives the decisions. Three runs then drive V and VB
-with those decisions through 2 kohm from PWL sources with 1 ns edges, placed
-where V and VB crossed VDD/2 in the closed loop and high at each run's own
-supply. The comparator stays on I1 as a load. The three runs are quiet, with
-the 50 mV 16 kHz supply tone, and with a 5 mV 16 kHz differential tone, all
-with the input at common mode. Their DAC sequences are identical, so the
-differences of their I1 steps hold the added tone alone. The PWL corners
-fall on the ends of phase 2, where I1 is read, so that the solver steps onto
-those instants. The forced quiet run must repeat the closed loop's
-decisions, and its I1 must stay within 1 mV of the closed loop's
-(``forced_departure_mv``), which shows that both processes drew the same
-mismatch. Most of that departure arises in the first two cycles and then
-stays. It read 0.10 to 0.54 mV in the bench's runs, but 0.94 mV at fast_hot
-over 116 cycles, so a longer record would need a check on its drift rather
-than its size.
+integrator with its clock generator, bias and comparator in a first-order
+loop. A closed-loop run with a quiet supply gives the decisions. A second
+run drives V and VB with those decisions through 2 kohm from PWL sources
+with 1 ns edges, placed where V and VB crossed VDD/2 in the closed loop and
+high at the run's own supply, and the comparator decides on I1 beside them
+into its own outputs. From cycle 20 on, this run carries the 50 mV 16 kHz
+supply tone and a 2.5 mV 32 kHz differential tone, with the input at common
+mode. The closed loop is the quiet reference, so the differences of the two
+runs' I1 steps hold the two tones and what the supply does to the DAC. The
+PWL corners fall on the ends of phase 2, where I1 is read.
 
-The supply tone moves the DAC's charge by an amount that follows V (about
-2% of the tone's share per state at typ and 10% at slow_cold, printed as
-``supply_dac_gain``). It alternates with the idle pattern and enters the
-band only through the mean of V, so the fit takes it apart: the steps of
-each difference are fitted with sine and cosine at 16 kHz, the same two
-multiplied by V, and V itself. A plain constant is not fitted. On records
-of 24 to 48 cycles it is hard to tell from the cosine, and with it the
-figure moved by up to 20 dB between windows of the same run.
+The record is 40 + 125 cycles, so the fit spans one period of the supply
+tone and two of the differential tone. Both decks run with ``method=gear
+trtol=2 klu`` and a 1.667 ns step cap, and include
+``benches/supply_breakpoints.inc`` in place of the fixture's
+``benches/breakpoints.inc``. The include holds the same breakpoints as the
+fixture had when these checks ran, so a later change of the modulator's
+breakpoints leaves this bench alone until its checks are run again.
+
+The steps of the difference are fitted by least squares with a constant, V,
+and at each tone's frequency sine and cosine, the same two times V, and the
+same two times q = (V[n] + V[n-1]) / 2. The V terms take the DAC charge that
+the supply moves with V's state (``supply_dac_gain``, about 0.026 at typ and
+0.099 at slow_cold). The q terms take its departure where V repeats, because
+that part follows V's transition, and q spans the transition together with
+V. q is zero where V alternates, so a record without a repeat of V drops
+those terms, and a record with one repeat keeps one of them, which takes
+that step out of the fit. The supply gain is the amplitude of the 16 kHz
+sine and cosine over a1 and the tone, the differential gain the same at
+32 kHz, and the figure is their ratio. a1 is fitted on the closed loop's
+steps and cancels from the ratio.
+
+The bench prints the condition number of the fit without the q terms
+(``fit_condition``, 1.41 to 1.44 over whole periods against 36 for the
+former 24-cycle fit) and the standard error of the supply gain from the
+fit's residual (``supply_gain_error``). It fails when that error exceeds
+1.8e-4 of the differential gain, which would move a figure at the 50 dB row
+by 0.5 dB. The same budget states every check below.
+
+Checks
+~~~~~~
+
+The checks ran on the header and netlist that ``signoff sim
+signoff/jolcif.toml supply --corner CORNER`` wrote (int1 extracted), as
+``tclsh benches/supply.tcl SETTLE COUNT CAP OPTIONS`` with the ``SIGNOFF_*``
+variables of that run, in the order below. The first runs, of 60 + 250
+cycles at slow_cold and typ with a 5 mV differential tone, used the decks of
+4f619cd. The runs with the 2.5 mV tone used the decks of 5d74c0b, which
+differ from them in the tone alone: 40 + 250 cycles for the record check
+(``-loop 0`` on the same closed loop at slow_cold and typ), and 40 + 125
+cycles with ``-checks "quiet reference"`` for the step and the quiet
+reference. Samples 4 and 7, the two lowest of ``signoff sim
+signoff/jolcif.toml supply --corner typ --samples 8 -j 2`` at 5d74c0b, ran
+on that run's headers. Every record was fitted with the fit of 5d74c0b. The
+budget is 1.8e-4 of the differential gain, 1.75e-4 at slow_cold, 1.70e-4 at
+typ and in the samples, and 1.66e-4 at fast_hot. A check stated at the
+budget gives the error in supply gain as a fraction of it.
+
+.. list-table:: Supply bench checks, 2.5 mV differential tone
+   :header-rows: 1
+
+   * - Check
+     - Limit
+     - slow_cold
+     - typ
+     - fast_hot
+     - typ, sample 4
+     - typ, sample 7
+   * - standard error of the supply gain
+     - the budget
+     - 0.72
+     - 0.10
+     - 0.035
+     - 0.14
+     - 0.16
+   * - fit condition number
+     -
+     - 1.44
+     - 1.44
+     - 1.44
+     - 1.44
+     - 1.44
+   * - decisions that left the drive, of 290
+     - each as the closed loop decided on the same input
+     - 16
+     - 0
+     - 0
+     - 6
+     - 1
+   * - departure in cycles 2 to 20
+     - 1 mV
+     - 0.204 mV
+     - 0.373 mV
+     - 0.638 mV
+     - 0.214 mV
+     - 0.178 mV
+   * - departure growth
+     - 20 uV a cycle
+     - 5.0 uV
+     - -2.7 uV
+     - -8.5 uV
+     - -2.4 uV
+     - -2.3 uV
+   * - record, 125 against 250 cycles from cycle 40
+     - 0.5 dB
+     - 0.31 dB
+     - 0.52 dB
+     - 0.70 dB
+     - 0.65 dB
+     - 0.45 dB
+   * - the same at the budget
+     - the budget
+     - 0.30
+     - 0.10
+     - 0.23
+     - 0.14
+     - 0.09
+   * - step, ``trtol=1`` and 0.556 ns against the bench's
+     - the budget
+     - 0.27
+     - 0.18
+     - 0.075
+     - 0.32
+     - 0.13
+   * - closed loop as the quiet reference
+     - the budget
+     - 0.28
+     - 0.14
+     - 0.021
+     - 0.13
+     - 0.16
+
+The repeat of V and the two tones were checked at slow_cold, where the
+supply's share is largest:
+
+.. list-table:: Supply bench checks at slow_cold
+   :header-rows: 1
+
+   * - Check
+     - Limit
+     - Result
+   * - repeat of V, a 60 + 96 run at ``trtol=1`` and 1 ns, 96-cycle record
+       with and without the repeat's step
+     - 0.5 dB
+     - 57.20 and 57.20 dB
+   * - differential tone doubled to 5 mV, the figure
+     - 0.1 dB
+     - 0.05 dB
+   * - supply tone doubled to 100 mV, the differential gain
+     - 0.1 dB
+     - 0.010 dB
+   * - 5 mV differential tone doubled to 10 mV, the figure
+     - 0.1 dB
+     - 0.18 dB (tone halved)
+
+**Standard error.** The residual of the slow_cold fit is about 14 uV a step,
+against 2 to 3 uV at typ, and grows to 100 uV with the supply tone doubled,
+so most of it is supply coupling that the fit's terms do not follow (the
+tone's harmonics on the DAC part among them). The slow_cold error over 125
+cycles uses 0.72 of the budget, and over the 96 cycles of the 60 + 96 run it
+exceeds it (1.76e-4), as a record shorter than the tone's period should.
+
+**Comparator decisions.** Each forced run saves its comparator's outputs
+v(v_latch) and v(vb_latch). At every decision from the third, 1 ns before
+the falling edge of CLK, the comparator must decide as V was driven, or as
+the closed loop's comparator decided on the same input: above every input
+on which the loop decided -1, or below every input on which it decided +1.
+The second case is needed because the loop parks I1 within a fraction of a
+millivolt of the comparator's threshold every other cycle at slow_cold,
+where the forced run's tones, open loop, move I1 by several millivolts. Even
+the forced quiet run, 0.07 mV from the closed loop, leaves the drive at the
+repeat of V (decision 106). With the 5 mV differential tone the tone run
+left the drive at 37 of 310 decisions at slow_cold, with 2.5 mV at 13 of the
+bench's 165 and 16 of 290. The bench lists them. A flipped decision with no
+such input fails (``tests/meas.test``, with
+``tests/cases/forced_latch_flip.raw``).
+
+**Departure.** The forced run's I1 departs from the closed loop's by about
+1 mV at the end of the first cycle from the operating point at every step
+tried (0.87 to 1.01 mV at the corners, 1.17 mV at slow_cold with the
+reference step) and is back
+within 0.4 mV at the next. The bench prints that cycle and judges cycles 2
+to 20, before the tones start. After that, the fitted constant and V terms
+give the growth a cycle. A second mismatch draw would add a1 times its
+offset difference, 0.5 to 1.4 mV a cycle. The forced quiet runs of the step
+check grew by -5.6 uV (fast_hot) to 1.9 uV (slow_cold) a cycle.
+
+**Repeat of V.** The closed loop of a 60 + 96 run at slow_cold with the
+former step (``tclsh benches/supply.tcl 60 96 1n -trtol 1`` with the 5 mV
+tone of 4f619cd) repeats V at
+decision 106, as in the former bench. Its 96-cycle record reads 57.20 dB
+with that step in the fit and 57.20 dB with it left out, because the q term
+takes it. A fit of V's state alone reads 57.68 dB with it and 57.20 dB
+without. Over the whole periods of the 60 + 250 run at slow_cold (repeat at
+decision 108) the 125 cycles from 60, which hold the repeat, read 55.83 dB,
+and the 125 cycles from 185, which do not, 55.50 dB.
+
+**Record and settle.** The settle was chosen at slow_cold from the 60 + 250
+run with the 5 mV tone, as the first of 20, 25, 30, 40 and 60 cycles at
+which the 125-cycle record agrees with the 250-cycle record from the same
+cycle within 0.5 dB: 0.55, 0.54, 0.51, 0.36 and 0.17 dB. With the 2.5 mV
+tone the 40 + 125 record reads 56.06 dB and the 40 + 250 record 55.75 dB.
+At typ, fast_hot and in sample 4 the two records differ by 0.52, 0.70 and
+0.65 dB, more than 0.5 dB, but there the supply gain is 3 to 4 times
+smaller than at slow_cold, and the difference is 0.10 to 0.23 of the budget,
+the same size as the fit's own standard error. At fast_hot the supply gain
+rises through the record (4.66e-4 over the first 125 cycles, 5.47e-4 over
+the next), while the forced run drifts from the closed loop by 8.5 uV a
+cycle. No record or settle was chosen at those corners.
+
+**Step.** Forced quiet and tone runs at ``trtol=1`` and 0.556 ns, a third of
+the bench's cap, take the same decisions as the bench's runs. The error is
+the length of the difference of the two supply-gain vectors (sine and
+cosine) over the bench's record, each taken against its own forced quiet
+run, so that two trajectories are never compared. The largest error is 0.32
+of the budget, in sample 4. With the 5 mV tone on the 60 + 250 runs it was
+0.26 at slow_cold and 0.28 at typ over the 125 cycles from 40. The bench's
+step was the only one judged, so a cheaper step such as the configuration's
+5 ns was not tried against this check.
+
+**Closed loop as the quiet reference.** The tone run fitted against the
+closed loop and against a forced quiet run at the same step differ by the
+quiet run's steps against the closed loop's, which the forced drivers and
+the first cycle from the operating point make. The largest difference is
+0.28 of the budget, at slow_cold, so the closed loop serves as the
+reference and the forced quiet run is left out of the bench.
+
+**Tones.** The differential tone started at 5 mV. Doubling it moved the
+slow_cold figure by 0.18 dB over the bench's record (56.11 to 55.93 dB), so
+the tone was halved. Doubling 2.5 mV moves it by 0.05 dB (56.06 to
+56.11 dB, supply gain by 0.067 dB), and doubling the supply tone moves the
+differential gain by 0.010 dB, so the two tones share one run. The 5 mV
+tone moves I1 by about 16 mV open loop, the 2.5 mV tone by 8 mV. Doubling
+the supply tone moves the supply gain itself by 1.8 dB at slow_cold (54.30
+against 56.06 dB), so that coupling is not linear in the tone, and the
+figure holds for the 50 mV of the row only.
+
+Levers and CPU
+~~~~~~~~~~~~~~
+
+A record of 40 + 125 cycles in the former bench's four runs at ``trtol=1``
+and 1 ns would cost 3.75 times the former bench's 176 cycles. Three levers
+pay for it, each with the check above that allows it. The CPU per cycle
+comes from the slow_cold runs of these checks, read from ngspice's CPU
+time with up to eight other simulations on the machine: 1.21 s a cycle at
+``trtol=1`` and 1 ns, 1.01 to 1.03 s at ``trtol=2`` and 1.667 ns, and
+1.55 s at ``trtol=1`` and 0.556 ns.
+
+.. list-table:: Supply bench CPU, one run at slow_cold
+   :header-rows: 1
+
+   * - Bench
+     - Transients of 165 cycles
+     - CPU (s)
+     - Saved (s)
+   * - the former four runs and step over the new record
+     - 4
+     - 799
+     -
+   * - the cheaper step (``trtol=2``, 1.667 ns)
+     - 4
+     - 673
+     - 126
+   * - both tones in one run
+     - 3
+     - 505
+     - 168
+   * - the closed loop as the quiet reference
+     - 2
+     - 337
+     - 168
+   * - the former bench (20 + 24, four runs, ``trtol=1``, 1 ns)
+     - 176 cycles in all
+     - 213
+     -
+
+By the CPU per cycle above the bench costs 1.58 times the former one. The
+eleven runs of ``signoff sim signoff/jolcif.toml supply`` at 5d74c0b (typ
+and its eight samples with ``--samples 8 -j 2``, then slow_cold and fast_hot
+with ``-j 2``) took 290 to 314 s of CPU each and 56.3 CPU minutes in all,
+with up to eight other simulations on the machine. The ``cpu`` bench
+(``signoff sim records/jolcif.toml cpu --corner typ``) read 1.424 s a cycle
+under that load, so on the machine of the two-core CI of b935347, at 2.08 s
+a cycle, the bench would take about 82 CPU minutes, against 58.2 for the
+former bench there and the 95 allowed. The slowest run took 315 s of wall
+time (slow_cold) with about eight simulations sharing the machine, and the
+bench's ``minutes`` of 22 is four times that.
+
+The former 20 + 24 record
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Up to 4f619cd the supply bench ran the extracted first
+integrator with its clock generator and bias in two ngspice processes. A
+closed-loop quiet run gave the decisions, and three runs at ``trtol=1`` and
+a 1 ns cap forced them on the DAC: quiet, with the 50 mV 16 kHz supply tone,
+and with a 5 mV 16 kHz differential tone. The forced quiet run had to repeat
+the closed loop's decisions, which the PWL drivers build from the same
+crossings, and its I1 had to stay within 1 mV of the closed loop's
+(``forced_departure_mv``). That departure read 0.10 to 0.54 mV in the
+bench's runs, but 0.94 mV at fast_hot over 116 cycles.
+
+The steps of each difference were fitted with sine and cosine at 16 kHz,
+the same two multiplied by V, and V itself, without a constant, because on
+records of 24 to 48 cycles a constant is hard to tell from the cosine. The
+record was a fifth of the tone's period, so a constant step offset read as a
+tone 1.06 times its size. The sections below keep the checks of that record,
+whose misses the present record answers. The one explanation of its
+slow_cold figure is given under Windows of a settled record at slow_cold.
 
 Record and step cap
-~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^
 
 The bench's record is 20 + 24 cycles at a 1 ns step cap. The figures below
 are ``rejection_db`` with the fit above, int1 extracted, ``method=gear
@@ -173,19 +457,15 @@ fit.
      - 56.7 to 59.6
      -
 
-The bench does not meet the record check: against the 12 + 96 record it
-reads 1.34 dB high at typ and 4.18 dB low at slow_cold, where 0.5 dB is
-asked for. At slow_cold the supply's share in the steps of I1 is about
-45 uV at its peak and does not follow a 16 kHz sine and cosine over the
-108 cycles. A node that follows the supply is still settling from the
-tone's start, so short windows read 51 to 53 dB and long ones 57 to 60 dB. A
-settle of 20 cycles instead of 12 moved the 24-cycle figure by 1.8 dB at
-slow_cold. A ramp added to the fit did not help (31.0 to 56.3 dB over the
-same windows at slow_cold). Starting the tone at its peak with the operating
-point made the start transient at typ about ten times larger, so the tone
-starts at zero after 100 ns as before. At fast_hot the bench reads 0.29 dB
-below the 20 + 96 record, within the check. The record check was not run on
-the mismatch samples.
+The bench did not meet the record check: against the 12 + 96 record it read
+1.34 dB high at typ and 4.18 dB low at slow_cold, where 0.5 dB is asked
+for. A settle of 20 cycles instead of 12 moved the 24-cycle figure by 1.8 dB
+at slow_cold, and a ramp added to the fit did not help (31.0 to 56.3 dB over
+the same windows at slow_cold). Starting the tone at its peak with the
+operating point made the start transient at typ about ten times larger, so
+the tone still starts at zero. At fast_hot the bench read 0.29 dB below the
+20 + 96 record, within the check. The record check was not run on the
+mismatch samples.
 
 The step cap passes its check at slow_cold, fast_hot and in sample 4. It
 misses it at typ (0.69 dB) and in sample 7 (0.97 dB), where the supply's
@@ -226,7 +506,7 @@ range with the decisions forced, and its harmonics stay far below the supply's
 share.
 
 With the fixture breakpoints
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The figures above were taken before the fixture carried its breakpoints.
 The bench keeps ``trtol=1`` and its 1 ns cap, but the breakpoints every 2 ns
@@ -265,7 +545,7 @@ the bench's figure lies below it. The runs took 536.6 s (12 + 96, typ),
 other simulations on the machine.
 
 Windows of a settled record at slow_cold
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 To tell settling from the length of the record, the bench ran by hand at
 slow_cold with 12 + 96 and 60 + 96 cycles (``tclsh benches/supply.tcl 12 96
@@ -308,11 +588,11 @@ one period (125 cycles), which would cost about three times the present
 bench, is what the 0.5 dB check would need. The bench's record holds no
 repeat of V at the three corners and in the eight samples (the closed-loop
 runs of the bench at e4f968b), so leaving repeats out would not change its
-figures. Its record and fit stay as they are, and ``supply_record_check``
-stays in ``signoff/pending``.
+figures. Its record and fit stayed as they were until the present record
+replaced them.
 
 The configuration's setting on the supply bench
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The supply bench is the dearest bench in CI after the records that the
 specification fixes, so its decks were run with the configuration's own
@@ -364,18 +644,20 @@ runs. Samples 4 and 8 are the two lowest of the bench at typ.
 
 Each column's runs shared the 8-core machine with six to eight other
 simulations, so the CPU figures compare only roughly. Neither cheaper
-setting passes the cap check. The 5 ns cap moves by up to 2.7 dB against
-1.667 ns (sample 8 and sample 4), and 1.667 ns moves by 2.51 dB against
+setting passes the cap check. The 5 ns cap moves by up to 1.90 dB against
+1.667 ns (sample 4), and 1.667 ns moves by 2.51 dB against
 0.556 ns in sample 8 and by 0.53 dB at typ. At slow_cold, where the figure
 is closest to its 50 dB row, every setting reads within 0.25 dB. Near
 70 dB the supply's share is about 3 uV a step, and the runs scatter by
 1 to 2.5 dB whatever their cap, because each run takes its own time steps
-and their errors do not cancel in the difference. The bench therefore keeps
+and their errors do not cancel in the difference. The bench therefore kept
 ``trtol=1`` and its 1 ns cap, which cost about 1.5 times the 1.667 ns
-setting.
+setting. Those figures compared two trajectories. Stated as an error in
+supply gain against the budget, with one closed loop's decisions forced on
+both settings, the 1.667 ns setting passes (Checks above).
 
 Against the closed-loop bench
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The closed-loop bench it replaces (20 + 250 cycles, supply tone run less a
 quiet run, clean-clone CI of f9d6898) read as below. Both are transistor
@@ -446,7 +728,7 @@ shows at typ (1.34 dB), so the short record, not the circuit, may account
 for them.
 
 CPU time
-~~~~~~~~
+^^^^^^^^
 
 ngspice's CPU time of one bench run (``cpu_s``, four runs of 44 cycles)
 was 196.8 s at typ, 214.7 s at slow_cold and 182.3 s at fast_hot, with four

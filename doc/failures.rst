@@ -324,10 +324,9 @@ windows of the same record read 42.4 to 67.1 dB, so the 59.21 dB it gave
 there was one draw of that spread. The bench now forces the closed loop's
 decisions on the DAC in the quiet, supply-tone and differential-tone runs,
 so that their differences hold the tones alone (``doc/accuracy.rst``, The
-supply bench record). It reads 52.55 dB at slow_cold, 2.55 dB above the
-row, and its record check is not met there: a node that follows the supply
-is still settling after 44 cycles, and the 12 + 96 cycle record reads
-56.73 dB.
+supply bench record). It read 52.55 dB at slow_cold on its 20 + 24
+record, whose record check was not met there (see Supply record read as
+settling).
 
 Wrong latch decisions with coarse breakpoints
 ---------------------------------------------
@@ -357,6 +356,41 @@ record at cycle 60 instead of 12 moved by only 0.5 dB (60.53 against
 62.2 dB. The cause is the record's length, not settling. The supply's DAC
 part is about sixty times its plain part at slow_cold, a repeat of V passes
 an error of about 0.8 mV from one to the other, and a window of a fifth of
-the tone's period reads a different figure wherever it falls. The record
-check stays open (``doc/accuracy.rst``, Windows of a settled record at
-slow_cold).
+the tone's period reads a different figure wherever it falls
+(``doc/accuracy.rst``, Windows of a settled record at slow_cold). The bench
+now fits one whole period of the tone (40 + 125 cycles) with a constant and
+V's transition, and its 125- and 250-cycle records agree within 0.5 dB at
+slow_cold (``doc/accuracy.rst``, The supply bench record).
+
+Forced runs that the loop would not take
+----------------------------------------
+
+The supply bench's forced runs were meant to follow a path that the loop
+itself would take, with their own comparator deciding as V was driven at
+every decision. At slow_cold the loop holds I1 within a fraction of a
+millivolt of the comparator's threshold every other cycle, and the forced
+run's tones move I1 by several millivolts, open loop. With the 5 mV
+differential tone the tone run's comparator left the drive at 37 of 310
+decisions, and even the forced quiet run, 0.07 mV from the closed loop, left
+it at the repeat of V. The check now lets a decision leave the drive only
+where the closed loop's own comparator decided the same way on the same
+input, lists each one, and fails on any other. The differential tone was
+halved to 2.5 mV, which leaves 13 such decisions at slow_cold.
+
+Differential tone too large to share a run
+------------------------------------------
+
+With the supply and differential tones in one forced run, doubling the
+5 mV differential tone moved the slow_cold figure by 0.18 dB over the
+bench's record, against the 0.1 dB that sharing the run allows. The tone is
+now 2.5 mV, and doubling it moves the figure by 0.05 dB.
+
+Forced run's first cycle
+------------------------
+
+The forced run's I1 reads about 1 mV from the closed loop's at the end of
+the first cycle from the operating point (1.01 mV at slow_cold, 0.97 mV at
+typ, 1.17 mV with a three times smaller step), and within 0.4 mV from the
+second cycle on. The first cycle started the bench's departure check above
+its 1 mV bound, so the check now judges cycles 2 to 20 and prints the first
+cycle apart.

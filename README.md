@@ -42,8 +42,8 @@ comes from one run:
 | function: fitted signed gain | 0.95 to 1.05 | 1.032 | 0.992 | 1.032 | transistors |
 | level: mean at half scale | 0.48 to 0.52 | 0.495 | 0.500 | 0.500 | transistors |
 | level_agreement: model against transistors | at most 0.015 | 0.000 | 0.000 | 0.000 | model and transistors |
-| supply: rejection of a 50 mV 16 kHz tone | at least 50 dB | 70.3 dB | 52.5 dB | 65.4 dB | transistors |
-| supply_mismatch: the same over 8 seeded samples at typ | at least 50 dB | 69.7 dB worst of 8 | | | transistors |
+| supply: rejection of a 50 mV 16 kHz tone | at least 50 dB | 71.0 dB | 56.1 dB | 65.9 dB | transistors |
+| supply_mismatch: the same over 8 seeded samples at typ | at least 50 dB | 68.8 dB worst of 8 | | | transistors |
 | ota1_gain | at least 55 dB | 79.1 dB | 78.8 dB | 78.5 dB | transistors |
 | ota1_phase_margin | at least 55 deg | 86.9 deg | 90.2 deg | 86.5 deg | transistors |
 | ota2_gain | at least 55 dB | 75.3 dB | 76.1 dB | 73.7 dB | transistors |
@@ -61,11 +61,14 @@ comes from one run:
 | latch_deadline (project row): margin of V before p2d | at least 0 ns | 10.45 ns | 19.25 ns | 7.16 ns | transistors |
 
 The settled first-OTA peak, which no row judges, reads 0.404, 0.414 and
-0.415 FS in the same run. The eight supply samples read 71.12, 71.74,
-70.69, 69.67, 71.26, 70.58, 71.13 and 69.94 dB. The supply figure now
-comes from forced decisions (`doc/accuracy.rst`, The supply bench record),
-and slow_cold reads 6.7 dB lower than the closed-loop bench's 59.2 dB in
-the CI of 9b38a82, whose runs parted after about 110 cycles there. The model
+0.415 FS in the same run. The two supply rows come from the supply bench's
+present record (40 + 125 cycles, one period of the tone) in `signoff sim
+signoff/jolcif.toml supply` at 5d74c0b, not from that CI: typ with its
+eight samples (`--corner typ --samples 8 -j 2`), which read 71.37, 71.62,
+70.83, 68.82, 70.99, 71.10, 69.74 and 70.59 dB, then slow_cold and fast_hot.
+The former 20 + 24-cycle record read 70.3, 52.5 and 65.4 dB in the CI of
+b935347, and its slow_cold figure came from a fifth of the tone's period
+(`doc/accuracy.rst`, The supply bench record). The model
 noise is referred by source (`doc/model.rst`), which lowered its estimate by
 12.5 to 13.4 dB in power. The supply_spur_stretch figure reads the model's
 noise in the bins around 1 kHz, because the spur itself lies below it. The
@@ -112,9 +115,10 @@ the model bench's supply record, which misses the 1 dB agreement with the
 supply bench at every corner (71.59, 59.65 and 69.95 dB against 70.28,
 52.48 and 65.42 dB in this run), the supply bench's record check, and the
 0.1 mV integration reference. The model bench on the supply bench's own
-record agrees exactly but doubles its CPU (`doc/model.rst`), and the supply
-bench's record check fails at slow_cold because 24 cycles are too short a
-record there, not because anything still settles (`doc/accuracy.rst`).
+record agrees exactly but doubles its CPU (`doc/model.rst`). The supply
+bench has since moved to a record of one tone period, whose record check is
+met at the 1.8e-4 budget everywhere and within 0.5 dB at slow_cold
+(`doc/accuracy.rst`).
 
 The corner crossings outside CI are in `doc/crossings.rst`, with the run
 that made each figure. The one-page datasheet is `doc/datasheet.rst`.
@@ -232,7 +236,7 @@ sky130_fd_sc_hd__dfxtp_1 flip-flop.
 | model | the blocks, then the model in Icarus | loop AC and settle, a step run, a short supply record, .noise split by device and a phase-1 .noise run; then 512 + 8192 model cycles, -3 dBFS on bin 19 | every parameter taken, sndr_db, supply_spur_dbfs, cpu_s |
 | decimator | sinc3 around the model, in Icarus | 8704 model cycles, then 320 ones and 320 zeros; reset test | mismatches, unknown_bits |
 | flow | sinc3 through the stock OpenROAD flow on sky130hd | routed, timed at the slow and fast corners with a 5% derate | violations, slack_slow_ns, slack_fast_ns |
-| supply | int1, clkgen and bias, the comparator on I1 | a closed-loop quiet run of 20 + 24 cycles, then its decisions forced on the DAC in a quiet run, a run with a 50 mV 16 kHz supply tone and a run with a 5 mV 16 kHz differential tone; 1 ns step cap, `trtol=1` | rejection_db, input_gain, supply_gain, supply_dac_gain, forced_departure_mv, cpu_s |
+| supply | int1, clkgen and bias, the comparator on I1 | a closed-loop quiet run of 40 + 125 cycles, then its decisions forced on the DAC in one run with a 50 mV 16 kHz supply tone and a 2.5 mV 32 kHz differential tone from cycle 20; 1.667 ns step cap, `trtol=2`, its own breakpoint include | rejection_db, input_gain, supply_gain, supply_gain_error, fit_condition, supply_dac_gain, forced_departure_mv, departure_growth_uv, cpu_s |
 | loop1, loop2 | all blocks, input at common mode | 20 cycles in the modulator's loop, then AC with V, VB and CLK held | gain_db, pm_deg (none when the loop gain does not cross 0 dB) |
 | startup | jolcif | supply ramp over 10 us, then 30 cycles | cm_error_mv |
 | power | jolcif | 10 + 50 cycles at -3 dBFS | total_uw |
@@ -247,15 +251,21 @@ puts the third harmonic inside the band.
 The supply bench first runs the first integrator in a first-order loop, with
 the comparator deciding on I1, and a quiet supply. It then drives V and VB
 from PWL sources through 2 kohm with 1 ns edges at the instants where the
-closed loop's latch switched, with the comparator kept as a load, in three
-runs of one ngspice process: quiet, with the supply tone, and with the
-differential tone. The runs share one DAC sequence, so the differences of
-their per-cycle I1 steps hold the tones alone. Each difference is fitted with
-sine and cosine at 16 kHz, the same two multiplied by V, and V itself, and
-the figure is the differential tone's share against the supply tone's, each
-per volt. The bench fails unless the forced quiet run repeats the closed
-loop's decisions with I1 within 1 mV of it, which also shows that both
-processes drew the same mismatch.
+closed loop's latch switched, while the comparator decides on I1 into its own
+outputs, in one run with the supply tone and a differential tone at twice its
+frequency. Both runs share one DAC sequence, so the difference of their
+per-cycle I1 steps holds the tones alone. The steps over one period of the
+supply tone (125 cycles) are fitted with a constant, V, and at each tone's
+frequency sine and cosine, the same two times V, and the same two times
+(V[n] + V[n-1]) / 2, which follows V's transition where V repeats. The
+figure is the differential tone's share against the supply tone's, each per
+volt. The bench prints the fit's condition number and the supply gain's
+standard error, and fails when that error exceeds 1.8e-4 of the differential
+gain, which would move a figure at the 50 dB row by 0.5 dB. It also fails
+when the forced run's I1 departs from the closed loop's by more than 1 mV in
+cycles 2 to 20 or by 20 uV a cycle after that, or when the forced run's
+comparator decides otherwise than the drive and than the closed loop did on
+the same input (`doc/accuracy.rst`, The supply bench record).
 
 The loop benches settle the circuit for 20 cycles in the modulator's own
 loop (`benches/loopsettle.ngs`). They then hold V and VB at the last
@@ -276,7 +286,8 @@ comparator, so the decision time is slightly pessimistic.
 Every bench runs with Gear integration, `trtol=2`, a 5 ns time-step cap and
 the KLU sparse solver. The fixture adds breakpoints every 2 ns from 2 to
 26 ns after each edge of CLK, where the clock generator and the latch switch.
-The supply bench keeps `trtol=1` with its 1 ns cap. `doc/accuracy.rst`
+The supply bench caps its step at 1.667 ns and includes its own copy of the
+breakpoints (`benches/supply_breakpoints.inc`). `doc/accuracy.rst`
 records how the setting was chosen against a swing record with a three
 times smaller cap, every setting tried, and the check of KLU against
 ngspice's default solver. Two decks select ngspice's default sparse
@@ -299,8 +310,10 @@ configuration read 1.650 s and the present one 1.495 s per cycle
 
 Each bench's `minutes` holds on the slowest machine with eight simulations
 sharing it, about 4.5 times the CPU that a run takes alone here: 130 minutes
-for the sine, 50 for the swing, 60 for the level, 30 for the supply and 20
-for the model bench, which runs its block decks three at a time.
+for the sine, 50 for the swing, 60 for the level and 20 for the model bench,
+which runs its block decks three at a time. The supply bench's 22 minutes
+are four times the 315 s of wall time that its slowest run (slow_cold) took
+here with about eight simulations sharing the machine.
 
 ## Documents
 
