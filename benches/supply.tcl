@@ -1,8 +1,7 @@
 # Supply bench: first integrator with forced decisions
 source [file join [pwd] benches characterise.tcl]
 
-# Read the record, the step and the checks. The record, the step cap and the
-# checks of doc/accuracy.rst are given on the command line.
+# Read the record, the step and the checks of doc/accuracy.rst
 set usage "usage: tclsh benches/supply.tcl ?settle? ?count? ?cap? ?-trtol N? ?-input_tone V?\
  ?-checks {quiet reference double}? ?-reference {cap trtol}? ?-windows {{first last} ...}?\
  ?-exclude {step ...}? ?-loop 0|1? ?-refit 0|1? ?-parallel N?"
