@@ -21,6 +21,7 @@ set settings [dict create \
     gear_trtol2_5n [list "method=gear trtol=2 klu" 5n fixture] \
     gear_tenth_3n333 [list "method=gear klu" 3.333n [concat $tenth_ns $two_ns]] \
     gear_trtol1_10n [list "method=gear trtol=1 klu" 10n none] \
+    gear_trtol1_3n333 [list "method=gear trtol=1 klu" 3.333n fixture] \
     gear_one_10n [list "method=gear klu" 10n $one_ns] \
     gear_two_10n [list "method=gear klu" 10n $two_ns] \
     gear_two_5n [list "method=gear klu" 5n $two_ns] \
@@ -284,7 +285,7 @@ foreach name $names {
 run_decks $staged
 
 # Judge each setting's steps against the reference's
-set cycles [expr {int(round(($stop - $characterise::start) / $characterise::period)) - 1}]
+set cycles [expr {int(floor(($stop - $characterise::start) / $characterise::period))}]
 set instants [concat 0.0 [characterise::phase_ends 0 $cycles]]
 set loop [jolcif::meas::step_record [file join $out_folder loop.raw] $instants $threshold xdut.]
 foreach name $names {
