@@ -10,25 +10,26 @@
 # N decks run at once (one by default).
 source [file join [pwd] benches characterise.tcl]
 
-# Options, step cap and breakpoints of each setting. The breakpoints are the
-# fixture's own include, none, or the offsets in ns after each CLK edge.
+# Options, step cap and breakpoints of each setting. The breakpoints are none
+# or the offsets in ns after each CLK edge.
 set two_ns {2 4 6 8 10 12 14 16 18 20 22 24 26}
 set tenth_ns {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9}
 set quarter_ns {0.25 0.5 0.75 1 1.25 1.5 1.75}
 set one_ns {2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26}
 set settings [dict create \
-    reference [list "method=gear trtol=1 klu" 1.111n fixture] \
-    gear_trtol2_5n [list "method=gear trtol=2 klu" 5n fixture] \
+    reference [list "method=gear trtol=1 klu" 1.111n $two_ns] \
+    gear_trtol2_5n [list "method=gear trtol=2 klu" 5n $two_ns] \
     gear_tenth_3n333 [list "method=gear klu" 3.333n [concat $tenth_ns $two_ns]] \
     gear_trtol1_10n [list "method=gear trtol=1 klu" 10n none] \
-    gear_trtol1_3n333 [list "method=gear trtol=1 klu" 3.333n fixture] \
+    gear_trtol1_3n333 [list "method=gear trtol=1 klu" 3.333n $two_ns] \
     gear_one_10n [list "method=gear klu" 10n $one_ns] \
     gear_two_10n [list "method=gear klu" 10n $two_ns] \
     gear_two_5n [list "method=gear klu" 5n $two_ns] \
     gear_two_3n333 [list "method=gear klu" 3.333n $two_ns] \
     gear_quarter_3n333 [list "method=gear klu" 3.333n [concat $quarter_ns $two_ns]] \
-    gear_trtol2_reltol_5n [list "method=gear trtol=2 reltol=2e-3 klu" 5n fixture] \
-    trap_trtol2_5n [list "method=trap trtol=2 klu" 5n fixture]]
+    gear_trtol2_reltol_5n [list "method=gear trtol=2 reltol=2e-3 klu" 5n $two_ns] \
+    trap_trtol2_5n [list "method=trap trtol=2 klu" 5n $two_ns] \
+    trap_tenth_5n [list "method=trap trtol=2 klu" 5n [concat $tenth_ns $two_ns]]]
 set loop_setting gear_trtol2_5n
 
 # Input-referred sampled noise of the first integrator in mV rms, the model
@@ -107,9 +108,6 @@ set env(SIGNOFF_VDD) $vdd
 
 # Breakpoint sources after each CLK edge and after the first falling edge
 proc breakpoints {offsets} {
-    if {$offsets eq "fixture"} {
-        return [read_text [file join $characterise::root benches breakpoints.inc]]
-    }
     if {$offsets eq "none"} {
         return "* no breakpoints\n"
     }
@@ -185,11 +183,18 @@ rusage all
     return [list $deck $stop]
 }
 
-# Write a deck unless the same text is there with its raw file
+# Deck text without comments, continuation lines or repeated blanks
+proc deck_content {text} {
+    set lines [lsearch -all -inline -not -regexp [split $text \n] {^\s*(\*|$)}]
+    regsub -all {\n\+} [join $lines \n] " " text
+    regsub -all {[ \t]+} $text " "
+}
+
+# Write a deck unless a deck of the same content is there with its raw file
 proc stage_deck {name text} {
     global out_folder
     set path [file join $out_folder $name.sp]
-    if {[file exists $path] && [read_text $path] eq $text
+    if {[file exists $path] && [deck_content [read_text $path]] eq [deck_content $text]
             && [file exists [file join $out_folder $name.raw]]} {
         puts "reusing $name.raw"
         return 0
