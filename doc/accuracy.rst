@@ -1,19 +1,23 @@
 Integration accuracy
 ====================
 
-Every bench runs with Gear integration, ``trtol=2`` and a 5 ns time-step
-cap (``[spice] options`` in ``signoff/jolcif.toml`` and ``signoff/int1.toml``,
-and the ``tran`` line of each deck), except the supply bench, which keeps
-``trtol=1`` and caps the step at 1 ns (see the last sections). Edges made
-inside the circuit, such as the StrongARM reset and the DAC gate, are not
-breakpoints, so the bench fixture (``benches/fixture.inc``) adds its own
-every 2 ns from 2 to 26 ns after each edge of CLK, and the same after the
-first falling edge. With ngspice's default truncation-error control
-(``trtol=7``) and no breakpoints a 10 ns cap let steps cross the reset, and
-the latch then moved V and DOUT about 6 ns after the rising edge of CLK,
-outside the decision window. Until the breakpoints were added the benches ran
-with ``trtol=1`` and a 10 ns cap. The sections below record both choices, the
-older one first.
+Every bench runs with trapezoidal integration, ``trtol=2`` and a 5 ns
+time-step cap (``[spice] options`` in ``signoff/jolcif.toml`` and
+``signoff/int1.toml``, and the ``tran`` line of each deck). The supply bench's
+decks add ``trtol=1`` and cap the step at 1 ns (see the supply sections).
+Edges made inside the circuit, such as the StrongARM's decision and reset and
+the DAC gate, are not breakpoints, so the bench fixture
+(``benches/fixture.inc``) adds its own from ``benches/breakpoints.inc``: every
+0.1 ns up to 2 ns and every 2 ns from 2 to 26 ns after each edge of CLK, and
+the same after the first falling edge. With ngspice's default
+truncation-error control (``trtol=7``) and no breakpoints a 10 ns cap let
+steps cross the reset, and the latch then moved V and DOUT about 6 ns after
+the rising edge of CLK, outside the decision window. Until the breakpoints
+were added the benches ran Gear with ``trtol=1`` and a 10 ns cap, then the
+default control with the 0.1 ns breakpoints and a 3.333 ns cap, and then Gear
+with ``trtol=2`` and the 2 ns breakpoints alone. The sections below
+record every choice, the oldest first, and the last section gives the
+forced-step judge that chose the present one.
 
 How the setting was chosen
 --------------------------
@@ -728,7 +732,7 @@ the adopted setting's fast_hot run beside the latch bench.
      - 0.270 mV
      - 0
      - 0.4068 FS, 1.0324
-   * - the same with breakpoints every 0.1 ns up to 2 ns (adopted)
+   * - the same with breakpoints every 0.1 ns up to 2 ns (adopted at 7331a4b)
      - 3.333 ns
      - 1.11 s
      - 210,345 (17,807)
@@ -987,3 +991,400 @@ latch bench's small inputs wrongly at slow_cold, where trapezoidal steps
 across the p2d edge had flipped the latched comparator before the fixture
 had its breakpoints. The adopted setting's figures at the other corners and
 on the latch bench are those of the sections above.
+
+The forced-step judge
+---------------------
+
+The loop is chaotic, so two closed-loop runs compared sample by sample show
+where they part rather than how well either one integrates. The forced-step
+judge takes the loop out: one closed loop gives the decisions, and the
+setting under test and a reference then run the same modulator with those
+decisions forced on the DAC. Both first integrators take their steps from one
+DAC sequence, so the difference of their steps is the setting's integration
+error, and it can be held against the circuit's own noise.
+
+How it runs
+~~~~~~~~~~~
+
+You run it with ``make forced-steps-CORNER`` (``mk/accuracy.mk``, outside
+CI), which calls ``benches/forced_steps.tcl`` on the folder of ``signoff sim
+signoff/jolcif.toml swing --corner CORNER``. The script takes the corner's
+header from that run's ``run.sp`` and the netlist from its ``cells.spice``
+(int1 extracted). Every deck it writes is ``benches/swing.sp`` with the swing
+record (50 + 300 cycles, -3 dBFS at 4.4 kHz):
+
+- The closed loop runs the swing deck with the setting of a69c7f8 (Gear,
+  ``trtol=2``, 2 ns breakpoints, 5 ns cap) and saves V and VB as well.
+- Each forced deck carries ``spice/jolcif.spice`` with the comparator's
+  outputs moved to V_LATCH and VB_LATCH, so the comparator stays on the
+  summer as a load. V and VB are driven through 2 kohm from PWL sources with
+  1 ns edges at the closed loop's crossings of VDD/2
+  (``characterise::driver_pwl``), with corners on the ends of both phases.
+- The setting's options replace those of the header, its breakpoints those
+  of ``benches/breakpoints.inc``, and its cap that of the ``tran`` line.
+
+At fast_hot, V and VB leave the operating point at about VDD/2, and VB
+crosses VDD/2 twice within 0.18 ns at the first decision. The driver builder
+refuses two crossings within 2 ns, so the script holds such a pulse at its
+level first. The pulse falls in the first cycle, which is not judged.
+
+The first integrator's differential output is read at the operating point
+and 1 ns before each cycle ends. That gives 351 steps, one from the operating
+point to the end of the first phase 2 and one for each of the 350 cycles.
+Each step's difference is referred to the input as e[n] = (dI1 of the
+setting - dI1 of the reference) / a1, where a1 is fitted on the reference's
+steps against V, a constant and the input's sine and cosine
+(``jolcif::meas::step_error`` in ``meas/steps.tcl``). The judge reads the
+rms and the worst value of e from the third step on. The first two steps,
+which start from the operating point, are reported apart, and the sum of
+every e (the difference of the two integrators at the end, over a1) is
+printed but not judged. The forced runs must repeat the closed loop's
+decisions, and each run also counts the cycles in which its own comparator
+latched the other way than the drive.
+
+The reference is ``method=gear trtol=1 klu`` with the fixture's 2 ns
+breakpoints and a 1.111 ns cap, three times below the smallest cap judged
+(3.333 ns). One reference run serves every setting at its corner.
+
+The budget
+~~~~~~~~~~
+
+The rms of e must be at most a third of the first integrator's own sampled
+noise, referred to the input, at the same corner. The noise is the model
+bench's noise_estimate_fs_rms in the clean-clone CI of 61f8b4c times FS
+(0.9 V), from ``.noise`` on the extracted first integrator.
+
+.. list-table:: Budget of the forced-step judge
+   :header-rows: 1
+
+   * - Corner
+     - noise_estimate_fs_rms
+     - Sampled noise (mV rms)
+     - Budget (mV rms)
+   * - typ
+     - 3.75e-4
+     - 0.338
+     - 0.113
+   * - slow_cold
+     - 3.16e-4
+     - 0.284
+     - 0.095
+   * - fast_hot
+     - 4.27e-4
+     - 0.384
+     - 0.128
+
+
+The settings judged
+~~~~~~~~~~~~~~~~~~~
+
+The figures below come from ``tclsh benches/forced_steps.tcl
+build/steps/signoff_CORNER build/steps/CORNER SETTING...`` at commit 089e901
+(the decks and raw files that the script wrote from a208270 on were reused
+where their content had not changed). The signoff folders come from
+``signoff sim signoff/jolcif.toml swing --corner CORNER --out
+build/steps/signoff_CORNER`` at a69c7f8, with int1 extracted. Three runs at a
+time shared the 8-core machine with four to nine simulations of other work,
+so compare CPU within one corner only. CPU a cycle is ngspice's analysis time
+over the 350 cycles, and the points are the accepted time points, with the
+rejected ones in parentheses. The step figures are in mV, referred to the
+input. The wrong latch decisions come from ``signoff sim
+signoff/jolcif.toml latch --corner CORNER`` at 089e901 for the adopted
+setting, and from copies of a208270 and 976f8e9 with the options line, the
+latch deck's cap and the breakpoint include changed for the others. The
+rows of the 1 ns and 2 ns breakpoints at a 10 ns cap have no latch run, and
+the latch figure of ``reltol=2e-3`` is that of the section above.
+
+.. list-table:: Forced-step judge on the swing record (350 cycles)
+   :header-rows: 1
+
+   * - Setting
+     - Corner
+     - CPU a cycle
+     - Points (rejected)
+     - rms
+     - Worst
+     - First two steps
+     - Accumulated
+     - Wrong latch decisions
+   * - reference: gear trtol=1, 2 ns breakpoints, 1.111 ns
+     - typ
+     - 2.28 s
+     - 321,344 (60,149)
+     -
+     -
+     -
+     -
+     -
+   * - previous: gear trtol=2, 2 ns breakpoints, 5 ns
+     - typ
+     - 1.37 s
+     - 179,472 (44,216)
+     - 0.265
+     - 0.455
+     - -0.76, 0.58
+     - 0.85
+     - 0
+   * - gear, 0.1 ns breakpoints up to 2 ns, 3.333 ns
+     - typ
+     - 1.11 s
+     - 198,157 (17,527)
+     - 0.129
+     - 0.218
+     - -0.36, 0.00
+     - -0.83
+     - 0
+   * - former: gear trtol=1, no breakpoints, 10 ns
+     - typ
+     - 1.81 s
+     - 173,952 (66,167)
+     - 1.125
+     - 1.916
+     - -0.30, 0.24
+     - 1.19
+     - 0
+   * - gear trtol=1, 2 ns breakpoints, 3.333 ns
+     - typ
+     - 1.61 s
+     - 226,929 (60,228)
+     - 0.105
+     - -0.178
+     - -0.49, 0.40
+     - -0.13
+     - 0
+   * - trap trtol=2, 2 ns breakpoints, 5 ns
+     - typ
+     - 1.02 s
+     - 144,194 (29,174)
+     - 0.055
+     - 0.143
+     - -0.32, 0.46
+     - -1.39
+     - 0
+   * - adopted: trap trtol=2, 0.1 ns breakpoints up to 2 ns, 5 ns
+     - typ
+     - 1.19 s
+     - 193,923 (24,158)
+     - 0.047
+     - 0.095
+     - -0.30, 0.29
+     - -0.31
+     - 0
+   * - gear, 1 ns breakpoints, 10 ns
+     - typ
+     - 0.90 s
+     - 148,674 (18,366)
+     - 1.182
+     - 1.997
+     - -0.58, 0.78
+     - 5.98
+     -
+   * - gear, 2 ns breakpoints, 10 ns
+     - typ
+     - 0.86 s
+     - 116,701 (21,095)
+     - 1.200
+     - 2.029
+     - -0.90, 0.90
+     - 5.75
+     -
+   * - gear trtol=2 reltol=2e-3, 2 ns breakpoints, 5 ns
+     - typ
+     - 1.08 s
+     - 151,664 (30,562)
+     - 0.281
+     - -0.464
+     - -0.61, 0.23
+     - 0.71
+     - 0 (15 at slow_cold)
+   * - reference: gear trtol=1, 2 ns breakpoints, 1.111 ns
+     - slow_cold
+     - 2.48 s
+     - 328,159 (64,259)
+     -
+     -
+     -
+     -
+     -
+   * - previous: gear trtol=2, 2 ns breakpoints, 5 ns
+     - slow_cold
+     - 1.49 s
+     - 185,679 (50,562)
+     - 0.359
+     - 0.630
+     - 1.16, -1.93
+     - -0.27
+     - 0
+   * - gear, 0.1 ns breakpoints up to 2 ns, 3.333 ns
+     - slow_cold
+     - 1.25 s
+     - 199,962 (19,837)
+     - 0.244
+     - 0.466
+     - 0.38, -2.63
+     - -1.48
+     - 0
+   * - former: gear trtol=1, no breakpoints, 10 ns
+     - slow_cold
+     - 1.87 s
+     - 182,548 (70,884)
+     - 1.339
+     - 2.369
+     - 0.92, -2.28
+     - -0.38
+     - 0
+   * - gear trtol=1, 2 ns breakpoints, 3.333 ns
+     - slow_cold
+     - 1.75 s
+     - 235,980 (64,003)
+     - 0.135
+     - 0.330
+     - 0.96, -1.14
+     - 0.01
+     - 0
+   * - trap trtol=2, 2 ns breakpoints, 5 ns
+     - slow_cold
+     - 1.08 s
+     - 144,349 (28,100)
+     - 0.049
+     - 0.120
+     - 0.50, -1.14
+     - 0.90
+     - 15
+   * - adopted: trap trtol=2, 0.1 ns breakpoints up to 2 ns, 5 ns
+     - slow_cold
+     - 1.31 s
+     - 193,536 (24,138)
+     - 0.043
+     - 0.196
+     - 0.88, -0.50
+     - 1.11
+     - 0
+   * - reference: gear trtol=1, 2 ns breakpoints, 1.111 ns
+     - fast_hot
+     - 2.19 s
+     - 318,174 (57,820)
+     -
+     -
+     -
+     -
+     -
+   * - previous: gear trtol=2, 2 ns breakpoints, 5 ns
+     - fast_hot
+     - 1.37 s
+     - 178,183 (43,212)
+     - 0.218
+     - 0.370
+     - -2.16, 1.79
+     - -0.07
+     - 0
+   * - gear, 0.1 ns breakpoints up to 2 ns, 3.333 ns
+     - fast_hot
+     - 1.13 s
+     - 198,332 (18,607)
+     - 0.096
+     - -0.269
+     - -1.62, 1.20
+     - -0.17
+     - 0
+   * - former: gear trtol=1, no breakpoints, 10 ns
+     - fast_hot
+     - 1.77 s
+     - 164,864 (61,778)
+     - 0.972
+     - 1.589
+     - -1.12, 0.84
+     - 0.73
+     - 0
+   * - gear trtol=1, 2 ns breakpoints, 3.333 ns
+     - fast_hot
+     - 1.57 s
+     - 223,029 (57,836)
+     - 0.086
+     - -0.144
+     - -1.12, 0.94
+     - -0.31
+     - 0
+   * - trap trtol=2, 2 ns breakpoints, 5 ns
+     - fast_hot
+     - 1.03 s
+     - 142,051 (27,322)
+     - 0.038
+     - 0.074
+     - -0.56, 0.55
+     - 0.32
+     - 0
+   * - adopted: trap trtol=2, 0.1 ns breakpoints up to 2 ns, 5 ns
+     - fast_hot
+     - 1.12 s
+     - 189,628 (22,042)
+     - 0.040
+     - -0.076
+     - -0.58, 0.51
+     - -0.06
+     - 0
+
+Only trapezoidal integration holds the budget at every corner: with the 2 ns
+breakpoints alone (0.055, 0.049 and 0.038 mV) and with breakpoints every
+0.1 ns up to 2 ns as well (0.047, 0.043 and 0.040 mV). Gear at ``trtol=1``
+and a 3.333 ns cap, which is the tightest setting that the reference can
+judge, holds it at typ and fast_hot but reads 0.135 mV at slow_cold. The
+previous setting reads 1.7 to 3.8 times its budget. The 0.1 ns breakpoints
+with the default control read 0.44 to 0.68 of its error at 0.81 to 0.84 of
+its CPU a cycle, and still miss the budget at typ and slow_cold.
+
+Gear's error comes in pairs at the changes of V. At typ, with the previous
+setting, e is about -0.4 mV at the first step after a run of the other
+decision and about +0.26 mV at the next one. During the steep part of that
+phase 2 the setting's first-integrator output lies up to 0.6 mV from the
+reference's, 1 ns before the cycle ends it is still 0.14 mV off, and about
+0.09 mV of that stays through the next phase 1 (figures at the output).
+Gear's own numerical damping is the likely cause, since trapezoidal
+integration, which has none, follows the same settling at a 5 ns cap. Most
+of a pair cancels, so the accumulated difference stays within 1.5 mV for
+every setting with a cap of 5 ns or less, against about 6 mV for the default
+control at a 10 ns cap.
+
+The trapezoidal setting with the 2 ns breakpoints alone again makes 15 wrong
+latch decisions at slow_cold, as in the section above. With breakpoints
+every 0.1 ns up to 2 ns after each CLK edge, the steps across the
+StrongARM's regeneration stay short, and the latch bench reads 0 wrong
+decisions with margins of 10.440, 19.213 and 7.152 ns at typ, slow_cold and
+fast_hot. That setting is therefore adopted: ``method=trap trtol=2 klu`` in
+both configurations, the 0.1 ns and 2 ns breakpoints in
+``benches/breakpoints.inc``, and the 5 ns cap of every deck, which is
+unchanged. The supply bench's decks add ``trtol=1`` and their 1 ns cap to
+the configuration's options and take the same fixture, so they now run
+trapezoidal with these breakpoints as well. Their own checks have not been
+rerun with it.
+
+The forced runs' own comparator, which drives only V_LATCH and VB_LATCH,
+latched the other way than the drive in 0 to 30 of the 351 cycles, and the
+reference's in 0, 8 and 10 at typ, slow_cold and fast_hot. The forced path
+is therefore not at every decision one that the loop itself would take, since
+the closed loop ran with the previous setting. Both runs of a comparison see
+the same drive, so the difference of their steps is not affected.
+
+The cpu bench ran side by side, once on a copy of 976f8e9 and once at
+089e901 (``signoff sim records/jolcif.toml cpu --corner typ``, int1
+extracted, 40 cycles, beside one forced run and other work).
+
+.. list-table:: cpu bench at typ, side by side
+   :header-rows: 1
+
+   * - Setting
+     - CPU per cycle
+     - Points (rejected)
+     - Newton iterations
+   * - gear trtol=2, 2 ns breakpoints, 5 ns cap
+     - 1.224 s
+     - 20,187 (5,375)
+     - 89,837
+   * - trap trtol=2, 0.1 ns breakpoints, 5 ns cap
+     - 1.107 s
+     - 21,897 (2,866)
+     - 81,629
+
+The cycle costs 0.90 of the previous setting's in the cpu bench, and 0.82 to
+0.88 in the swing runs above. The sine, level, power, startup, loop, model
+and supply benches have not been run with the adopted setting yet.

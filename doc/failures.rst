@@ -360,3 +360,29 @@ an error of about 0.8 mV from one to the other, and a window of a fifth of
 the tone's period reads a different figure wherever it falls. The record
 check stays open (``doc/accuracy.rst``, Windows of a settled record at
 slow_cold).
+
+Gear's settling error on the first integrator
+---------------------------------------------
+
+With Gear, ``trtol=2``, the 2 ns breakpoints and a 5 ns cap, the swing
+record's first-integrator steps, with one closed loop's decisions forced on
+the setting and on a reference with a 1.111 ns cap, differed by 0.265, 0.360
+and 0.218 mV rms (input-referred) at typ, slow_cold and fast_hot, 1.7 to 3.8
+times a third of the sampled noise. The error sat at the changes of V, where
+the first integrator slews in phase 2 and is still settling when the cycle
+ends. Trapezoidal integration at the same cap read 0.04 to 0.06 mV, and with
+breakpoints every 0.1 ns up to 2 ns after each CLK edge it also kept every
+decision of the latch bench at slow_cold, where it had flipped 15 without
+them. The benches now run that setting (``doc/accuracy.rst``, The
+forced-step judge).
+
+Forced drive refused a runt at fast_hot
+---------------------------------------
+
+The first forced-step decks at fast_hot stopped in
+``characterise::driver_pwl``, which refuses two crossings of VDD/2 within
+2 ns. V and VB leave the operating point at about 0.92 V, just under VDD/2
+(0.99 V), and VB rose across it and fell back within 0.18 ns at the first
+decision. ``benches/forced_steps.tcl`` now holds such a pulse at its level
+before it builds the drivers. The pulse falls in the first cycle, which the
+judge does not count.

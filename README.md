@@ -110,8 +110,9 @@ scaled minutes at any integration setting that passed its checks
 (`doc/accuracy.rst`, where three attempts are recorded). `signoff/pending` lists this with the other open items:
 the model bench's supply record, which misses the 1 dB agreement with the
 supply bench at every corner (71.59, 59.65 and 69.95 dB against 70.28,
-52.48 and 65.42 dB in this run), the supply bench's record check, and the
-0.1 mV integration reference. The model bench on the supply bench's own
+52.48 and 65.42 dB in this run) and the supply bench's record check. The
+results above were taken with the previous integration setting (Gear,
+`trtol=2`, 2 ns breakpoints). The model bench on the supply bench's own
 record agrees exactly but doubles its CPU (`doc/model.rst`), and the supply
 bench's record check fails at slow_cold because 24 cycles are too short a
 record there, not because anything still settles (`doc/accuracy.rst`).
@@ -273,12 +274,13 @@ the decision time from p1 falling, the p1-to-p2d gap and the least margin
 between V and p2d. A 1 mV step at the summer inputs is 0.75 to 0.96 mV at the
 comparator, so the decision time is slightly pessimistic.
 
-Every bench runs with Gear integration, `trtol=2`, a 5 ns time-step cap and
-the KLU sparse solver. The fixture adds breakpoints every 2 ns from 2 to
-26 ns after each edge of CLK, where the clock generator and the latch switch.
-The supply bench keeps `trtol=1` with its 1 ns cap. `doc/accuracy.rst`
-records how the setting was chosen against a swing record with a three
-times smaller cap, every setting tried, and the check of KLU against
+Every bench runs with trapezoidal integration, `trtol=2`, a 5 ns time-step
+cap and the KLU sparse solver. The fixture adds breakpoints every 0.1 ns up to
+2 ns and every 2 ns from 2 to 26 ns after each edge of CLK, where the clock
+generator and the latch switch. The supply bench's decks add `trtol=1` and a
+1 ns cap. `doc/accuracy.rst` records how the setting was chosen, with the
+swing record's decisions forced on each setting and on a reference with a
+three times smaller cap, every setting tried, and the check of KLU against
 ngspice's default solver. Two decks select ngspice's default sparse
 solver after the header: the model bench's `.noise` deck, because KLU stops a
 `.noise` analysis, and the latch deck, which stalled at slow_cold with KLU.
