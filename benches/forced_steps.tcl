@@ -1,13 +1,4 @@
 # Integration settings on forced first-integrator steps
-#
-# tclsh benches/forced_steps.tcl ?-jobs N? SIGNOFF_FOLDER OUT_FOLDER SETTING...
-#
-# SIGNOFF_FOLDER is the --out folder of `signoff sim signoff/jolcif.toml swing
-# --corner CORNER`, whose run.sp gives the corner's header and cells.spice the
-# netlist. The closed loop runs the swing deck with the adopted setting, and
-# every setting named then runs the same modulator with the loop's decisions
-# forced on V and VB. Each is judged against the reference setting. At most
-# N decks run at once (one by default).
 source [file join [pwd] benches characterise.tcl]
 
 # Options, step cap and breakpoints of each setting. The breakpoints are none
@@ -30,6 +21,9 @@ set settings [dict create \
     gear_trtol2_reltol_5n [list "method=gear trtol=2 reltol=2e-3 klu" 5n $two_ns] \
     trap_trtol2_5n [list "method=trap trtol=2 klu" 5n $two_ns] \
     trap_tenth_5n [list "method=trap trtol=2 klu" 5n [concat $tenth_ns $two_ns]]]
+
+# The closed loop keeps the setting of the runs in doc/accuracy.rst, so that
+# their decks and raw files stay valid
 set loop_setting gear_trtol2_5n
 
 # Input-referred sampled noise of the first integrator in mV rms, the model
@@ -38,6 +32,8 @@ set noise_mv {typ 0.3375 slow_cold 0.2844 fast_hot 0.3843}
 set skip 2
 set frequency 4400.0
 
+# Read the arguments. The signoff folder is the --out folder of a swing run
+# at the corner, and at most jobs decks run at once.
 set jobs 1
 if {[lindex $argv 0] eq "-jobs"} {
     set jobs [lindex $argv 1]

@@ -830,8 +830,8 @@ written decks with other breakpoints or options (marked).
 
 Every run counted 0 changes of V outside its window.
 
-The adopted setting at the other corners
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The setting of a2ee9e0 at the other corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The same copies of the swing deck, with the adopted setting and its
 breakpoints, ran at slow_cold and fast_hot side by side. V stayed inside its
@@ -876,8 +876,8 @@ and 0.9914 at slow_cold, 0.4164 FS and 1.0318 at fast_hot, at 1.17 and
 and 1.0302, 0.4322 FS and 1.0317) and the 0.25 ns breakpoints at slow_cold
 (0.4252 FS and 0.9917).
 
-The adopted setting
-~~~~~~~~~~~~~~~~~~~
+The setting adopted at a2ee9e0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Both configurations run ``method=gear trtol=2 klu``, the fixture carries the
 breakpoint sources, and every deck that set a 10 ns cap now caps the step at

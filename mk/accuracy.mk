@@ -2,7 +2,7 @@
 # (make forced-steps-typ, or STEPS_SETTINGS and STEPS_JOBS to choose)
 
 STEPS_OUT := $(BUILD)/steps
-STEPS_SETTINGS ?= gear_trtol2_5n gear_tenth_3n333 gear_trtol1_10n
+STEPS_SETTINGS ?= trap_tenth_5n gear_trtol2_5n gear_tenth_3n333 gear_trtol1_10n
 STEPS_JOBS ?= 1
 STEPS_TARGETS := $(addprefix forced-steps-,typ slow_cold fast_hot)
 

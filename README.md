@@ -296,8 +296,9 @@ seen, so times of that day are scaled by 2.85 for that machine. The next
 day the same bench read 1.93, 2.20, 2.01 and 2.16 s alone on the same
 machine (median 2.08 s, scale 2.12), so its speed varies from day to day
 and every scaled time names its own reading. Side by side, that
-configuration read 1.650 s and the present one 1.495 s per cycle
-(`doc/accuracy.rst`).
+configuration read 1.650 s and the next one (Gear, `trtol=2`, 2 ns
+breakpoints) 1.495 s per cycle. In a later pair that one read 1.224 s and the
+present trapezoidal setting 1.107 s (`doc/accuracy.rst`).
 
 Each bench's `minutes` holds on the slowest machine with eight simulations
 sharing it, about 4.5 times the CPU that a run takes alone here: 130 minutes
