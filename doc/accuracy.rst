@@ -1079,7 +1079,7 @@ The settings judged
 ~~~~~~~~~~~~~~~~~~~
 
 The figures below come from ``tclsh benches/forced_steps.tcl
-build/steps/signoff_CORNER build/steps/CORNER SETTING...`` at commit 089e901
+build/steps/signoff_CORNER build/steps/CORNER SETTING...`` at commit e8b4980
 (the decks and raw files that the script wrote from a208270 on were reused
 where their content had not changed). The signoff folders come from
 ``signoff sim signoff/jolcif.toml swing --corner CORNER --out
@@ -1092,8 +1092,10 @@ input. The wrong latch decisions come from ``signoff sim
 signoff/jolcif.toml latch --corner CORNER`` at 089e901 for the adopted
 setting, and from copies of a208270 and 976f8e9 with the options line, the
 latch deck's cap and the breakpoint include changed for the others. The
-rows of the 1 ns and 2 ns breakpoints at a 10 ns cap have no latch run, and
-the latch figure of ``reltol=2e-3`` is that of the section above.
+rows of the default control with 1 ns and 2 ns breakpoints at 10 ns and 5 ns
+have no latch run. The latch figures of the 2 ns and 0.25 ns breakpoints at
+3.333 ns and of ``reltol=2e-3`` are those of the sections above, with the
+worst corner in parentheses.
 
 .. list-table:: Forced-step judge on the swing record (350 cycles)
    :header-rows: 1
@@ -1188,6 +1190,33 @@ the latch figure of ``reltol=2e-3`` is that of the section above.
      - -0.90, 0.90
      - 5.75
      -
+   * - gear, 2 ns breakpoints, 5 ns
+     - typ
+     - 1.00 s
+     - 131,443 (20,982)
+     - 0.342
+     - 0.579
+     - -0.86, 0.78
+     - 4.67
+     -
+   * - gear, 2 ns breakpoints, 3.333 ns
+     - typ
+     - 1.02 s
+     - 146,677 (20,958)
+     - 0.188
+     - 0.334
+     - -0.57, 0.73
+     - 4.33
+     - 4 (10 at slow_cold)
+   * - gear, 0.25 ns breakpoints up to 2 ns, 3.333 ns
+     - typ
+     - 1.10 s
+     - 163,694 (18,507)
+     - 0.133
+     - 0.238
+     - -0.59, 0.05
+     - 1.26
+     - 0 (16 at fast_hot)
    * - gear trtol=2 reltol=2e-3, 2 ns breakpoints, 5 ns
      - typ
      - 1.08 s
@@ -1342,8 +1371,8 @@ reference's, 1 ns before the cycle ends it is still 0.14 mV off, and about
 Gear's own numerical damping is the likely cause, since trapezoidal
 integration, which has none, follows the same settling at a 5 ns cap. Most
 of a pair cancels, so the accumulated difference stays within 1.5 mV for
-every setting with a cap of 5 ns or less, against about 6 mV for the default
-control at a 10 ns cap.
+every setting except the default control with breakpoints no closer than
+1 ns, which reaches 4.3 to 6.0 mV at typ.
 
 The trapezoidal setting with the 2 ns breakpoints alone again makes 15 wrong
 latch decisions at slow_cold, as in the section above. With breakpoints
