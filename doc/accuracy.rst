@@ -1415,5 +1415,13 @@ extracted, 40 cycles, beside one forced run and other work).
      - 81,629
 
 The cycle costs 0.90 of the previous setting's in the cpu bench, and 0.82 to
-0.88 in the swing runs above. The sine, level, power, startup, loop, model
-and supply benches have not been run with the adopted setting yet.
+0.88 in the swing runs above.
+
+With the adopted setting at 32dc350, ``signoff sim signoff/jolcif.toml loop1
+loop2 startup power --corner typ`` (int1 extracted) read 79.11 dB and
+86.90 deg for the first OTA, 75.30 dB and 76.09 deg for the second, 5.41 mV
+and 65.45 uW, and ``signoff sim signoff/jolcif.toml swing --corner typ`` read
+a waveform peak of 0.4068 FS and a fit_gain of 1.0324, against 79.11 dB,
+86.90 deg, 75.30 dB, 76.09 deg, 5.46 mV, 65.42 uW, 0.4067 FS and 1.0324 with
+the setting of a2ee9e0 above. The sine, level, model and supply benches have
+not been run with the adopted setting yet.
