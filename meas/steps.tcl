@@ -7,8 +7,8 @@ namespace eval jolcif::meas {
 # Return a dict of integrator, the first integrator's differential output at
 # each instant, decisions, V as +1/-1 at every instant after the first, and
 # latch_differs, the count of those instants where the comparator's own latch
-# (the nets given by latch, if any) disagrees with V. The nets are v(PREFIX
-# i1p), v(PREFIXi1n), v(PREFIXv) and v(PREFIXv_latch).
+# output (the net named by latch, if any) disagrees with V. The nets read are
+# v(PREFIXi1p), v(PREFIXi1n), v(PREFIXv) and v(PREFIXLATCH).
 proc jolcif::meas::step_record {path instants threshold {prefix ""} {latch ""}} {
     set vectors [raw_vectors $path]
     set names [list v(${prefix}i1p) v(${prefix}i1n) v(${prefix}v)]
