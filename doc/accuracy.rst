@@ -1423,5 +1423,7 @@ loop2 startup power --corner typ`` (int1 extracted) read 79.11 dB and
 and 65.45 uW, and ``signoff sim signoff/jolcif.toml swing --corner typ`` read
 a waveform peak of 0.4068 FS and a fit_gain of 1.0324, against 79.11 dB,
 86.90 deg, 75.30 dB, 76.09 deg, 5.46 mV, 65.42 uW, 0.4067 FS and 1.0324 with
-the setting of a2ee9e0 above. The sine, level, model and supply benches have
-not been run with the adopted setting yet.
+the setting of a2ee9e0 above. The swing bench read 0.3983 FS and 0.9915 at
+slow_cold and 0.4409 FS and 1.0317 at fast_hot, against 0.399 FS and 0.991,
+and 0.441 FS and 1.032, in the clean-clone CI of 9b38a82. The sine, level,
+model and supply benches have not been run with the adopted setting yet.
