@@ -56,7 +56,7 @@ proc characterise::supply_deck {name settle count supply_frequency input_frequen
     variable start
     set stop [expr {$start + ($settle + $count + 1) * $period + 100e-9}]
     set chan [open [file join $env(SIGNOFF_DIR) $name.sp] w]
-    puts $chan [head "JOLCIF model characterisation: supply coupling" ".option trtol=1"]
+    puts $chan [head "JOLCIF model characterisation: supply coupling" ".option method=gear trtol=1"]
     puts $chan ".param amplitude=$tone level=0 fin=$input_frequency phase=0 tclk=100n
 .param supply_tone=$tone supply_frequency=$supply_frequency
 .include $root/benches/fixture.inc
@@ -121,8 +121,10 @@ proc characterise::forced_circuit {title v vb trtol} {
         error "benches/fixture.inc no longer has its two input sources as the supply bench expects"
     }
 
+    # Keep Gear over the configuration's method, because the record, step and
+    # departure checks of doc/accuracy.rst were run with it
     set tone_start [expr {$start + $tone_start_cycles * $period}]
-    set text [head $title ".option trtol=$trtol"]
+    set text [head $title ".option method=gear trtol=$trtol"]
     append text ".param vdd=$env(SIGNOFF_VDD)
 .param amplitude=0 level=0 fin=$supply_frequency input_frequency=$input_frequency phase=0
 .param tclk=100n supply_tone=0 tone_start=[format %.6e $tone_start]

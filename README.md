@@ -283,13 +283,15 @@ the decision time from p1 falling, the p1-to-p2d gap and the least margin
 between V and p2d. A 1 mV step at the summer inputs is 0.75 to 0.96 mV at the
 comparator, so the decision time is slightly pessimistic.
 
-Every bench runs with Gear integration, `trtol=2`, a 5 ns time-step cap and
-the KLU sparse solver. The fixture adds breakpoints every 2 ns from 2 to
-26 ns after each edge of CLK, where the clock generator and the latch switch.
-The supply bench caps its step at 1.667 ns and includes its own copy of the
-breakpoints (`benches/supply_breakpoints.inc`). `doc/accuracy.rst`
-records how the setting was chosen against a swing record with a three
-times smaller cap, every setting tried, and the check of KLU against
+Every bench runs with trapezoidal integration, `trtol=2`, a 5 ns time-step
+cap and the KLU sparse solver. The fixture adds breakpoints every 0.1 ns up to
+2 ns and every 2 ns from 2 to 26 ns after each edge of CLK, where the clock
+generator and the latch switch. The supply bench's decks set Gear with
+`trtol=2`, cap the step at 1.667 ns and include their own breakpoints
+(`benches/supply_breakpoints.inc`). `doc/accuracy.rst` records how the
+setting was chosen, with the swing record's decisions forced on each setting
+and on a reference with a three times smaller cap, every setting tried, and
+the check of KLU against
 ngspice's default solver. Two decks select ngspice's default sparse
 solver after the header: the model bench's `.noise` deck, because KLU stops a
 `.noise` analysis, and the latch deck, which stalled at slow_cold with KLU.
@@ -305,8 +307,9 @@ seen, so times of that day are scaled by 2.85 for that machine. The next
 day the same bench read 1.93, 2.20, 2.01 and 2.16 s alone on the same
 machine (median 2.08 s, scale 2.12), so its speed varies from day to day
 and every scaled time names its own reading. Side by side, that
-configuration read 1.650 s and the present one 1.495 s per cycle
-(`doc/accuracy.rst`).
+configuration read 1.650 s and the next one (Gear, `trtol=2`, 2 ns
+breakpoints) 1.495 s per cycle. In a later pair that one read 1.224 s and the
+present trapezoidal setting 1.107 s (`doc/accuracy.rst`).
 
 Each bench's `minutes` holds on the slowest machine with eight simulations
 sharing it, about 4.5 times the CPU that a run takes alone here: 130 minutes
