@@ -70,7 +70,9 @@ if {[dict exists $result double]} {
         differential tone doubled [format %.2f [dict get $figures input_rejection_db]] dB,\
         supply gain moved [format %.3f [dict get $figures supply_gain_db]] dB"
 }
+set left_drive 0
 dict for {run left} [dict get $result left] {
+    incr left_drive [llength $left]
     if {![llength $left]} {
         puts "note: the $run run's comparator decided as driven at every decision"
         continue
@@ -90,5 +92,6 @@ puts "input_gain = [format %.4f [dict get $fit input_gain]]"
 puts "supply_gain = [format %.3e [dict get $fit supply_gain]]"
 puts "supply_gain_error = [format %.3e [dict get $fit supply_gain_error]]"
 puts "supply_dac_gain = [format %.3e [dict get $fit supply_dac_gain]]"
+puts "latch_left_drive = $left_drive"
 puts "rejection_db = [format %.2f [dict get $fit rejection_db]]"
 puts "cpu_s = [format %.1f [characterise::cpu_seconds]]"
