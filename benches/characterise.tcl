@@ -147,13 +147,23 @@ proc characterise::driver_pwl {time values stop {tone_start ""}} {
     set ramp $drive_ramp
     set threshold [expr {$env(SIGNOFF_VDD) / 2.0}]
 
-    # Find the crossings of VDD/2
+    # Find the crossings of VDD/2. The latch leaves the operating point at
+    # about VDD/2 at some corners and can cross it twice within a driver edge
+    # in the first cycle, which no read instant sees, so such a pulse is held
+    # at its level there. A later one is an error.
     set high [expr {[lindex $values 0] >= $threshold}]
     set state $high
     set edges {}
     foreach crossing [jolcif::meas::crossings $time $values $threshold] {
         if {[llength $edges] && $crossing - [lindex $edges end 0] < 2 * $ramp} {
-            error "V crossed VDD/2 twice within [expr {2 * $ramp}] s near $crossing s"
+            if {$crossing >= $start + $period} {
+                error "V crossed VDD/2 twice within [expr {2 * $ramp}] s near $crossing s"
+            }
+            puts "note: held a [format %.3f [expr {($crossing - [lindex $edges end 0]) * 1e9}]] ns\
+                pulse of the latch at [format %.3f [expr {[lindex $edges end 0] * 1e9}]] ns"
+            set edges [lrange $edges 0 end-1]
+            set state [expr {!$state}]
+            continue
         }
         set state [expr {!$state}]
         lappend edges [list $crossing $state]

@@ -236,37 +236,11 @@ set stop [jolcif::meas::spice_number $stop]
 set vectors [jolcif::meas::raw_vectors [file join $out_folder loop.raw]]
 set time [dict get $vectors time]
 
-# Hold a latch output at its level over a pulse narrower than two driver
-# edges. At fast_hot V and VB leave the operating point at about VDD/2, and VB
-# crosses it twice within 0.2 ns at the first decision, which the driver
-# builder refuses. The pulse falls in the first cycle, which is not judged.
-proc without_runts {time values threshold} {
-    set width [expr {2 * $characterise::drive_ramp}]
-    set crossings [jolcif::meas::crossings $time $values $threshold]
-    set index 0
-    while {$index < [llength $crossings] - 1} {
-        lassign [lrange $crossings $index $index+1] rise fall
-        if {$fall - $rise >= $width} {
-            incr index
-            continue
-        }
-        set first [lsearch -sorted -real -bisect $time $rise]
-        set level [lindex $values $first]
-        for {set point [expr {$first + 1}]} {[lindex $time $point] <= $fall} {incr point} {
-            lset values $point $level
-        }
-        puts "held a [format %.3f [expr {($fall - $rise) * 1e9}]] ns pulse at [format %.3f [expr {$rise * 1e9}]] ns"
-        set crossings [lreplace $crossings $index $index+1]
-    }
-    return $values
-}
-
 # Force its decisions: the comparator keeps its inputs and drives its latch
 # nets alone, and V and VB follow PWL drivers through 2 kohm
 set threshold [expr {$vdd / 2.0}]
 foreach net {v vb} {
-    set drive($net) [characterise::driver_pwl $time \
-        [without_runts $time [dict get $vectors v(xdut.$net)] $threshold] $stop]
+    set drive($net) [characterise::driver_pwl $time [dict get $vectors v(xdut.$net)] $stop]
 }
 set forced [replace_line $modulator "xcmp YP YN P1B V VB DOUT VDD VSS comparator" \
     "xcmp YP YN P1B V_LATCH VB_LATCH DOUT VDD VSS comparator
