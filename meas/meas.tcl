@@ -544,18 +544,7 @@ proc jolcif::meas::ToneAmplitude {fit frequency {part ""}} {
 proc jolcif::meas::supply_rejection {reference tone supply_amplitude input_amplitude fullscale
                                      supply_frequency input_frequency sample_rate first last
                                      error_limit {excluded {}}} {
-    set runs [dict create reference $reference tone $tone]
-    dict for {name run} $runs {
-        foreach key {integrator decisions} {
-            if {![dict exists $run $key]} {
-                error "the $name run has no $key"
-            }
-        }
-        set count [llength [dict get $run decisions]]
-        if {[llength [dict get $run integrator]] != $count + 1} {
-            error "the $name run needs one more integrator sample than its $count decisions"
-        }
-    }
+    CheckRecords [dict create reference $reference tone $tone] run
     if {$supply_frequency == $input_frequency} {
         error "the supply and differential tones need different frequencies"
     }
@@ -687,4 +676,20 @@ proc jolcif::meas::LeastSquares {columns values} {
 
 proc jolcif::meas::Dot {a b} {
     tcl::mathop::+ {*}[lmap x $a y $b {expr {$x * $y}}]
+}
+
+# Fail unless each named record holds integrator samples and one decision
+# fewer
+proc jolcif::meas::CheckRecords {records kind} {
+    dict for {name record} $records {
+        foreach key {integrator decisions} {
+            if {![dict exists $record $key]} {
+                error "the $name $kind has no $key"
+            }
+        }
+        set count [llength [dict get $record decisions]]
+        if {[llength [dict get $record integrator]] != $count + 1} {
+            error "the $name $kind needs one more integrator sample than its $count decisions"
+        }
+    }
 }

@@ -51,17 +51,7 @@ proc jolcif::meas::step_record {path instants threshold {prefix ""} {latch ""}} 
 proc jolcif::meas::step_error {run reference fullscale skip {frequency 0.0} {sample_rate 2e6}} {
     variable pi
     set records [dict create run $run reference $reference]
-    dict for {name record} $records {
-        foreach key {integrator decisions} {
-            if {![dict exists $record $key]} {
-                error "the $name record has no $key"
-            }
-        }
-        set count [llength [dict get $record decisions]]
-        if {[llength [dict get $record integrator]] != $count + 1} {
-            error "the $name record needs one more integrator sample than its $count decisions"
-        }
-    }
+    CheckRecords $records record
     set decisions [dict get $reference decisions]
     set count [llength $decisions]
     if {[llength [dict get $run decisions]] != $count} {
