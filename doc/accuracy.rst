@@ -22,6 +22,91 @@ with ``trtol=2`` and the 2 ns breakpoints alone. The sections below
 record every choice, the oldest first, and the section The forced-step judge
 gives the judge that chose the present one.
 
+Settings tried
+--------------
+
+Each setting below was judged against the rows that it protects. The
+modulator's settings are judged by the forced-step judge (The forced-step
+judge), whose budget is a third of the first integrator's sampled noise,
+0.11, 0.09 and 0.13 mV rms at typ, slow_cold and fast_hot, and by the latch
+bench, which must make no wrong decision at the three corners. The rms
+figures are those of that section, in the order typ, slow_cold, fast_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Setting
+     - Outcome
+     - Why
+   * - Gear, ``trtol=1``, 10 ns cap, no breakpoints
+     - dropped
+     - The benches' first setting. Its forced steps read 1.13, 1.34 and
+       0.97 mV rms, about ten times the budget, because a 10 ns step leaves
+       the first integrator's settling unresolved.
+   * - default control, 10 ns cap, no breakpoints
+     - dropped
+     - Steps crossed the StrongARM reset and moved V outside its window in
+       271 of 350 swing cycles.
+   * - default control, 1 ns or 2 ns breakpoints, 10 ns cap
+     - dropped
+     - 1.18 and 1.20 mV rms at typ.
+   * - default control, 2 ns breakpoints, 3.333 ns cap
+     - dropped
+     - 4 and 10 wrong latch decisions at typ and slow_cold, and 0.19 mV rms
+       at typ.
+   * - default control, 0.25 ns breakpoints up to 2 ns, 3.333 ns cap
+     - dropped
+     - 16 wrong latch decisions at fast_hot, and 0.13 mV rms at typ.
+   * - default control, 0.1 ns breakpoints up to 2 ns, 3.333 ns cap
+     - dropped
+     - The cheapest setting with no wrong latch decision (0.83 of the
+       former CPU in a cpu pair), but 0.13, 0.24 and 0.10 mV rms, over the
+       budget at typ and slow_cold.
+   * - Gear, ``trtol=2``, 2 ns breakpoints, 5 ns cap
+     - dropped
+     - Adopted at a2ee9e0 because it kept every decision of a closed-loop
+       reference. Judged on forced steps it reads 0.27, 0.36 and 0.22 mV
+       rms, 2.4 to 3.8 times the budget: Gear's error sits at each change
+       of V while I1 is still settling.
+   * - the same with ``reltol=2e-3``
+     - dropped
+     - 15 and 10 wrong latch decisions at slow_cold and fast_hot, and
+       0.28 mV rms at typ.
+   * - Gear, ``trtol=1``, 2 ns breakpoints, 3.333 ns cap
+     - dropped
+     - 0.105, 0.135 and 0.086 mV rms, over the budget at slow_cold, at
+       1.2 times the CPU of the previous setting.
+   * - trapezoidal, ``trtol=2``, 2 ns breakpoints, 5 ns cap
+     - dropped
+     - 0.055, 0.049 and 0.038 mV rms, but 15 wrong latch decisions at
+       slow_cold, where steps across the StrongARM's regeneration lose a
+       1 mV input.
+   * - device bypass on the 0.1 ns setting
+     - dropped
+     - The first integrator drifted by up to 3.26 mV from the reference.
+   * - trapezoidal, ``trtol=2``, 0.1 ns breakpoints up to 2 ns and 2 ns
+       ones to 26 ns, 5 ns cap
+     - adopted
+     - 0.047, 0.043 and 0.040 mV rms and no wrong latch decision at the
+       three corners, at 0.87, 0.88 and 0.82 of the previous setting's CPU
+       in the swing runs and 0.90 in a cpu pair.
+   * - KLU sparse solver
+     - adopted
+     - The same decisions as ngspice's default solver at 0.71 to 0.85 of
+       its CPU. The ``.noise`` deck and the latch deck keep the default
+       solver, because KLU stops ``.noise`` and stalled the latch deck at
+       slow_cold.
+   * - supply bench: Gear, ``trtol=1``, 1 ns cap, 20 + 24 cycles
+     - dropped
+     - A record of a fifth of the tone's period read 41 to 62 dB over
+       windows of one settled slow_cold run.
+   * - supply bench: Gear, ``trtol=2``, 1.667 ns cap, 40 + 125 cycles
+     - adopted
+     - Its supply gain stays within 0.075 to 0.32 of the 1.8e-4 budget of
+       a ``trtol=1``, 0.556 ns run with the same decisions forced, at the
+       three corners and the two lowest samples (The supply bench record).
+
 How the setting was chosen
 --------------------------
 
@@ -1123,7 +1208,9 @@ window in all 350 cycles at both corners, as at typ. No reference run was
 made at these corners, so their figures are compared only with the
 clean-clone CI of 9b38a82 in the README (``trtol=1``, 10 ns cap), whose
 records part from these within the spread above. The typ run is the one of
-the table above.
+the table above. This table counts accepted points, whereas the tables
+before it count every point, accepted or rejected, so the typ run's 173,721
+accepted and 46,372 rejected points are the 220,093 given there.
 
 .. list-table:: Swing record with the adopted setting, 350 cycles
    :header-rows: 1

@@ -65,18 +65,20 @@ Results
 -------
 
 The table gives the rows at the four corners of ``crossings/jolcif.toml``,
-from runs on 2026-12-23 with the first integrator extracted. The startup
-and latch rows come from ``make crossings CROSSING_JOBS=4``. The loop rows
-come from ``signoff sim crossings/jolcif.toml loop1 loop2 --corner
+with the first integrator extracted. The supply and latch rows come from
+the present settings (trapezoidal integration with the 0.1 ns breakpoints,
+and the supply bench's 40 + 125-cycle record with Gear, ``trtol=2`` and a
+1.667 ns cap): ``signoff sim crossings/jolcif.toml supply latch --corner
+slow_cold_low_rc,fast_hot_low_vdd,fast_hot_high_rc --samples 0 -j 4`` at
+3d052ac, the supply bench at fast_hot_low_vdd again at b36accc (see below),
+and slow_cold from the clean-clone CI of b36accc. The loop and
+startup rows were not run again. They come from runs on 2026-12-23 with the
+setting of that day (Gear, ``trtol=1``, 10 ns cap): the startup row from
+``make crossings CROSSING_JOBS=4``, and the loop rows from ``signoff sim
+crossings/jolcif.toml loop1 loop2 --corner
 slow_cold_low_rc,fast_hot_low_vdd,fast_hot_high_rc --samples 0`` and, for
 slow_cold, ``signoff sim signoff/jolcif.toml loop1 loop2 --corner
-typ,slow_cold,fast_hot --samples 0``, both run after the loop benches began
-to settle in the modulator's own loop (see below). The supply row comes from
-``signoff sim crossings/jolcif.toml supply --corner
-slow_cold_low_rc,fast_hot_low_vdd,fast_hot_high_rc --samples 0`` and, for
-slow_cold, ``signoff sim signoff/jolcif.toml supply --corner
-slow_cold,fast_hot --samples 0``, both with the supply bench's 1 ns step cap
-(doc/accuracy.rst).
+typ,slow_cold,fast_hot --samples 0``.
 
 .. list-table::
    :header-rows: 1
@@ -90,10 +92,10 @@ slow_cold,fast_hot --samples 0``, both with the supply bench's 1 ns step cap
      - fast_hot_high_rc
    * - supply
      - dB
-     - 59.61
-     - 63.38
-     - 70.45
-     - 71.54
+     - 56.06
+     - 62.79
+     - 65.21
+     - 73.00
    * - ota1_gain
      - dB
      - 78.77
@@ -132,16 +134,26 @@ slow_cold,fast_hot --samples 0``, both with the supply bench's 1 ns step cap
      - 0
    * - latch_deadline
      - ns
-     - 19.23
-     - 14.94
-     - 10.75
+     - 19.21
+     - 14.90
+     - 10.73
      - 9.17
 
-With the 10 ns step cap and the quiet-supply run, the supply row read 59.04,
-62.41, 71.13 and 71.25 dB. With the supply bench before its quiet-supply
-run, it read 44.87, 65.62, 71.79 and 68.44 dB. At slow_cold the loop of the bench then
-carried its own tone near 16 kHz, which the quiet run now removes (0.23 mV
-of it remains in the quiet run at slow_cold).
+Every crossing meets its rows. The forced runs' comparator decided as
+driven at every decision at the three crossings (``latch_left_drive`` 0).
+At fast_hot_low_vdd the supply bench first stopped: V left the operating
+point at about VDD/2 and crossed it twice within 0.13 ns at 50.8 ns, before
+the first decision, and the driver builder refused the pulse. The drivers
+now hold such a pulse in the first cycle, which no read instant sees, and
+the bench then read 65.21 dB. The latch bench made no wrong decision at the
+crossings (``wrong_decisions`` 0).
+
+On 2026-12-23 the closed-loop supply bench, with its quiet-supply run
+subtracted, read 59.61, 63.38, 70.45 and 71.54 dB at a 1 ns cap and 59.04,
+62.41, 71.13 and 71.25 dB at a 10 ns cap. Those figures are not comparable
+with the table, because the closed-loop runs parted at slow_cold and their
+records held a fraction of the tone's period (``doc/accuracy.rst``, The
+supply bench record).
 
 The second OTA at fast_hot_low_vdd
 ----------------------------------

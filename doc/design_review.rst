@@ -253,3 +253,96 @@ and no limit of the specification was eased.
        first OTA's unfinished settling fits what was seen, but it was not
        run.
      - supply row at slow_cold, scratch copies of its decks
+   * - The supply bench fitted 24 cycles, a fifth of the 16 kHz period,
+       with no constant. Over that record the fit's condition number is 36
+       against 1.4 over 125 cycles, a constant step offset reads as a tone,
+       and 24-cycle windows of one settled slow_cold run read 41.4 to
+       62.2 dB.
+     - serious
+     - The bench fits 40 + 125 cycles, one whole period, with a constant,
+       prints the fit's condition number (1.44) and the standard error of
+       the supply gain, and fails when that error exceeds 1.8e-4 of the
+       differential gain, which would move a 50 dB figure by 0.5 dB. Its
+       125- and 250-cycle records agree within 0.5 dB at slow_cold
+       (0.31 dB) and within 0.10 to 0.30 of the budget at the three corners
+       and the two lowest samples.
+     - supply and supply_mismatch rows; ``supply_record_check`` in
+       ``signoff/pending`` for the 0.5 dB form at typ, fast_hot and sample 4
+       (``doc/accuracy.rst``, The supply bench record)
+   * - Where V repeats, a DAC part modelled by V's state misses the step by
+       about 0.8 mV at slow_cold, 22 times the supply's share.
+     - serious
+     - The fit models the DAC part by V's transition as well as its state.
+       A settled 60 + 96 slow_cold run reads 57.20 dB with and without the
+       repeat's step.
+     - supply bench fit, meas tests of ``step_tone``
+   * - The decision check compared the closed loop's V with the forced
+       runs' V, which the drivers build from the same crossings, so it
+       could only catch a slip in the driver builder. The 1 mV departure
+       check grows by a few microvolts a cycle and would stop a long record
+       at fast_hot.
+     - minor
+     - The forced runs save the comparator's own latch nets, and a decision
+       that leaves the drive fails unless the closed loop's comparator
+       decided alike on the same input. Such decisions are counted
+       (``latch_left_drive``), and the strict form stays in
+       ``signoff/pending``. The departure is bounded by 1 mV over cycles 2
+       to 20 and by its growth after that (at most 20 uV a cycle), with
+       the first cycle from the operating point printed apart.
+     - supply bench at every corner and sample; meas tests with a raw file
+       whose latch flips one decision
+   * - The supply bench's cap check compared figures near 70 dB, where runs
+       of one setting scatter by 1 to 2.5 dB.
+     - minor
+     - The check forces one closed loop's decisions on both settings and
+       states the difference as an error in supply gain against the
+       1.8e-4 budget. ``trtol=2`` at 1.667 ns stays within 0.075 to 0.32 of
+       it against ``trtol=1`` at 0.556 ns.
+     - ``doc/accuracy.rst``, The supply bench record
+   * - The modulator's setting was judged by first-integrator samples
+       within 0.1 mV of a reference up to the first changed decision, which
+       in a chaotic loop mostly measures where two runs part.
+     - serious
+     - One closed loop's decisions are forced on each setting and on a
+       reference with a three times smaller cap, and the first
+       integrator's step differences, referred to the input, must stay
+       below a third of its sampled noise in rms. The setting in use then
+       read 2.4 to 3.8 times that budget, and trapezoidal integration with
+       breakpoints every 0.1 ns after each edge replaced it.
+     - ``make forced-steps-CORNER`` outside CI, latch rows at three corners
+       (``doc/accuracy.rst``, The forced-step judge)
+   * - The supply moves the DAC's charge by 0.100 FS per volt at slow_cold.
+       With a signal the loop's mean follows the input, so a 20 mV 1 kHz
+       tone puts sidebands at the signal plus and minus 1 kHz of about
+       -63 dBFS, which the model left out and the spur figure did not read.
+     - minor
+     - The model takes the DAC's supply share from its own supply record
+       and reads the largest of the spurs at the tone and at the signal
+       plus and minus the tone. The stretch row now reads missed at
+       slow_cold. The share comes from the DAC charge still settling
+       through the 93 kohm resistor when phase 2 ends, and the datasheet
+       states it at each corner. No circuit repair was made, because the
+       row gates nothing.
+     - model bench at three corners (supply_spur_stretch)
+   * - The phase-1 noise was referred from the voltage across Cs, whose
+       variance is kT over Cs with the top-plate and bottom-plate
+       capacitances in series, whereas the charge that stays when p1 opens
+       has kT (Cs + Ct). The estimate was about 2 dB low.
+     - minor
+     - The model bench refers phase 1 from the charge,
+       (Ctop / Cs) v(tp) - v(bp), and the transient check injects at the
+       bottom plate and the top plate in phase 1 too, each within 1% of
+       the formula at typ.
+     - resolution rows at three corners, ``make model-noise-check``
+   * - The documents disagreed with the configuration: a setting marked as
+       adopted that the text rejected, a failure note that gave a dropped
+       setting, two point counts of one run, three explanations of the
+       slow_cold record, and crossing figures from before the present
+       setting.
+     - minor
+     - The documents were corrected, ``doc/accuracy.rst`` opens with a
+       table of every setting tried, and the crossings of the supply and
+       latch benches were run again with the present settings. One crossing
+       (ff, 1.62 V, 85 C) stopped the supply bench on a latch pulse from
+       the operating point, which the drivers now hold in the first cycle.
+     - ``doc/crossings.rst``

@@ -134,9 +134,10 @@ resets, in 271 of 350 cycles of the swing record at typ. Steps of up to 10 ns
 crossed the reset edge, which no breakpoint marks, and the SR latch landed in
 its other state for a moment. Cutting the cap to 1 ns or tightening the
 truncation-error control removes every such change. The benches first ran
-with ``trtol=1``. They now run with the default control, a 3.333 ns cap and
-breakpoints over the 26 ns after each CLK edge, which keep the steps short
-across the reset at less CPU (doc/accuracy.rst). The latch bench
+with ``trtol=1``. They now run with trapezoidal integration, ``trtol=2``, a
+5 ns cap and breakpoints over the 26 ns after each CLK edge, which keep the
+steps short across the reset at less CPU (doc/accuracy.rst, The forced-step
+judge). The latch bench
 counts any change of V outside its decision window at every corner.
 
 First OTA gain lost to coupling onto CMC in the first drawing

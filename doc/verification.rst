@@ -1,0 +1,52 @@
+Verification
+============
+
+CI runs ``.ci/run`` in a clean clone: it installs make, then ``make check``
+runs the Tcl tests (``tclsh tests/all.tcl``) and ``signoff run`` on
+``signoff/int1.toml`` and ``signoff/jolcif.toml``, and last prints
+``signoff/pending``. The int1 configuration signs off the drawn first
+integrator (DRC, LVS, extraction, the loop1 rows on its extraction and its
+layout fault). The jolcif configuration runs every bench at the three
+corners, the supply bench over eight mismatch samples as well, and then its
+three planted faults. signoff takes its job count from the CPU affinity, so
+``taskset -c 0,1`` runs CI as a two-core machine would.
+
+Machine speed
+-------------
+
+Machines of this kind differ in speed by more than two times, and the load
+of other simulations costs as much again, so every CI time is scaled by the
+``cpu`` bench of commit f9d6898 (40 cycles of the modulator at typ, int1
+extracted), run in a separate clone with ``make cpu``. The slowest machine
+seen reads 4.41 s a cycle alone and about 7 s with eight simulations sharing
+it. An 8-core CI is held to 100 minutes scaled by 7 s over the bench read
+with eight simulations sharing the machine, and a two-core CI is recorded
+scaled by 2.1 s over the bench read alone (a goal of 110 minutes).
+
+On 2026-12-25 the bench read 1.295 and 1.242 s a cycle alone on the machine
+of the runs below (median 1.27 s) and 1.703 to 1.824 s, median 1.74 s, as
+eight copies run at once. The scale factors are therefore 7 / 1.74 = 4.02
+for the 8-core run and 2.1 / 1.27 = 1.65 for the two-core run.
+
+CI time
+-------
+
+The clean-clone CI of commit b36accc ran on all 8 cores with an empty HOME
+beside the shared folder, as ``time CI=true HOME=$(mktemp -d) bash .ci/run``.
+It exited 0 after 27 min 16 s of wall time and 166.0 CPU minutes of user
+time. The tests passed, int1.toml read SIGNOFF PASS, and jolcif.toml read
+SIGNOFF PASS with 21 of 21 rows met in 1404 s and its three planted faults
+caught in 195 s. Scaled by 4.02, that is about 110 minutes on the slowest
+machine with eight simulations sharing it, over the 100 minutes that an
+8-core CI must fit, so ``ci_slowest_machine`` stands in ``signoff/pending``.
+
+TWO_CORE_HERE
+
+Bench minutes
+-------------
+
+Each bench's ``minutes`` in ``signoff/jolcif.toml`` must hold on the slowest
+machine with eight simulations sharing it, about 5.5 times the wall time of
+a run read alone on the machine above. The sine's 130 minutes, the swing's
+50, the level's 60, the supply's 22 and the model's 20 minutes hold that
+margin for the runs in the table above.

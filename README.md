@@ -27,51 +27,44 @@ every other block from its schematic. The corners are typ (tt, 1.8 V, 27 C),
 slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C,
 low R and C). The model rows come from the real-number model, whose
 parameters the model bench simulates at each corner. Every figure below
-comes from one run:
-
-- CI: the `signoff run signoff/jolcif.toml` of `.ci/run` in a clean clone of
-  commit b935347 (2026-12-25, from 04:50), run under `taskset -c 0,1`, with
-  the KLU solver, `trtol=2` and the fixture's breakpoints. Every figure
-  equals that of the same run at commit 61f8b4c.
+comes from one run: the `signoff run signoff/jolcif.toml` of `.ci/run` in a
+clean clone of commit b36accc (2026-12-25, from 14:17, 8 cores), with
+trapezoidal integration, the KLU solver and the fixture's breakpoints.
 
 | Row | Limit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| function_typ: in-band SNDR, -3 dBFS, 1024 points | at least 56 dB | 68.85 dB | | | transistors |
-| power: all bench sources | at most 150 uW | 65.4 uW | | | transistors |
-| swing: first-OTA waveform peak | at most 0.5 FS | 0.407 FS | 0.417 FS | 0.417 FS | transistors |
+| function_typ: in-band SNDR, -3 dBFS, 1024 points | at least 56 dB | 67.63 dB | | | transistors |
+| power: all bench sources | at most 150 uW | 65.5 uW | | | transistors |
+| swing: first-OTA waveform peak | at most 0.5 FS | 0.407 FS | 0.398 FS | 0.441 FS | transistors |
 | function: fitted signed gain | 0.95 to 1.05 | 1.032 | 0.992 | 1.032 | transistors |
-| level: mean at half scale | 0.48 to 0.52 | 0.495 | 0.500 | 0.500 | transistors |
-| level_agreement: model against transistors | at most 0.015 | 0.000 | 0.000 | 0.000 | model and transistors |
-| supply: rejection of a 50 mV 16 kHz tone | at least 50 dB | 71.0 dB | 56.1 dB | 65.9 dB | transistors |
-| supply_mismatch: the same over 8 seeded samples at typ | at least 50 dB | 68.8 dB worst of 8 | | | transistors |
-| ota1_gain | at least 55 dB | 79.1 dB | 78.8 dB | 78.5 dB | transistors |
-| ota1_phase_margin | at least 55 deg | 86.9 deg | 90.2 deg | 86.5 deg | transistors |
-| ota2_gain | at least 55 dB | 75.3 dB | 76.1 dB | 73.7 dB | transistors |
+| level: mean at half scale | 0.48 to 0.52 | 0.500 | 0.505 | 0.500 | transistors |
+| level_agreement: model against transistors | at most 0.015 | 0.005 | 0.005 | 0.000 | model and transistors |
+| supply: rejection of a 50 mV 16 kHz tone | at least 50 dB | 70.98 dB | 56.06 dB | 65.93 dB | transistors |
+| supply_mismatch: the same over 8 seeded samples at typ | at least 50 dB | 68.82 dB worst of 8 | | | transistors |
+| ota1_gain | at least 55 dB | 79.1 dB | 78.6 dB | 78.8 dB | transistors |
+| ota1_phase_margin | at least 55 deg | 86.9 deg | 90.4 deg | 86.5 deg | transistors |
+| ota2_gain | at least 55 dB | 75.3 dB | 76.1 dB | 73.6 dB | transistors |
 | ota2_phase_margin | at least 55 deg | 76.1 deg | 83.0 deg | 75.7 deg | transistors |
-| startup: output CM error 20 cycles after the ramp | at most 50 mV | 5.5 mV | 7.4 mV | 10.9 mV | transistors |
-| resolution: SNDR, -3 dBFS on bin 19 of 8192 | at least 56 dB | 67.98 dB | 62.50 dB | 67.50 dB | model |
-| resolution_stretch (gates nothing) | at least 64 dB | 67.98 dB | 62.50 dB (missed) | 67.50 dB | model |
-| supply_spur_stretch (gates nothing): 20 mV 1 kHz tone | at most -70 dBFS | -94.6 dBFS | -90.6 dBFS | -93.2 dBFS | model |
+| startup: output CM error 20 cycles after the ramp | at most 50 mV | 5.4 mV | 7.4 mV | 9.9 mV | transistors |
+| resolution: SNDR, -3 dBFS on bin 19 of 8192 | at least 56 dB | 69.27 dB | 62.73 dB | 67.74 dB | model |
+| resolution_stretch (gates nothing) | at least 64 dB | 69.27 dB | 62.73 dB (missed) | 67.74 dB | model |
+| supply_spur_stretch (gates nothing): 20 mV 1 kHz tone | at most -70 dBFS | -74.18 dBFS | -62.36 dBFS (missed) | -84.85 dBFS | model |
 | decimator: words that differ from the direct convolution | at most 0 | 0 | | | model and Icarus |
 | decimator_reset: unknown output bits after reset | at most 0 | 0 | | | Icarus |
 | flow_violations | at most 0 | 0 | | | OpenROAD |
 | flow_slack_slow | at least 0 ns | 0.373 ns | | | OpenROAD |
 | flow_slack_fast | at least 0 ns | 0.089 ns | | | OpenROAD |
 | latch_changes (project row) | at most 0 | 0 | 0 | 0 | transistors |
-| latch_deadline (project row): margin of V before p2d | at least 0 ns | 10.45 ns | 19.25 ns | 7.16 ns | transistors |
+| latch_deadline (project row): margin of V before p2d | at least 0 ns | 10.44 ns | 19.21 ns | 7.15 ns | transistors |
 
-The settled first-OTA peak, which no row judges, reads 0.404, 0.414 and
-0.415 FS in the same run. The two supply rows come from the supply bench's
-present record (40 + 125 cycles, one period of the tone) in `signoff sim
-signoff/jolcif.toml supply` at 5d74c0b, not from that CI: typ with its
-eight samples (`--corner typ --samples 8 -j 2`), which read 71.37, 71.62,
-70.83, 68.82, 70.99, 71.10, 69.74 and 70.59 dB, then slow_cold and fast_hot.
-The former 20 + 24-cycle record read 70.3, 52.5 and 65.4 dB in the CI of
-b935347, and its slow_cold figure came from a fifth of the tone's period
-(`doc/accuracy.rst`, The supply bench record). The model
-noise is referred by source (`doc/model.rst`), which lowered its estimate by
-12.5 to 13.4 dB in power. The supply_spur_stretch figure reads the model's
-noise in the bins around 1 kHz, because the spur itself lies below it. The
+The eight supply samples read 71.37, 71.62, 70.83, 68.82, 70.99, 71.10,
+69.74 and 70.59 dB. The supply figure comes from a closed loop's decisions
+forced on one run that carries both tones over one whole period of the
+16 kHz tone (`doc/accuracy.rst`, The supply bench record). The
+supply_spur_stretch figure is the largest of the spurs at the tone and at
+the signal plus and minus the tone. At slow_cold the sidebands come from the
+supply's share of the DAC charge, which still settles through the 93 kohm
+DAC resistor when phase 2 ends (`doc/datasheet.rst`, Known limits). The
 flow's slacks are hold slacks, and setup has about 195 ns to spare at both
 corners (`doc/decimator.rst`).
 
@@ -79,49 +72,15 @@ A 1024-point transistor spectrum is one sample of a spread. On the sine
 bench's record at typ the model reads 63.6 to 74.1 dB over 20 noise seeds
 (mean 67.7 dB, `make model-sine`, `doc/model.rst`). The transistor figure
 read 69.62 dB with the default solver (CI of bd86ce5), 67.45 dB with KLU
-(CI of 9b38a82) and 68.85 dB with the present integration setting.
+(CI of 9b38a82), 68.85 dB with Gear and `trtol=2` (CI of b935347) and
+67.63 dB with the present setting.
 
-The clean-clone CI of commit b935347 ran with an empty HOME under `taskset
--c 0,1`, as two cores would. It exited 0 after 114 min 51 s of wall time,
-with 224.7 CPU minutes of user time (the shell's `time` around `.ci/run`).
-tests/all.tcl passed 141 of 141, int1.toml read SIGNOFF PASS, and
-jolcif.toml SIGNOFF PASS with 21 of 21 rows met in 6278 s and all three of
-its planted faults caught in 522 s. The machine ran the `cpu` bench of
-f9d6898 at 2.08 s per cycle that day (median of four runs alone), against
-1.55 s the day before, when the same CI at 61f8b4c took 82 min 19 s and
-162.6 CPU minutes. Scaled by 4.41 / 2.08 = 2.12 to the slowest machine seen,
-the run takes about 243 minutes of wall time, against the 110 minutes that
-a two-core CI must fit. The runs took, in minutes of wall time with two
-simulations sharing the two cores (close to their CPU, except the level
-bench, whose offset loop runs beside its record), and in CPU minutes where
-the bench prints its own:
-
-| Bench | Runs | Minutes | CPU minutes |
-|---|---|---|---|
-| sine | 1 | 34.0 | |
-| swing | 3 | 33.9 | |
-| level | 3 | 52.6 | |
-| supply | 11 | 59.1 | 58.2 |
-| model | 3 | 10.8 | 11.7 |
-| flow | 1 | 4.9 | |
-| latch | 3 | 3.8 | |
-| power, startup, loop1, loop2 | 1, 3, 3, 3 | 8.6 | |
-
-The records that the specification fixes (sine, swing and level) alone take
-about 120 minutes here, 255 scaled, so two cores cannot run them within 110
-scaled minutes at any integration setting that passed its checks
-(`doc/accuracy.rst`, where three attempts are recorded). `signoff/pending` lists this with the other open items:
-the model bench's supply record, which misses the 1 dB agreement with the
-supply bench at every corner (71.59, 59.65 and 69.95 dB against 70.28,
-52.48 and 65.42 dB in this run), the supply bench's record check, and the
-0.1 mV integration reference. The model bench on the supply bench's own
-record agrees exactly but doubles its CPU (`doc/model.rst`). The supply
-bench has since moved to a record of one tone period, whose record check is
-met at the 1.8e-4 budget everywhere and within 0.5 dB at slow_cold
-(`doc/accuracy.rst`).
-
-The corner crossings outside CI are in `doc/crossings.rst`, with the run
-that made each figure. The one-page datasheet is `doc/datasheet.rst`.
+`signoff/pending` lists what is still open: the model bench's supply
+record, the supply bench's record check in its 0.5 dB form, the strict form
+of the forced runs' decision check, and CI time on the slowest machine and
+on two cores (`doc/verification.rst`). The corner crossings outside CI are
+in `doc/crossings.rst`, with the run that made each figure. The one-page
+datasheet is `doc/datasheet.rst`.
 
 ## Set-up
 
@@ -233,10 +192,10 @@ sky130_fd_sc_hd__dfxtp_1 flip-flop.
 | sine | jolcif | 64 + 1024 cycles, -3 dBFS on bin 2 (3.9 kHz) | sndr_db, amplitude_fs |
 | swing | jolcif | 50 + 300 cycles, -3 dBFS at 4.4 kHz, input peak at cycle 200 | waveform_peak_fs (whole waveform), settled_peak_fs (ends of p1 and p2d), i2_peak_fs, fit_gain |
 | level | jolcif, then the blocks that the mean depends on and the model | 50 + 400 cycles, DC input at half scale | mean, model_error |
-| model | the blocks, then the model in Icarus | loop AC and settle, a step run, a short supply record, .noise split by device and a phase-1 .noise run; then 512 + 8192 model cycles, -3 dBFS on bin 19 | every parameter taken, sndr_db, supply_spur_dbfs, cpu_s |
+| model | the blocks, then the model in Icarus | loop AC and settle, a step run, a short supply record, .noise split by device and three phase-1 .noise runs (across Cs, top plates, bottom plates); then 512 + 8192 model cycles, -3 dBFS on bin 19 | every parameter taken, sndr_db, supply_spur_dbfs (largest of the tone and the signal plus and minus the tone), cpu_s |
 | decimator | sinc3 around the model, in Icarus | 8704 model cycles, then 320 ones and 320 zeros; reset test | mismatches, unknown_bits |
 | flow | sinc3 through the stock OpenROAD flow on sky130hd | routed, timed at the slow and fast corners with a 5% derate | violations, slack_slow_ns, slack_fast_ns |
-| supply | int1, clkgen and bias, the comparator on I1 | a closed-loop quiet run of 40 + 125 cycles, then its decisions forced on the DAC in one run with a 50 mV 16 kHz supply tone and a 2.5 mV 32 kHz differential tone from cycle 20; 1.667 ns step cap, `trtol=2`, its own breakpoint include | rejection_db, input_gain, supply_gain, supply_gain_error, fit_condition, supply_dac_gain, forced_departure_mv, departure_growth_uv, cpu_s |
+| supply | int1, clkgen and bias, the comparator on I1 | a closed-loop quiet run of 40 + 125 cycles, then its decisions forced on the DAC in one run with a 50 mV 16 kHz supply tone and a 2.5 mV 32 kHz differential tone from cycle 20; 1.667 ns step cap, `trtol=2`, its own breakpoint include | rejection_db, input_gain, supply_gain, supply_gain_error, fit_condition, supply_dac_gain, forced_departure_mv, departure_growth_uv, latch_left_drive, cpu_s |
 | loop1, loop2 | all blocks, input at common mode | 20 cycles in the modulator's loop, then AC with V, VB and CLK held | gain_db, pm_deg (none when the loop gain does not cross 0 dB) |
 | startup | jolcif | supply ramp over 10 us, then 30 cycles | cm_error_mv |
 | power | jolcif | 10 + 50 cycles at -3 dBFS | total_uw |
@@ -296,28 +255,6 @@ ngspice's default solver. Two decks select ngspice's default sparse
 solver after the header: the model bench's `.noise` deck, because KLU stops a
 `.noise` analysis, and the latch deck, which stalled at slow_cold with KLU.
 
-## CPU time
-
-`make cpu` runs 40 cycles of the whole modulator at typical
-(`records/jolcif.toml`) and prints the CPU time per clock cycle that ngspice
-reports. With the extracted first integrator and the configuration of
-f9d6898 (`trtol=1`, 10 ns cap) it read 1.55 s per cycle alone on this
-machine (2026-12-24), against 4.41 s on the slowest machine of this kind
-seen, so times of that day are scaled by 2.85 for that machine. The next
-day the same bench read 1.93, 2.20, 2.01 and 2.16 s alone on the same
-machine (median 2.08 s, scale 2.12), so its speed varies from day to day
-and every scaled time names its own reading. Side by side, that
-configuration read 1.650 s and the next one (Gear, `trtol=2`, 2 ns
-breakpoints) 1.495 s per cycle. In a later pair that one read 1.224 s and the
-present trapezoidal setting 1.107 s (`doc/accuracy.rst`).
-
-Each bench's `minutes` holds on the slowest machine with eight simulations
-sharing it, about 4.5 times the CPU that a run takes alone here: 130 minutes
-for the sine, 50 for the swing, 60 for the level and 20 for the model bench,
-which runs its block decks three at a time. The supply bench's 22 minutes
-are four times the 315 s of wall time that its slowest run (slow_cold) took
-here with about eight simulations sharing the machine.
-
 ## Documents
 
 - `doc/design_review.rst`: each finding of the design review, its fix and the run that covers it.
@@ -328,4 +265,5 @@ here with about eight simulations sharing the machine.
 - `doc/decimator.rst`: the sinc3 filter, its testbenches and the flow.
 - `doc/plots.rst`: the datasheet plots and the runs that made them.
 - `doc/crossings.rst`: the corner crossings outside CI.
+- `doc/verification.rst`: what CI runs, the machine speed and how long CI takes.
 - `doc/int1_layout.png`: the drawn first integrator (made by `make doc/int1_layout.png`, which runs `doc/int1_layout.py` through KLayout).
