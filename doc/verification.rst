@@ -46,7 +46,54 @@ Bench minutes
 -------------
 
 Each bench's ``minutes`` in ``signoff/jolcif.toml`` must hold on the slowest
-machine with eight simulations sharing it, about 5.5 times the wall time of
-a run read alone on the machine above. The sine's 130 minutes, the swing's
-50, the level's 60, the supply's 22 and the model's 20 minutes hold that
-margin for the runs in the table above.
+machine with eight simulations sharing it, 4.02 times a run's wall time in
+the 8-core CI above. The longest run of each bench in that CI, from its run
+folder's first and last files:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Longest run (min)
+     - Scaled (min)
+     - minutes
+   * - sine
+     - 1
+     - 23.4
+     - 94
+     - 130
+   * - swing
+     - 3
+     - 8.5
+     - 34
+     - 50
+   * - level
+     - 3
+     - 10.2
+     - 41
+     - 60
+   * - supply
+     - 11
+     - 6.2
+     - 25
+     - 30
+   * - model
+     - 3
+     - 2.6
+     - 11
+     - 20
+
+The supply bench's runs took 282 to 324 s of CPU each (its cpu_s), 54.6 CPU
+minutes for the eleven runs, and the model bench's 190 to 208 s. The sine
+run is the longest path of the CI, so the 8-core CI cannot take less than
+about 94 scaled minutes however its other runs are spread.
+
+The ``cpu`` bench
+-----------------
+
+``make cpu`` runs 40 cycles of the whole modulator at typical
+(``records/jolcif.toml``) and prints the CPU time per clock cycle that
+ngspice reports. A copy of the previous setting (Gear, ``trtol=2``, 2 ns
+breakpoints) read 1.224 s a cycle and the present trapezoidal setting
+1.107 s, run side by side (``doc/accuracy.rst``, The forced-step judge).
