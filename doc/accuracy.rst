@@ -1445,6 +1445,10 @@ bench's noise_estimate_fs_rms in the clean-clone CI of 61f8b4c times FS
      - 0.384
      - 0.128
 
+The model bench now refers the phase-1 noise from the charge that stays on
+Cs, and in the clean-clone CI of b36accc it read 4.10e-4, 3.39e-4 and
+4.74e-4 FS, which would raise the budget to 0.123, 0.102 and 0.142 mV. Every
+verdict in the table below is the same against either budget.
 
 The settings judged
 ~~~~~~~~~~~~~~~~~~~

@@ -82,8 +82,8 @@ Specification
 -------------
 
 Every figure comes from the ``signoff run signoff/jolcif.toml`` of
-``.ci/run`` in a clean clone of commit b935347 (2026-12-25), run on two
-cores, whose figures equal those of the same run at 61f8b4c. "Transistors"
+``.ci/run`` in a clean clone of commit b36accc (2026-12-25, 8 cores), with
+trapezoidal integration and the supply bench's 40 + 125-cycle record. "Transistors"
 means int1 from its extracted layout and every other block from its
 schematic with estimated wire loads. Model rows use block parameters that
 the model bench simulates at the same corner. An empty cell is a corner that
@@ -103,7 +103,7 @@ the row does not run.
    * - function_typ
      - in-band SNDR, -3 dBFS sine, 1024 points
      - at least 56 dB
-     - 68.85 dB
+     - 67.63 dB
      - 
      - 
      - transistors
@@ -117,35 +117,35 @@ the row does not run.
    * - level
      - bitstream mean, half-scale DC
      - 0.48 to 0.52
-     - 0.495
      - 0.500
+     - 0.505
      - 0.500
      - transistors
    * - level_agreement
      - model mean against transistors
      - at most 0.015
-     - 0.000
-     - 0.000
+     - 0.005
+     - 0.005
      - 0.000
      - model, transistors
    * - swing
      - first-OTA waveform peak
      - at most 0.5 FS
      - 0.407 FS
-     - 0.417 FS
-     - 0.417 FS
+     - 0.398 FS
+     - 0.441 FS
      - transistors
    * - supply
      - rejection, 50 mV 16 kHz supply tone
      - at least 50 dB
-     - 70.3 dB
-     - 52.5 dB
-     - 65.4 dB
+     - 71.0 dB
+     - 56.1 dB
+     - 65.9 dB
      - extracted int1
    * - supply_mismatch
      - the same, worst of 8 samples
      - at least 50 dB
-     - 69.7 dB
+     - 68.8 dB
      - 
      - 
      - extracted int1
@@ -153,14 +153,14 @@ the row does not run.
      - first OTA DC gain
      - at least 55 dB
      - 79.1 dB
+     - 78.6 dB
      - 78.8 dB
-     - 78.5 dB
      - extracted int1
    * - ota1_phase_margin
      - first integrator loop
      - at least 55 deg
      - 86.9 deg
-     - 90.2 deg
+     - 90.4 deg
      - 86.5 deg
      - extracted int1
    * - ota2_gain
@@ -168,7 +168,7 @@ the row does not run.
      - at least 55 dB
      - 75.3 dB
      - 76.1 dB
-     - 73.7 dB
+     - 73.6 dB
      - transistors
    * - ota2_phase_margin
      - second integrator loop
@@ -180,37 +180,37 @@ the row does not run.
    * - startup
      - output CM error after the supply ramp
      - at most 50 mV
-     - 5.5 mV
+     - 5.4 mV
      - 7.4 mV
-     - 10.9 mV
+     - 9.9 mV
      - transistors
    * - power
      - all bench sources
      - at most 150 uW
-     - 65.4 uW
+     - 65.5 uW
      - 
      - 
      - transistors
    * - resolution
      - SNDR, -3 dBFS on bin 19 of 8192
      - at least 56 dB
-     - 67.98 dB
-     - 62.50 dB
-     - 67.50 dB
+     - 69.27 dB
+     - 62.73 dB
+     - 67.74 dB
      - model
    * - resolution_stretch
      - the same (gates nothing)
      - at least 64 dB
-     - 67.98 dB
-     - 62.50 dB, missed
-     - 67.50 dB
+     - 69.27 dB
+     - 62.73 dB, missed
+     - 67.74 dB
      - model
    * - supply_spur_stretch
      - 20 mV 1 kHz supply tone (gates nothing)
      - at most -70 dBFS
-     - -94.6 dBFS
-     - -90.6 dBFS
-     - -93.2 dBFS
+     - -74.2 dBFS
+     - -62.4 dBFS, missed
+     - -84.9 dBFS
      - model
    * - decimator
      - words unlike the direct convolution
@@ -257,9 +257,9 @@ the row does not run.
    * - latch_deadline
      - margin of V before p2d (project row)
      - at least 0 ns
-     - 10.45 ns
-     - 19.25 ns
-     - 7.16 ns
+     - 10.44 ns
+     - 19.21 ns
+     - 7.15 ns
      - transistors
 
 Power by block
@@ -301,8 +301,8 @@ Figure of merit
 ---------------
 
 The Schreier figure of merit, SNDR + 10 log10(BW / P), with the model's
-67.98 dB at typ, the 16 kHz band and the power row's 65.4 uW, is
-67.98 + 83.89 = 151.9 dB. The SNDR is the model's and the power the
+69.27 dB at typ, the 16 kHz band and the power row's 65.5 uW, is
+69.27 + 83.88 = 153.2 dB. The SNDR is the model's and the power the
 transistors', both from the CI run above.
 
 Plots
@@ -384,26 +384,29 @@ Not verified, and known limits
   Every row still passes on that extraction.
 - The mismatch run covers the supply row at typ (8 seeded samples). No other
   row is run over mismatch.
-- The model's supply coupling comes from a record of 8 + 32 cycles that
-  does not agree with the supply bench within 1 dB at any corner
-  (``signoff/pending``, model_supply_record). The supply bench's own record
-  agrees exactly but doubles the model bench's CPU. The model's
-  supply_spur_stretch run uses the 8 + 32 coupling (``doc/model.rst``).
+- The model's supply coupling comes from a record of 8 + 32 cycles, which
+  reads within 1 dB of the supply bench at typ but 3.6 and 4.0 dB above it at
+  slow_cold and fast_hot (``signoff/pending``, model_supply_record). The
+  supply bench's own record agrees exactly but doubles the model bench's
+  CPU. The model's supply_spur_stretch run uses the 8 + 32 coupling
+  (``doc/model.rst``).
 - A supply tone also moves the DAC level, by a share that follows V. At
   common-mode input it leaves the band with the idle pattern, but with a
   signal the mean of V follows the input, and the product puts sidebands at
   the signal frequency plus and minus the tone's. The supply bench reads the
   share as ``supply_dac_gain`` (volts at the input per volt of supply, int1
-  extracted): 0.0195, 0.100 and 0.0095 at typ, slow_cold and fast_hot
-  (``signoff sim signoff/jolcif.toml supply --corner CORNER`` at f209038,
-  a69c7f8 and c1fdaf7, which read the rejection of the CI of b935347 at
-  each corner). The model takes the share from its own 8 + 32 record
-  (0.0285, 0.105 and 0.0097 FS per volt), and with a -3 dBFS sine and the 20 mV 1 kHz tone its largest sideband reads
-  -74.2, -62.3 and -84.6 dBFS at typ, slow_cold and fast_hot (model bench at
-  c1fdaf7, ``doc/model.rst``), so supply_spur_stretch is missed at slow_cold.
+  extracted): 0.0259, 0.0986 and 0.0088 at typ, slow_cold and fast_hot in
+  the clean-clone CI of b36accc, which is 0.029, 0.110 and 0.0098 FS per
+  volt. The model takes the share from its own 8 + 32 record (0.0285, 0.105
+  and 0.0097 FS per volt in the same CI), and with a -3 dBFS sine and the
+  20 mV 1 kHz tone its largest sideband reads
+  -74.2, -62.4 and -84.9 dBFS at typ, slow_cold and fast_hot (the same CI,
+  ``doc/model.rst``), so supply_spur_stretch is missed at slow_cold.
 - That share is set by the DAC's settling through its 93 kohm resistor, not
   by the charge of its switches. Copies of the slow_cold forced decks of the
-  supply run above (quiet and supply-tone runs, int1 extracted) read
+  former 20 + 24-cycle supply bench (``signoff sim signoff/jolcif.toml
+  supply --corner slow_cold`` at a69c7f8, quiet and supply-tone runs, int1
+  extracted, 0.100 as drawn) read
   ``supply_dac_gain`` 0.021 with the resistor at a quarter of its value,
   with the integrator gain fitted on the quiet run up from 0.309 to 0.339,
   so part of the DAC charge is still moving when phase 2 ends. With the
@@ -411,17 +414,16 @@ Not verified, and known limits
   that charge through the clock phases. The DAC switches' gate drives on a
   quiet supply left 0.092 and the bulks of their pmos devices 0.101. No
   circuit change is made for it.
-- The supply bench's 20 + 24-cycle record reads within 0.5 dB of a four
-  times longer record only at fast_hot. At slow_cold 24-cycle windows of a
-  settled record read 41 to 62 dB, and 51 to 62 dB with the steps where V
-  repeats left out, as the window moves along the tone, and 96-cycle
-  records read 60.0 and 60.5 dB against the bench's 52.48 dB
-  (``doc/accuracy.rst``, The supply bench record). The slow_cold figure is
-  the row's smallest margin.
-- No integration setting holds the first-integrator samples within 0.1 mV
-  of a run with a three times smaller cap over a whole swing record. The
-  adopted setting keeps every decision of that reference
-  (``doc/accuracy.rst``).
+- The supply bench's 40 + 125-cycle record agrees with a 250-cycle record
+  within 0.5 dB at slow_cold, the row's smallest margin, and within 0.10 to
+  0.30 of the supply-gain error that would move a 50 dB figure by 0.5 dB at
+  the three corners and the two lowest samples. In dB it misses 0.5 dB at
+  typ, fast_hot and sample 4, where the figure lies 16 to 21 dB above the
+  row (``doc/accuracy.rst``, The supply bench record).
+- At slow_cold the forced run's own comparator leaves the forced drive at
+  13 of its decisions, each one where the closed loop's comparator decided
+  alike on the same input, so that run is not exactly a path that the loop
+  would take (``signoff/pending``, supply_forced_latch).
 - The decimator is timed with the kit's ss_100C_1v60 and ff_n40C_1v95
   libraries. The slow one lies beyond the specification's 85 C and below its
   1.62 V, and the fast one is at 1.95 V against the specification's 1.98 V.

@@ -730,6 +730,17 @@ over 0.9 (``doc/datasheet.rst``, known limits). In the slow_cold run the
 second OTA's slew read 56.2 V/us against 7.46 V/us in the first Results
 table, the spread of that figure noted above.
 
+With trapezoidal integration and the 0.1 ns breakpoints, the clean-clone CI
+of b36accc (8 cores) read sndr_db 69.27, 62.73 and 67.74 dB,
+supply_spur_dbfs -74.18, -62.36 and -84.85 dBFS, noise_estimate_fs_rms
+4.10e-4, 3.39e-4 and 4.74e-4 FS and supply_rejection_db 70.75, 59.41 and
+69.20 dB at typ, slow_cold and fast_hot, with cpu_s 195.4, 189.5 and
+207.5 s. The supply deck keeps Gear, ``trtol=1`` and its 1 ns cap, but the
+fixture's new breakpoints reach it and moved its rejection by up to 0.84 dB.
+The second OTA's slew read 54.8 V/us at slow_cold against 11.0 and
+11.2 V/us at the other corners, the spread noted above. The planted fault
+was caught at the three corners in the same CI.
+
 Level agreement
 ---------------
 
