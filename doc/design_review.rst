@@ -231,9 +231,11 @@ and no limit of the specification was eased.
      - serious
      - Each bench's minutes hold on that machine with eight simulations
        sharing it. The supply bench costs about a fifth of the closed-loop
-       bench, and the integration setting about 0.87 of the former one. The
-       run still does not fit 110 minutes on two cores (README, CPU time).
-     - the clean-clone CI under ``taskset -c 0,1`` named in the README
+       bench, and the trapezoidal setting about 0.9 of the Gear setting
+       before it. The sine record's serial run alone takes about 94 scaled
+       minutes on 8 cores, so the 8-core and two-core goals stay open
+       (``ci_slowest_machine`` and ``ci_two_cores`` in ``signoff/pending``).
+     - the clean-clone CIs in ``doc/verification.rst``
    * - Plus and minus 50 mV DC steps of the supply read 45.00 dB at
        slow_cold, and the supply row's slow_cold margin is the smallest of
        the transistor rows. Which node carries the coupling was not known.
