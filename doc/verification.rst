@@ -40,7 +40,42 @@ caught in 195 s. Scaled by 4.02, that is about 110 minutes on the slowest
 machine with eight simulations sharing it, over the 100 minutes that an
 8-core CI must fit, so ``ci_slowest_machine`` stands in ``signoff/pending``.
 
-TWO_CORE_HERE
+The clean-clone CI of commit 1e92113, whose code differs from b36accc only
+by the shared check of the step records and the supply fit, ran the same way
+under ``taskset -c 0,1``, with nothing else on the machine. It exited 0
+after 80 min 33 s of wall time and 157.3 CPU minutes of user time, with 192
+of 192 tests passed, both configurations SIGNOFF PASS, 21 of 21 rows met in
+4383 s and the three faults caught in 394 s. Every figure of its values.csv
+equals that of the 8-core run. Scaled by 1.65 that is about 133 minutes,
+over the 110 that a two-core CI is held to, so ``ci_two_cores`` stands in
+``signoff/pending``. The runs of the records that the specification fixes (the sine's 1,088
+cycles at typ, the swing's 350 and the level's 450 at three corners) took
+68.8 minutes of run time between them, from their run folders' first and
+last files: the sine 20.4, each swing 6.3 to 6.8 and each level bench 7.8 to
+10.8, the level bench's figure including its block runs and the model.
+That is about 34 minutes of the two cores.
+
+.. list-table:: Clean-clone CI on 2026-12-25
+   :header-rows: 1
+
+   * - Run
+     - Wall
+     - CPU (user)
+     - Scale
+     - Scaled wall
+     - Goal
+   * - b36accc, 8 cores
+     - 27 min 16 s
+     - 166.0 min
+     - 4.02
+     - 110 min
+     - 100 min
+   * - 1e92113, ``taskset -c 0,1``
+     - 80 min 33 s
+     - 157.3 min
+     - 1.65
+     - 133 min
+     - 110 min
 
 Bench minutes
 -------------
